@@ -1,6 +1,5 @@
 * null: receivers, core and combiner at 0 and then 90 degrees, one mismatch sample a run
 
-.include ../circuits/core.sp
 .include ../build/stimuli/null.sp
 
 VDD vdd_pin 0 {vdd}
@@ -17,7 +16,15 @@ VCLAMP clamp_d 0 PWL(0 {vdd} 2n {vdd} 2.05n 0)
 
 Xrx1 s1 in1 rxen vdd_pin 0 rx
 Xrx2 s2 in2 rxen vdd_pin 0 rx
-Xcore in1 in2 0 0 clk pd porn rxen_d drven_d park_d clamp_d rxen d1 d2 vdd_pin vddpa_pin 0 core
+Xctl 0 0 clk pd porn rxen_d drven_d park_d clamp_d rxen park en clampp vddn1 vssp1 vddn2 vssp2 vdd_pin 0 pd_ctl
+Xcore in1 in2 en park clampp d1 d2 vddpa1 vsspa1 vddpa2 vsspa2 vdd_pin vddn1 vssp1 vddn2 vssp2 0 core
+
+* pair straps as estimated in placo
+RPA1 vddpa_pin vddpa1 20m
+RPA2 vddpa_pin vddpa2 20m
+RGA1 vsspa1 0 20m
+RGA2 vsspa2 0 20m
+
 Xcombiner d1 d2 out 0 combiner
 RL out 0 50
 

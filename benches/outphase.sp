@@ -1,7 +1,6 @@
 * outphase: whole amplifier at 0 and then 60 degrees
 
 .include ../circuits/placo.sp
-.include ../circuits/core.sp
 .include ../build/stimuli/outphase.sp
 
 * rails, ramped so the power-on reset acts
@@ -21,8 +20,8 @@ RL out 0 50
 
 .tran 2p 130n
 .control
-save v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(xdut.xcore.gp1) v(xdut.xcore.gn1) @n.xdut.xcore.xpa1.xmn.nsg13_lv_nmos[ids] @n.xdut.xcore.xpa1.xmp.nsg13_lv_pmos[ids] v(xdut.xcore.gp2) v(xdut.xcore.gn2) @n.xdut.xcore.xpa2.xmn.nsg13_lv_nmos[ids] @n.xdut.xcore.xpa2.xmp.nsg13_lv_pmos[ids]
+save v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(xdut.xcore.gp1) v(xdut.xcore.gn1) @r.xdut.rga1[i] @r.xdut.rpa1[i] v(xdut.xcore.gp2) v(xdut.xcore.gn2) @r.xdut.rga2[i] @r.xdut.rpa2[i]
 run
-wrdata outphase.txt v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(xdut.xcore.gp1) v(xdut.xcore.gn1) @n.xdut.xcore.xpa1.xmn.nsg13_lv_nmos[ids] @n.xdut.xcore.xpa1.xmp.nsg13_lv_pmos[ids] v(xdut.xcore.gp2) v(xdut.xcore.gn2) @n.xdut.xcore.xpa2.xmn.nsg13_lv_nmos[ids] @n.xdut.xcore.xpa2.xmp.nsg13_lv_pmos[ids]
+wrdata outphase.txt v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(xdut.xcore.gp1) v(xdut.xcore.gn1) @r.xdut.rga1[i] @r.xdut.rpa1[i] v(xdut.xcore.gp2) v(xdut.xcore.gn2) @r.xdut.rga2[i] @r.xdut.rpa2[i]
 .endc
 .end

@@ -1,7 +1,6 @@
 * pd: supply current in power-down after a rail ramp, clock running
 
 .include ../circuits/placo.sp
-.include ../circuits/core.sp
 
 * The rail ramps with PD high, so the power-on reset alone must leave both output devices off.
 VDD vdd_pin 0 PWL(0 0 5n {vdd})

@@ -1,7 +1,6 @@
 * pdentry: drain voltages while PD is entered at full output
 
 .include ../circuits/placo.sp
-.include ../circuits/core.sp
 .include ../build/stimuli/pdentry.sp
 
 VDD vdd_pin 0 PWL(0 0 1n {vdd})

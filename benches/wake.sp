@@ -1,7 +1,6 @@
 * wake: PD falling to output within 1 dB, whole amplifier with the sequencer
 
 .include ../circuits/placo.sp
-.include ../circuits/core.sp
 .include ../build/stimuli/wake.sp
 
 * rails, ramped so the power-on reset acts

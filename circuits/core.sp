@@ -1,28 +1,26 @@
-* core: both branches' drivers and output stages with the power switches and gate clamps
+* core: both branches' drivers and output pairs with their gate clamps, drawn as one cell
 
-.subckt core IN1 IN2 CLK_IN PD_IN CLK PD PORN RXEN_D DRVEN_D PARK_D CLAMP_D RXEN D1 D2 VDD VDDPA VSS
-Xctl CLK_IN PD_IN CLK PD PORN RXEN_D DRVEN_D PARK_D CLAMP_D RXEN PARK EN
-+ GP1 GN1 GP2 GN2 VDDN1 VSSP1 VDDN2 VSSP2 VDD VDDPA VSS pd_ctl
+.include drv.sp
+.include pa_stage.sp
+
+* Each pair has its own supply and ground ports, joined at the top level, so a bench can read
+* each channel's current on the extracted cell. The NMOS bodies stay on VSS with the substrate.
+.subckt core IN1 IN2 EN PARK CLAMPP D1 D2 VDDPA1 VSSPA1 VDDPA2 VSSPA2
++ VDD VDDN1 VSSP1 VDDN2 VSSP2 VSS
 
 * leading branch
 Xdrv1 IN1 EN PARK GP1 GN1 VDD VDDN1 VSSP1 VSS drv
-Xpa1 GP1 GN1 D1 VDDPA VSS pa_stage
+Xpa1 GP1 GN1 D1 VDDPA1 VSSPA1 VSS pa_stage
 
 * lagging branch
 Xdrv2 IN2 EN PARK GP2 GN2 VDD VDDN2 VSSP2 VSS drv
-Xpa2 GP2 GN2 D2 VDDPA VSS pa_stage
+Xpa2 GP2 GN2 D2 VDDPA2 VSSPA2 VSS pa_stage
 
-* estimated wire loads
-* Drain straps are about 10% of the device drain capacitance, and gate straps run the length
-* of the finger array.
-CWD1 D1 VSS 55f
-CWD2 D2 VSS 55f
-CWGP1 GP1 VSS 40f
-CWGN1 GN1 VSS 40f
-CWGP2 GP2 VSS 40f
-CWGN2 GN2 VSS 40f
-CWIN1 IN1 VSS 15f
-CWIN2 IN2 VSS 15f
-CWEN EN VSS 20f
-CWPK PARK VSS 20f
+* gate clamps
+* EN low holds GP at the pair's supply, CLAMPP high holds GN at ground, so both devices of
+* a pair stay off while its driver is unpowered.
+XGPC1 GP1 EN VDDPA1 VDDPA1 sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds the unpowered GP node, no edge to fight
+XGPC2 GP2 EN VDDPA2 VDDPA2 sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XGNC1 GN1 CLAMPP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XGNC2 GN2 CLAMPP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends core

@@ -1,5 +1,5 @@
 * pa_stage: class-D output pair, sg13_lv at minimum length
-.subckt pa_stage GP GN D VDDPA VSS
+.subckt pa_stage GP GN D VDDPA VSSPA VSS
 
 * Diffusion for even ng with 4u fingers and shared drains (z1 = 0.34u outer, z2 = 0.38u inner stripes).
 * Drain: ng/2 stripes of z2, so ad = W*z2/2 and pd = W + ng*z2.
@@ -7,6 +7,6 @@
 * and ps = 2*((W/ng)*(ng/2+1) + 2*z1 + (ng-2)/2*z2).
 
 * Wp/Wn near 1.94 gives the least Ron*Cd, widths set Ron = (Rn+Rp)/2 to 3.6 ohm at slow_cold
-XMN D GN VSS VSS sg13_lv_nmos w=352u l=0.13u ng=88 as=68.08p ad=66.88p ps=394u pd=385.4u
+XMN D GN VSSPA VSS sg13_lv_nmos w=352u l=0.13u ng=88 as=68.08p ad=66.88p ps=394u pd=385.4u
 XMP D GP VDDPA VDDPA sg13_lv_pmos w=680u l=0.13u ng=170 as=130.4p ad=129.2p ps=753.2u pd=744.6u
 .ends pa_stage

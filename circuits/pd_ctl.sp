@@ -1,7 +1,7 @@
-* pd_ctl: power-on reset, sequencer buffers, driver power switches and gate clamps
+* pd_ctl: power-on reset, sequencer buffers and driver power switches
 
-.subckt pd_ctl CLK_IN PD_IN CLK PD PORN RXEN_D DRVEN_D PARK_D CLAMP_D RXEN PARK EN
-+ GP1 GN1 GP2 GN2 VDDN1 VSSP1 VDDN2 VSSP2 VDD VDDPA VSS
+.subckt pd_ctl CLK_IN PD_IN CLK PD PORN RXEN_D DRVEN_D PARK_D CLAMP_D RXEN PARK EN CLAMPP
++ VDDN1 VSSP1 VDDN2 VSSP2 VDD VSS
 
 * clock and PD input buffers
 XCLKP1 CLKB CLK_IN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small pin load on the 50 ohm bench source
@@ -78,11 +78,5 @@ XCDN2C VDDN2 VSS cap_cmim w=66u l=66u
 XCDP2A VDD VSSP2 cap_cmim w=66u l=66u
 XCDP2B VDD VSSP2 cap_cmim w=66u l=66u
 XCDP2C VDD VSSP2 cap_cmim w=66u l=66u
-
-* gate clamps
-XGPC1 GP1 EN VDDPA VDDPA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds the unpowered GP node, no edge to fight
-XGPC2 GP2 EN VDDPA VDDPA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XGNC1 GN1 CLAMPP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XGNC2 GN2 CLAMPP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends pd_ctl
