@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl stimuli test check typ tables clean
+.PHONY: all rtl stimuli layout test check typ tables plots clean
 
-all: rtl stimuli
+all: rtl stimuli layout
 
 # sequencer for d_cosim
 rtl: $(BUILD)/rtl/wake_seq.vvp
@@ -28,18 +28,66 @@ $(BUILD)/stimuli/null.sp: placo/scs.py Makefile
 $(BUILD)/stimuli/pdentry.sp: placo/scs.py Makefile
 	$(PYTHON) -m placo.scs $@ --segments 0:0 --stop 110n
 
+# the drawn core; the kit's PCells are made with its KLayout Python
+LAYOUT_SOURCES := layout/core.py layout/geometry.py layout/write.py layout/pcells.py \
+	circuits/core.sp circuits/drv.sp circuits/pa_stage.sp
+layout: $(BUILD)/layout/core.gds $(BUILD)/layout/core.spice
+
+$(BUILD)/layout/core.gds: $(LAYOUT_SOURCES)
+	$(PYTHON) layout/core.py $@
+
+# Magic's extraction through the sign-off tool, with each device's fingers merged back into
+# one instance so the whole-circuit benches run at the schematic's speed
+$(BUILD)/layout/core.spice: $(BUILD)/layout/core.gds layout/merge.py layout/extract.toml
+	rm -f $@
+	signoff extract layout/extract.toml core
+	$(PYTHON) layout/merge.py $(BUILD)/extracted/core.spice $@
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# every sign-off configuration; each prints its verdict on its last line
+CONFIGS := signoff/core.toml signoff/placo.toml
 check: test
-	signoff run signoff/placo.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the whole amplifier at typical, with its figures and rows
 typ: all
 	signoff sim signoff/placo.toml outphase --corner typ
 
+# each block's shortest bench once at the crossings of the ranges, outside CI
+# Every figure printed lands in build/crossings/figures.txt, misses too, and the target then
+# fails if any run or row did.
+CROSSING_BENCHES := rxstart rxloop branch combiner pd outphase
+CROSSING_CORNERS := slow_cold_bcs,fast_hot_1v0,fast_hot_wcs
+
+.PHONY: crossings
+crossings: all
+	mkdir -p $(BUILD)/crossings
+	signoff sim crossings/placo-crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 0 -j 2 --out $(BUILD)/crossings/signoff > $(BUILD)/crossings/sim.log 2>&1; \
+	status=$$?; \
+	cat $(BUILD)/crossings/sim.log; \
+	{ date -u +'%Y-%m-%d %H:%M UTC'; \
+	  grep -H -E '^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+ *$$' $(BUILD)/crossings/signoff/spec/*/*/*.log \
+	  | sed 's|^$(BUILD)/crossings/signoff/spec/||; s|/[a-z]*\.log:| |; s|/| |'; } > $(BUILD)/crossings/figures.txt; \
+	exit $$status
+
+# power-down current long after the ramp at fast_hot, outside CI (about 40 CPU-minutes a run)
+# precharge=0 repeats the pd bench from the ramp, and precharge=1 starts both drains at the
+# voltage where their output pair's off currents balance, which the ramp alone reaches only
+# after tens of microseconds.
+.PHONY: pd-settle
+pd-settle: rtl
+	signoff sim benches/long/pd_settle.toml pd_settle --corner fast_hot --at precharge=0,1 \
+		-j 2 --out $(BUILD)/pd-settle
+
 tables:
 	$(PYTHON) scripts/device_tables.py
+
+# committed plots
+plots: layout
+	$(PYTHON_EXE) scripts/layout_plot.py $(BUILD)/layout/core.gds doc/core_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -8,35 +8,38 @@
 * GP chain, rails VDD and VSSP
 
 * enable, enp = EN and not PARK
-XPENBN enbp EN VSSP VSSP sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPENBN enbp EN VSSP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPENBP enbp EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPENN1 enp enbp VSSP VSSP sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPENN2 enp PARK VSSP VSSP sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPENN1 enp enbp VSSP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPENN2 enp PARK VSSP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPENP1 pmid enbp VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPENP2 enp PARK pmid VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * stage 1, p1 = not(IN and enp)
-XP1N1 p1 IN pstack VSSP sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XP1N2 pstack enp VSSP VSSP sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XP1N1 p1 IN pstack VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XP1N2 pstack enp VSSP VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XP1P1 p1 IN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XP1P2 p1 enp VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * stage 2
-* The pull-up is half the usual width, so GP falls (output PMOS on) about 7 ps after GN falls.
-* Each 0.05u here moves it by about 3 ps at slow_cold.
-XP2N p2 p1 VSSP VSSP sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XP2P p2 p1 VDD VDD sg13_lv_pmos w=2.95u l=0.13u ng=1 as=1.003p ad=1.003p ps=6.58u pd=6.58u
+* Both devices were set on the extracted core, whose wiring slows the GN chain more than the
+* GP chain. The pull-up sets how far GP's fall (output PMOS on) trails GN's fall, and the
+* pull-down how far GP's rise leads GN's rise. A narrower pull-up lengthens the first, and a
+* narrower pull-down shortens the second, by about 3 ps per 0.1u at typ and up to four times
+* that at slow_cold.
+XP2N p2 p1 VSSP VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XP2P p2 p1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * taper
 * Stage 3 is balanced 1:1 so the IN-rise and IN-fall paths take the same time and the drain
 * duty cycle stays near 50%.
-XP3N p3 p2 VSSP VSSP sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+XP3N p3 p2 VSSP VSS sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
 XP3P p3 p2 VDD VDD sg13_lv_pmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
-XP4N p4 p3 VSSP VSSP sg13_lv_nmos w=52u l=0.13u ng=14 as=10.99p ad=9.88p ps=65.35u pd=57.32u
+XP4N p4 p3 VSSP VSS sg13_lv_nmos w=52u l=0.13u ng=14 as=10.99p ad=9.88p ps=65.35u pd=57.32u
 XP4P p4 p3 VDD VDD sg13_lv_pmos w=128u l=0.13u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u
 
 * last stage, strong both ways, about 50 ps 20-80% edges on GP at slow_cold
-XP5N GP p4 VSSP VSSP sg13_lv_nmos w=180u l=0.13u ng=46 as=35.37p ad=34.2p ps=205.9u pd=197.5u
+XP5N GP p4 VSSP VSS sg13_lv_nmos w=180u l=0.13u ng=46 as=35.37p ad=34.2p ps=205.9u pd=197.5u
 XP5P GP p4 VDD VDD sg13_lv_pmos w=280u l=0.13u ng=70 as=54.4p ad=53.2p ps=315.2u pd=306.6u
 
 * GN chain, rails VDDN and VSS

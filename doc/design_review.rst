@@ -102,3 +102,45 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - serious
      - PD sets a park flop asynchronously, the sleep entry runs from that flop, and it is cleared only after the clamps have asserted. Wake-up starts only from the sleep state.
      - Rows ``pd_pulse_high`` and ``pd_pulse_low`` (``pdpulse`` bench, 12 ns PD pulse at full output, fast_hot). A pulse-width sweep in the sequencer testbench is later work.
+
+The first cut on transistors was then read as a design review of its own (findings 19 to 24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - The 90-degree null misses its row by about 9 dB of systematic depth. The residual is about Ron_eff·Bc, so the null is set by the pair's on-resistance with its gate edges and the driver switch drop at slow_cold.
+     - serious
+     - None in this step. Three attempts are recorded in the design notes and the row stays pending until the specification is built, after which the trade between pair width, Zm, drive stiffness and switch drop is reviewed as an architecture change. The pair's and the drivers' sizes live only in the block netlists, which the layout script reads, so a resize redraws the core without editing the script.
+     - Row ``null_90deg`` (pending) and the stretch row ``null_systematic``.
+   * - 20
+     - The driver power switches cut the output gates' swing at slow_cold (GN reaches 0.93 V, GP stays 0.06 V above ground), so the pair runs about 10% above its table Ron.
+     - minor
+     - Printed and costed; part of the study of finding 19.
+     - The settled gate levels and the Ron they cost, printed by the ``branch`` bench (see the design notes).
+   * - 21
+     - The sleep current was read 300 to 400 ns after a rail ramp, while large nodes still charged through leakage.
+     - minor
+     - The ``pd`` bench averages a second, later window as well and keeps the larger; a long run outside CI shows where the current settles.
+     - Row ``pd_current``; the long run in the design notes.
+   * - 22
+     - With the phases running in sleep, the receiver's parked input node swings to 1.97 V at fast_hot, beyond the rail of a thin-oxide gate.
+     - serious
+     - Mended in the receiver (see the design notes), held by project rows.
+     - The receiver input rows of ``signoff/placo.toml`` and ``pd_current``.
+   * - 23
+     - The falling-edge dead time is 0.3 ps at fast_hot, so mismatch makes it negative in some samples.
+     - minor
+     - Each branch's dead times and overlap charge are printed over 40 samples at fast_hot and slow_cold and their spread recorded.
+     - The stretch rows of the ``branch`` bench with 40 samples; the efficiency rows at fast_hot.
+   * - 24
+     - The drivers draw 41% of the supply at typical, and no row binds total efficiency.
+     - minor
+     - The datasheet will give total efficiency beside drain efficiency, and the study of finding 19 counts driver power as a cost of every pair width.
+     - ``ptot0_mw`` and ``pdd0_mw`` of the ``outphase`` bench.
