@@ -147,6 +147,81 @@ Three attempts are recorded so far:
 
 The third attempt was run as a copy of the null deck outside sign-off (``build/work-scale``, not committed). It was not adopted, because it still misses the row and it costs about 50% more sleep leakage in the output stages, which puts ``pd_current`` near its 10 µA limit, and more switching loss at 60 degrees. With ideal gate drive (20 ps edges, no dead time) the null at slow_cold is 25.3 dB with the present pair and 29.6 dB with the pair doubled, so the output pair's resistance and the drain edge rate together set the floor at 1.0 V, slow and cold. A way out that keeps the sleep current is the next step for this row: a lower-resistance pair whose leakage is cut in sleep, or a correction of the angle-dependent edge shift.
 
+The drawn core
+--------------
+
+``core`` is the one drawn cell so far. It holds both branches' drivers and output pairs with the four gate clamps, and everything else stays schematic at the level of ``placo``: the receivers, ``pd_ctl`` with the driver power switches and their decoupling, and the combiner. Each pair has its own supply and ground ports (VDDPA1, VSSPA1 and so on), joined to VDDPA and VSS at the top level through 20 mΩ of estimated strap, so a bench can read each pair's channel currents at the ports. The NMOS bodies stay on VSS with the substrate. In the first schematic the GP chains' NMOS had their bodies on the switched footer rail, which a p-substrate cannot do. LVS found it, and those bodies are on VSS now.
+
+``layout/core.py`` draws the cell with gdstk. The kit's MOS, tap and rsil PCells are made one at a time by ``layout/pcells.py`` in the kit's KLayout Python and placed as they are, and the script adds the gate contacts, the straps and every wire. The device sizes are read from ``circuits/drv.sp``, ``circuits/pa_stage.sp`` and ``circuits/core.sp``, so a resize of the pair or the drivers redraws the layout with no change to the script. ``make layout`` builds ``build/layout/core.gds`` and the netlist that the benches simulate, and ``make plots`` redraws the picture below.
+
+.. image:: core_layout.png
+   :width: 600
+
+Floorplan
+   Branch 1 lies left of the centre line and branch 2 is its mirror image, renamed. Each output pair sits at its outer edge, PMOS rows above the middle and NMOS rows below. Each branch's GP and GN chains, stages 1 to 4, are columns beside the pair, the GP chain growing up from the middle and the GN chain down, with their inputs (IN, EN, PARK) on metal-4 tracks along the middle. The last stages of both branches sit on the centre line, above the GP chains and below the GN chains. Each is split into halves in four rows in the order A B B A (A the leading branch), every row placing its NMOS and PMOS half at the same x, so a gradient in x or y shifts both branches' last stages alike. Branch 1 connects to these rows on their left and branch 2 on their right.
+
+Where the mirror symmetry breaks
+   The A B B A rows are shared, so the strap that brings VSSP2 to the GP chains' last-stage rows runs across the centre line, and so does the one for VDDN1 below. The two branches' input and output collectors of these rows are mirror images. In the extracted netlist the two branches' nets differ by at most 4.5 fF (GN, 122 against 126 fF), from the collectors of those shared rows, and the two branches' dead times by under 1 ps at typical (``branch`` bench).
+
+Output pair and its straps
+   Each pair is four PMOS rows of 42 or 43 fingers and two NMOS rows of 44, with 4 µm fingers at 0.51 µm pitch and shared drains. In every row, source and drain stripes join on metal-2 bands, and metal-3 straps run across all rows at 1.2 µm pitch: drain straps of 0.8 µm and source straps of 0.6 µm. The drain straps meet a metal-4 plate between the PMOS and NMOS rows (port D1), and the source straps meet metal-4 plates above and below (VDDPA1, VSSPA1). At typical the PMOS delivers about 6.5 mA on average per branch (``ppa0_mw`` of ``outphase``), about 20 mA peak, so each drain strap carries about 1 mA rms, 1.2 mA/µm. The kit's current-density limits are in its process specification, which was not read here, so electromigration is not checked. Well taps run in strips above and below the PMOS rows, substrate taps in a strip below the NMOS rows, and the gate clamps sit beside those strips.
+
+Drivers
+   Every chain stage is one row, NMOS left and PMOS right of the column's centre, gates joined on metal 2 below the active and drains on metal 2 in its upper half. Metal-3 jumpers join each stage's drains to the next stage's gates, and the source bands run to metal-3 rails at the column's edges, with taps under the rails. The enable gates of stage 1 are single devices joined by metal-4 tracks. The GN chain's 127 Ω rsil stands upright beside its second stage.
+
+Checks
+   ``signoff run signoff/core.toml`` runs the kit's KLayout DRC, LVS against ``circuits/core.sp`` and the extraction. Its one row, ``branch_ron``, holds the leading pair's on-resistance at 10 mA with its own driver's gate levels at or under 5.5 Ω (the architecture's limit) at typ, slow_cold and fast_hot, from the ``branch`` bench on the extracted core. The planted layout fault (``tests/faults/strap_vias_short.patch``) stops the strap vias one row short, which leaves the top PMOS row's drains and sources unconnected, and LVS must fail on it.
+
+Extraction and simulation time
+   Magic extracts every gate finger as its own transistor, 1196 in all, with 366 coupling capacitors. One ``outphase`` run at typ on that flat netlist had not finished after 30 minutes of wall time (25.5 CPU-minutes, with the machine shared; ``signoff sim`` with the core's ``layout`` key set, 2026-12-20), against about 3.5 CPU-minutes on the schematic. ``layout/merge.py`` merges the fingers of each device back into one instance with the summed width and ``ng`` set, keeping every capacitor, which leaves 80 transistors. The netlist has no wiring resistance, so parallel fingers on the same nets are exactly one device. The merged netlist is what both configurations simulate (their ``extracted`` key), and signoff checks that it matches the schematic and holds Magic's capacitance. ``outphase`` at typ on it takes 7.1 CPU-minutes.
+
+What the extraction adds
+   The wiring adds 0.26 pF to each drain (``cd1_pf`` of the ``branch`` bench, 0.80 pF against 0.53 pF on the schematic), mostly between the drain and source stripes and straps of the pair itself, and 180 fF to GP, 122 fF to GN, 89 fF to the GP chain's stage-4 output and 70 fF to the GN chain's. The schematic's estimates were 55 fF on each drain and 40 fF on each gate. The combiner was tuned for 0.60 pF of drain capacitance and was not retuned, and the rows still hold (table below).
+
+.. list-table:: Schematic against extracted core, ``outphase`` bench with the combiner (``signoff sim`` at each corner, 2026-12-20)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Pout at 0 degrees (dBm), schematic / extracted
+     - 10.25 / 10.25
+     - 8.64 / 8.59
+     - 8.55 / 8.50
+     - 10.68 / 10.67
+   * - Drain efficiency at 0 degrees (%)
+     - 67.4 / 66.0
+     - 65.8 / 64.6
+     - 64.8 / 63.6
+     - 65.8 / 64.1
+   * - Drain efficiency at 60 degrees (%)
+     - 44.8 / 42.6
+     - 49.3 / 47.1
+     - 48.8 / 46.7
+     - 40.5 / 38.2
+   * - Back-off at 60 degrees (dB)
+     - 5.60 / 5.60
+     - 5.23 / 5.21
+     - 5.17 / 5.15
+     - 5.68 / 5.68
+   * - Driver power, both branches (mW), extracted
+     - 12.3
+     - 7.9
+     - 7.7
+     - 16.1
+   * - Dead time, drain rising / falling, branch 1 (ps), extracted
+     - 9.6 / 6.9
+     - 12.3 / 15.0
+     - 14.2 / 22.5
+     - 5.3 / 2.3
+
+The schematic figures are from the first cut's full sign-off run (commit 2e911de, with estimated wire loads), and the extracted ones from ``signoff sim`` of the ``outphase`` bench with the core's ``layout`` and ``extracted`` keys set and the stage-2 sizes below. On the schematic the drivers took 10.9 mW at typ after the restructure.
+
+Dead time on the extracted core
+   The first extracted run gave −12.0 ps and +14.8 ps of dead time at typ (``branch`` bench), against +10.8 ps and +0.6 ps on the schematic, because the wiring slows the GN chain about 18 ps more than the GP chain. The GP chain's second stage was narrowed to move its two edges back (pull-up 2.95 to 2.4 µm, pull-down 3.0 to 2.5 µm), which gives 9.7 / 7.0 ps at typ, 10.4 / 13.9 ps at slow_cold and 5.6 / 2.4 ps at fast_hot on the ``branch`` bench.
+
 Simulation time
 ---------------
 

@@ -10,7 +10,7 @@ import klayout.lay as lay
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 
-def main(gds, png, width=1200, height=1050):
+def main(gds, png, width=900, height=800):
     view = lay.LayoutView()
     view.load_layout(gds, 0)
     view.load_layer_props(KIT)
