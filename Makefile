@@ -69,18 +69,21 @@ crossings: all
 	status=$$?; \
 	cat $(BUILD)/crossings/sim.log; \
 	{ date -u +'%Y-%m-%d %H:%M UTC'; \
-	  grep -H -E '^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+ *$$' $(BUILD)/crossings/signoff/spec/*/*/*.log \
-	  | sed 's|^$(BUILD)/crossings/signoff/spec/||; s|/[a-z]*\.log:| |; s|/| |'; } > $(BUILD)/crossings/figures.txt; \
+	  grep -H -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+( +(from|at)=.*)? *$$' \
+	    $(BUILD)/crossings/signoff/spec/*/*/*.log \
+	  | sed 's|^$(BUILD)/crossings/signoff/spec/||; s|/[a-z]*\.log:| |; s|/| |; s| *= *| = |; s| *$$||'; \
+	} > $(BUILD)/crossings/figures.txt; \
 	exit $$status
 
 # power-down current long after the ramp at fast_hot, outside CI (about 40 CPU-minutes a run)
-# precharge=0 repeats the pd bench from the ramp, and precharge=1 starts both drains at the
-# voltage where their output pair's off currents balance, which the ramp alone reaches only
-# after tens of microseconds.
+# precharge=0 repeats the pd bench from the ramp, and precharge=1 starts the drains and the
+# switched rails at the voltages where their leakage balances, which the ramp alone reaches only
+# after tens of microseconds. The schematic is used because the balance fixture instantiates
+# drv and pa_stage, which the merged extraction of core does not keep.
 .PHONY: pd-settle
 pd-settle: rtl
 	signoff sim benches/long/pd_settle.toml pd_settle --corner fast_hot --at precharge=0,1 \
-		-j 2 --out $(BUILD)/pd-settle
+		--schematic -j 2 --out $(BUILD)/pd-settle
 
 tables:
 	$(PYTHON) scripts/device_tables.py

@@ -1,150 +1,285 @@
-* branch: drv and pa_stage with power switches at 800 MHz
+* branch: both branches of core with their driver switches at 800 MHz, each into a DC-blocked 40 ohm load
 
 * supplies
-VPA vddpa 0 {vdd}
+* Each pair has its own supply and ground source, which carry the currents of its PMOS (-i(VPA1))
+* and NMOS (i(VGA1)).
+VPA1 vddpa1 0 {vdd}
+VGA1 vsspa1 0 0
+VPA2 vddpa2 0 {vdd}
+VGA2 vsspa2 0 0
 VDRV vdd 0 {vdd}
 VRX vrx 0 {vdd}
+
+* controls as the sequencer sets them while running
 VEN en 0 {vdd}
 VPARK park 0 0
+VCLAMP clampp 0 0
+VHON hon 0 0
+VFON fon 0 {vdd}
 
-* receiver stand-in: last inverter of rx fed from 50 ohm with 40 ps edges
-VSRC src 0 PWL(0 0 0.585n 0 0.625n {vdd} 1.21n {vdd} 1.25n 0) r=0 td=0.2n
-RSRC src sin 50
-XRXN in sin 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XRXP in sin vrx vrx sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* receiver stand-ins: last inverter of rx fed from 50 ohm with 40 ps edges
+* VHOLD is 0 while running. It lifts the source to vdd for the static measurements, where the
+* source sits at its t = 0 level, so both inputs go low.
+VSRC src0 0 PWL(0 0 0.585n 0 0.625n {vdd} 1.21n {vdd} 1.25n 0) r=0 td=0.2n
+VHOLD src src0 0
+RSRC1 src sin1 50
+XRXN1 in1 sin1 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XRXP1 in1 sin1 vrx vrx sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+RSRC2 src sin2 50
+XRXN2 in2 sin2 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XRXP2 in2 sin2 vrx vrx sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* switched rails as in pd_ctl, one header and one footer per branch, held on
-XHDR vddn 0 vdd vdd sg13_lv_pmos w=120u l=0.2u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u
-XFTR vssp vdd 0 0 sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XCDN1 vddn 0 cap_cmim w=66u l=66u
-XCDN2 vddn 0 cap_cmim w=66u l=66u
-XCDN3 vddn 0 cap_cmim w=66u l=66u
-XCDP1 vdd vssp cap_cmim w=66u l=66u
-XCDP2 vdd vssp cap_cmim w=66u l=66u
-XCDP3 vdd vssp cap_cmim w=66u l=66u
+* driver switches and decoupling as in pd_ctl
+* The 0 V sources at each header and footer give each branch's driver current. For the static
+* Ron they move the switched rails, and so the static gate levels, to the levels measured.
+VSH1 vdd hsrc1 0
+XHDR1 vddn1 hon hsrc1 hsrc1 sg13_lv_pmos w=120u l=0.2u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u
+VSF1 fsrc1 0 0
+XFTR1 vssp1 fon fsrc1 0 sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XCDN1A vddn1 0 cap_cmim w=66u l=66u
+XCDN1B vddn1 0 cap_cmim w=66u l=66u
+XCDN1C vddn1 0 cap_cmim w=66u l=66u
+XCDP1A vdd vssp1 cap_cmim w=66u l=66u
+XCDP1B vdd vssp1 cap_cmim w=66u l=66u
+XCDP1C vdd vssp1 cap_cmim w=66u l=66u
 
-XDRV in en park gp gn vdd vddn vssp 0 drv
-XPA gp gn d vddpa 0 pa_stage
+VSH2 vdd hsrc2 0
+XHDR2 vddn2 hon hsrc2 hsrc2 sg13_lv_pmos w=120u l=0.2u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u
+VSF2 fsrc2 0 0
+XFTR2 vssp2 fon fsrc2 0 sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XCDN2A vddn2 0 cap_cmim w=66u l=66u
+XCDN2B vddn2 0 cap_cmim w=66u l=66u
+XCDN2C vddn2 0 cap_cmim w=66u l=66u
+XCDP2A vdd vssp2 cap_cmim w=66u l=66u
+XCDP2B vdd vssp2 cap_cmim w=66u l=66u
+XCDP2C vdd vssp2 cap_cmim w=66u l=66u
 
-* wire loads as estimated in core, and the released gate clamps of pd_ctl
-CWGP gp 0 40f
-CWGN gn 0 40f
-CWD d 0 55f
-XGPC gp vdd vddpa vddpa sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XGNC gn 0 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDUT in1 in2 en park clampp d1 d2 vddpa1 vsspa1 vddpa2 vsspa2 vdd vddn1 vssp1 vddn2 vssp2 0 core
 
-* combiner stand-in: DC-blocked 40 ohm, the shunt inductor stays in the combiner
-XCBLK d dblk cap_cmim w=57.7u l=57.7u
-RLOAD dblk 0 40
+* combiner stand-ins: DC-blocked 40 ohm, the shunt inductors stay in the combiner
+XCBLK1 d1 dblk1 cap_cmim w=57.7u l=57.7u
+RLOAD1 dblk1 0 40
+XCBLK2 d2 dblk2 cap_cmim w=57.7u l=57.7u
+RLOAD2 dblk2 0 40
 
-* drain charge 0 to vdd with both devices off
-VCDSUP cdsup 0 {vdd}
-VCDRAMP dcd 0 PWL(0 0 0.2n 0 0.7n {vdd})
-XCD cdsup 0 dcd cdsup 0 pa_stage
-
-* on-resistance at 10 mA, each device alone
-VRONSUP ronsup 0 {vdd}
-IRN 0 dron_n 10m
-XRN ronsup ronsup dron_n ronsup 0 pa_stage
-IRP dron_p 0 10m
-XRP 0 0 dron_p ronsup 0 pa_stage
-
-* sleep leakage: switches off, EN low, gates held by ideal clamps
-VSLP vdds 0 {vdd}
-VCLP gpcl 0 {vdd}
-XHDRS vddns vdds vdds vdds sg13_lv_pmos w=120u l=0.2u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u
-XFTRS vssps 0 0 0 sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XDRVS 0 0 0 gpcl 0 vdds vddns vssps 0 drv
+* drain probes, idle while running
+* IRON forces 10 mA for the on-resistance. VCD ramps the drain 0 to vdd for the charge-equivalent
+* Cd once RCD is shorted and the load opened.
+IRON1 0 d1 0
+IRON2 0 d2 0
+VCD1 dcd1 0 PWL(0 0 0.2n 0 0.7n {vdd})
+VCD2 dcd2 0 PWL(0 0 0.2n 0 0.7n {vdd})
+RCD1 dcd1 d1 1T
+RCD2 dcd2 d2 1T
 
 .control
 set num_threads=1
-op
-let ileak = -(i(VSLP) + i(VCLP))
-let ileak_ua = ileak * 1e6
-print ileak_ua
 
-save v(vdd) v(in) v(gp) v(gn) v(d) v(vddn) v(vssp) i(VPA) i(VDRV) i(VCDRAMP) v(dron_n) v(dron_p)
-save @n.xpa.xmn.nsg13_lv_nmos[ids] @n.xpa.xmp.nsg13_lv_pmos[ids]
+* running, both branches in phase
+save v(vdd) v(in1) v(in2) v(d1) v(d2) v(xdut.gp1) v(xdut.gn1) v(xdut.gp2) v(xdut.gn2)
+save v(vddn1) v(vssp1) v(vddn2) v(vssp2) v(vddpa1) v(vsspa1) v(vddpa2) v(vsspa2)
+save i(VPA1) i(VGA1) i(VPA2) i(VGA2) i(VSH1) i(VSF1) i(VSH2) i(VSF2) i(VCD1) i(VCD2)
 tran 1p 12.7n
 
-meas tran vddv find v(vdd) at=1n
+meas tran vddv find v(vdd) at=1n > /dev/null
 let half = vddv / 2
-let period = 1.25e-9
-meas tran tin_r when v(in)=$&half rise=1 td=7n
-meas tran tin_f when v(in)=$&half fall=1 td=$&tin_r
-let t_end = tin_r + 4 * period
-
-* gate edges around one rising and one falling drain edge
-meas tran tgn_f when v(gn)=$&half fall=1 td=$&tin_r
-meas tran tgp_f when v(gp)=$&half fall=1 td=$&tin_r
-meas tran tgp_r when v(gp)=$&half rise=1 td=$&tin_f
-meas tran tgn_r when v(gn)=$&half rise=1 td=$&tin_f
-meas tran td_r when v(d)=$&half rise=1 td=$&tin_r
-meas tran td_f when v(d)=$&half fall=1 td=$&tin_f
-let dead_rise_ps = (tgp_f - tgn_f) * 1e12
-let dead_fall_ps = (tgn_r - tgp_r) * 1e12
-let tpd_rise_ps = (td_r - tin_r) * 1e12
-let tpd_fall_ps = (td_f - tin_f) * 1e12
-let tpd_ps = (tpd_rise_ps + tpd_fall_ps) / 2
-
-* gate edges, 20 to 80 percent, turn-on and turn-off of each output device
 let lo = 0.2 * vddv
 let hi = 0.8 * vddv
-meas tran gpf80 when v(gp)=$&hi fall=1 td=$&tin_r
-meas tran gpf20 when v(gp)=$&lo fall=1 td=$&tin_r
-meas tran gnr20 when v(gn)=$&lo rise=1 td=$&tin_f
-meas tran gnr80 when v(gn)=$&hi rise=1 td=$&tin_f
-meas tran gpr20 when v(gp)=$&lo rise=1 td=$&tin_f
-meas tran gpr80 when v(gp)=$&hi rise=1 td=$&tin_f
-meas tran gnf80 when v(gn)=$&hi fall=1 td=$&tin_r
-meas tran gnf20 when v(gn)=$&lo fall=1 td=$&tin_r
-let gp_on_ps = (gpf20 - gpf80) * 1e12
-let gn_on_ps = (gnr80 - gnr20) * 1e12
-let gp_off_ps = (gpr80 - gpr20) * 1e12
-let gn_off_ps = (gnf20 - gnf80) * 1e12
+let period = 1.25e-9
+set supply = "$&vddv"
 
-* drain edges, 20 to 80 percent
-meas tran d20r when v(d)=$&lo rise=1 td=$&tin_r
-meas tran d80r when v(d)=$&hi rise=1 td=$&tin_r
-meas tran d80f when v(d)=$&hi fall=1 td=$&tin_f
-meas tran d20f when v(d)=$&lo fall=1 td=$&tin_f
-let d_rise_ps = (d80r - d20r) * 1e12
-let d_fall_ps = (d20f - d80f) * 1e12
+foreach b 1 2
+  meas tran tin_r{$b} when v(in$b)=$&half rise=1 td=7n > /dev/null
+  let t_rise = tin_r{$b}
+  meas tran tin_f{$b} when v(in$b)=$&half fall=1 td=$&t_rise > /dev/null
+  let t_fall = tin_f{$b}
+  let t_end = t_rise + 4 * period
 
-* overlap charge: current through both output channels at once
-let in_ch = @n.xpa.xmn.nsg13_lv_nmos[ids]
-let ip_ch = @n.xpa.xmp.nsg13_lv_pmos[ids]
-let in_pos = (in_ch + abs(in_ch)) / 2
-let ip_pos = (ip_ch + abs(ip_ch)) / 2
-let iovl = (in_pos + ip_pos - abs(in_pos - ip_pos)) / 2
-meas tran qovl integ iovl from=$&tin_r to=$&t_end
-let qovl_fc = qovl / 4 * 1e15
+  * gate edges around one rising and one falling drain edge
+  meas tran tgn_f{$b} when v(xdut.gn$b)=$&half fall=1 td=$&t_rise > /dev/null
+  meas tran tgp_f{$b} when v(xdut.gp$b)=$&half fall=1 td=$&t_rise > /dev/null
+  meas tran tgp_r{$b} when v(xdut.gp$b)=$&half rise=1 td=$&t_fall > /dev/null
+  meas tran tgn_r{$b} when v(xdut.gn$b)=$&half rise=1 td=$&t_fall > /dev/null
+  meas tran td_r{$b} when v(d$b)=$&half rise=1 td=$&t_rise > /dev/null
+  meas tran td_f{$b} when v(d$b)=$&half fall=1 td=$&t_fall > /dev/null
+  let dead{$b}_rise_ps = (tgp_f{$b} - tgn_f{$b}) * 1e12
+  let dead{$b}_fall_ps = (tgn_r{$b} - tgp_r{$b}) * 1e12
+  let tpd{$b}_rise_ps = (td_r{$b} - tin_r{$b}) * 1e12
+  let tpd{$b}_fall_ps = (td_f{$b} - tin_f{$b}) * 1e12
+  let tpd{$b}_ps = (tpd{$b}_rise_ps + tpd{$b}_fall_ps) / 2
+  let gp_fall = tgp_f{$b}
+  let gp_rise = tgp_r{$b}
+  let gn_fall = tgn_f{$b}
+  let gn_rise = tgn_r{$b}
 
-* powers over four whole periods
-meas tran ipa avg i(VPA) from=$&tin_r to=$&t_end
-meas tran idrv avg i(VDRV) from=$&tin_r to=$&t_end
-let pdd_mw = -ipa * vddv * 1e3
-let pdrv_mw = -idrv * vddv * 1e3
+  * gate edges, 20 to 80 percent
+  meas tran gpf80{$b} when v(xdut.gp$b)=$&hi fall=1 td=$&t_rise > /dev/null
+  meas tran gpf20{$b} when v(xdut.gp$b)=$&lo fall=1 td=$&t_rise > /dev/null
+  meas tran gnr20{$b} when v(xdut.gn$b)=$&lo rise=1 td=$&t_fall > /dev/null
+  meas tran gnr80{$b} when v(xdut.gn$b)=$&hi rise=1 td=$&t_fall > /dev/null
+  meas tran gpr20{$b} when v(xdut.gp$b)=$&lo rise=1 td=$&t_fall > /dev/null
+  meas tran gpr80{$b} when v(xdut.gp$b)=$&hi rise=1 td=$&t_fall > /dev/null
+  meas tran gnf80{$b} when v(xdut.gn$b)=$&hi fall=1 td=$&t_rise > /dev/null
+  meas tran gnf20{$b} when v(xdut.gn$b)=$&lo fall=1 td=$&t_rise > /dev/null
+  let gp{$b}_on_ps = (gpf20{$b} - gpf80{$b}) * 1e12
+  let gn{$b}_on_ps = (gnr80{$b} - gnr20{$b}) * 1e12
+  let gp{$b}_off_ps = (gpr80{$b} - gpr20{$b}) * 1e12
+  let gn{$b}_off_ps = (gnf20{$b} - gnf80{$b}) * 1e12
 
-* switched rails
-meas tran vddn_min min v(vddn) from=$&tin_r to=$&t_end
-meas tran vssp_max max v(vssp) from=$&tin_r to=$&t_end
-let vddn_drop_mv = (vddv - vddn_min) * 1e3
-let vssp_rise_mv = vssp_max * 1e3
+  * gate levels, each the mean over the middle half of its plateau
+  * This keeps clear of the edges and of the kick that the last stage's input couples onto the gate
+  * just before it switches. At slow_cold the rails are still recovering through the plateau.
+  meas tran tgp_f2{$b} when v(xdut.gp$b)=$&half fall=1 td=$&gp_rise > /dev/null
+  meas tran tgn_f2{$b} when v(xdut.gn$b)=$&half fall=1 td=$&gn_rise > /dev/null
+  let from = gp_fall + (gp_rise - gp_fall) / 4
+  let to = gp_rise - (gp_rise - gp_fall) / 4
+  meas tran gp{$b}_low_v avg v(xdut.gp$b) from=$&from to=$&to > /dev/null
+  let from = gn_fall + (gn_rise - gn_fall) / 4
+  let to = gn_rise - (gn_rise - gn_fall) / 4
+  meas tran gn{$b}_low_v avg v(xdut.gn$b) from=$&from to=$&to > /dev/null
+  let gp_next = tgp_f2{$b}
+  let from = gp_rise + (gp_next - gp_rise) / 4
+  let to = gp_next - (gp_next - gp_rise) / 4
+  meas tran gp{$b}_high_v avg v(xdut.gp$b) from=$&from to=$&to > /dev/null
+  let gn_next = tgn_f2{$b}
+  let from = gn_rise + (gn_next - gn_rise) / 4
+  let to = gn_next - (gn_next - gn_rise) / 4
+  meas tran gn{$b}_high_v avg v(xdut.gn$b) from=$&from to=$&to > /dev/null
 
-* drain capacitance and on-resistance
-meas tran qcd integ i(VCDRAMP) from=0.1n to=1n
-let cd_pf = abs(qcd) / vddv * 1e12
-let esw_pj = cd_pf * vddv * vddv
-meas tran vrn find v(dron_n) at=1n
-meas tran vrp find v(dron_p) at=1n
-let ron_n_ohm = vrn / 10m
-let ron_p_ohm = (vddv - vrp) / 10m
-let ron_ohm = (ron_n_ohm + ron_p_ohm) / 2
+  * drain edges, 20 to 80 percent
+  meas tran d20r{$b} when v(d$b)=$&lo rise=1 td=$&t_rise > /dev/null
+  meas tran d80r{$b} when v(d$b)=$&hi rise=1 td=$&t_rise > /dev/null
+  meas tran d80f{$b} when v(d$b)=$&hi fall=1 td=$&t_fall > /dev/null
+  meas tran d20f{$b} when v(d$b)=$&lo fall=1 td=$&t_fall > /dev/null
+  let d{$b}_rise_ps = (d80r{$b} - d20r{$b}) * 1e12
+  let d{$b}_fall_ps = (d20f{$b} - d80f{$b}) * 1e12
 
-print dead_rise_ps dead_fall_ps qovl_fc cd_pf esw_pj ron_ohm ron_n_ohm ron_p_ohm
-print gp_on_ps gn_on_ps gp_off_ps gn_off_ps
-print pdd_mw pdrv_mw tpd_ps tpd_rise_ps tpd_fall_ps d_rise_ps d_fall_ps vddn_drop_mv vssp_rise_mv
+  * overlap charge, the smaller positive part of the pair's two port currents
+  * The ports also carry the displacement current of each device's gate-source capacitance and,
+  * once extracted, of the straps' wiring, so this is not the channel overlap. On the schematic it
+  * reads high at the slow corners and low at fast_hot against the channel currents.
+  let in_ch{$b} = i(VGA$b)
+  let ip_ch{$b} = -i(VPA$b)
+  let in_pos{$b} = (in_ch{$b} + abs(in_ch{$b})) / 2
+  let ip_pos{$b} = (ip_ch{$b} + abs(ip_ch{$b})) / 2
+  let iovl{$b} = (in_pos{$b} + ip_pos{$b} - abs(in_pos{$b} - ip_pos{$b})) / 2
+  meas tran qovl{$b} integ iovl{$b} from=$&t_rise to=$&t_end > /dev/null
+  let qovl{$b}_fc = qovl{$b} / 4 * 1e15
+
+  * powers over four whole periods
+  meas tran ipa{$b} avg i(VPA$b) from=$&t_rise to=$&t_end > /dev/null
+  meas tran ihdr{$b} avg i(VSH$b) from=$&t_rise to=$&t_end > /dev/null
+  meas tran iftr{$b} avg i(VSF$b) from=$&t_rise to=$&t_end > /dev/null
+  let pdd{$b}_mw = -ipa{$b} * vddv * 1e3
+  let pdrv{$b}_mw = (ihdr{$b} + iftr{$b}) * vddv * 1e3
+
+  * switched rails
+  meas tran vddn_min{$b} min v(vddn$b) from=$&t_rise to=$&t_end > /dev/null
+  meas tran vssp_max{$b} max v(vssp$b) from=$&t_rise to=$&t_end > /dev/null
+  let vddn{$b}_drop_mv = (vddv - vddn_min{$b}) * 1e3
+  let vssp{$b}_rise_mv = vssp_max{$b} * 1e3
+end
+
+let dead_rise_ps = dead1_rise_ps
+print dead_rise_ps
+print dead1_rise_ps dead1_fall_ps qovl1_fc gp1_on_ps gn1_on_ps gp1_off_ps gn1_off_ps
+print gp1_low_v gp1_high_v gn1_low_v gn1_high_v
+print pdd1_mw pdrv1_mw tpd1_ps tpd1_rise_ps tpd1_fall_ps d1_rise_ps d1_fall_ps vddn1_drop_mv vssp1_rise_mv
+print dead2_rise_ps dead2_fall_ps qovl2_fc gp2_on_ps gn2_on_ps gp2_off_ps gn2_off_ps
+print gp2_low_v gp2_high_v gn2_low_v gn2_high_v
+print pdd2_mw pdrv2_mw tpd2_ps tpd2_rise_ps tpd2_fall_ps d2_rise_ps d2_fall_ps vddn2_drop_mv vssp2_rise_mv
+let header_shift1 = vddv - gn1_high_v
+let header_shift2 = vddv - gn2_high_v
+set header_shift1 = "$&header_shift1"
+set header_shift2 = "$&header_shift2"
+set footer_shift1 = "$&gp1_low_v"
+set footer_shift2 = "$&gp2_low_v"
+
+* on-resistance at 10 mA, inputs held high and then low, gates at the full rail
+alter IRON1 dc = -10m
+alter IRON2 dc = -10m
+op
+let ron1_p_ohm = (v(vddpa1) - v(d1)) / 10m
+let ron2_p_ohm = (v(vddpa2) - v(d2)) / 10m
+set rail1_p = "$&ron1_p_ohm"
+set rail2_p = "$&ron2_p_ohm"
+
+alter VHOLD dc = $supply
+alter IRON1 dc = 10m
+alter IRON2 dc = 10m
+op
+let ron1_n_ohm = (v(d1) - v(vsspa1)) / 10m
+let ron2_n_ohm = (v(d2) - v(vsspa2)) / 10m
+let ron1_p_ohm = $rail1_p
+let ron2_p_ohm = $rail2_p
+let ron1_ohm = (ron1_n_ohm + ron1_p_ohm) / 2
+let ron2_ohm = (ron2_n_ohm + ron2_p_ohm) / 2
+print ron1_ohm ron1_n_ohm ron1_p_ohm ron2_ohm ron2_n_ohm ron2_p_ohm
+set rail1_n = "$&ron1_n_ohm"
+set rail2_n = "$&ron2_n_ohm"
+
+* on-resistance with the gates at the plateau levels of the run
+alter VSH1 dc = $header_shift1
+alter VSH2 dc = $header_shift2
+alter VSF1 dc = $footer_shift1
+alter VSF2 dc = $footer_shift2
+op
+let ron1_n_level_ohm = (v(d1) - v(vsspa1)) / 10m
+let ron2_n_level_ohm = (v(d2) - v(vsspa2)) / 10m
+set level1_n = "$&ron1_n_level_ohm"
+set level2_n = "$&ron2_n_level_ohm"
+
+alter VHOLD dc = 0
+alter IRON1 dc = -10m
+alter IRON2 dc = -10m
+op
+let ron1_p_level_ohm = (v(vddpa1) - v(d1)) / 10m
+let ron2_p_level_ohm = (v(vddpa2) - v(d2)) / 10m
+let ron1_n_level_ohm = $level1_n
+let ron2_n_level_ohm = $level2_n
+let ron1_n_cost_pct = 100 * (ron1_n_level_ohm / $rail1_n - 1)
+let ron1_p_cost_pct = 100 * (ron1_p_level_ohm / $rail1_p - 1)
+let ron2_n_cost_pct = 100 * (ron2_n_level_ohm / $rail2_n - 1)
+let ron2_p_cost_pct = 100 * (ron2_p_level_ohm / $rail2_p - 1)
+let ron1_level_ohm = (ron1_n_level_ohm + ron1_p_level_ohm) / 2
+let ron2_level_ohm = (ron2_n_level_ohm + ron2_p_level_ohm) / 2
+print ron1_level_ohm ron1_n_level_ohm ron1_p_level_ohm ron1_n_cost_pct ron1_p_cost_pct
+print ron2_level_ohm ron2_n_level_ohm ron2_p_level_ohm ron2_n_cost_pct ron2_p_cost_pct
+
+* sleep: EN low, PARK and CLAMPP high, switches off, inputs low
+alter VSH1 dc = 0
+alter VSH2 dc = 0
+alter VSF1 dc = 0
+alter VSF2 dc = 0
+alter IRON1 dc = 0
+alter IRON2 dc = 0
+alter VHOLD dc = $supply
+alter VEN dc = 0
+alter VPARK dc = $supply
+alter VCLAMP dc = $supply
+alter VHON dc = $supply
+alter VFON dc = 0
+op
+let ileak1_ua = 1e6 * (i(VSH1) + i(VSF1))
+let ileak2_ua = 1e6 * (i(VSH2) + i(VSF2))
+print ileak1_ua ileak2_ua
+
+* drain capacitance in sleep, load opened
+* The drain edge kicks the gates up to 0.2 V off their rails, and the sleep clamps take a few ns
+* to pull them back, so the charge is integrated until 6 ns. The inputs run again here, because a
+* held source would sit on top of the stand-in's pulses.
+alter VHOLD dc = 0
+alter RCD1 = 1m
+alter RCD2 = 1m
+alter RLOAD1 = 1T
+alter RLOAD2 = 1T
+tran 10p 6n
+foreach b 1 2
+  meas tran qcd{$b} integ i(VCD$b) from=0.1n to=6n > /dev/null
+  let cd{$b}_pf = abs(qcd{$b}) / $supply * 1e12
+  let esw{$b}_pj = cd{$b}_pf * $supply * $supply
+end
+print cd1_pf esw1_pj cd2_pf esw2_pj
 .endc
 
 .end

@@ -15,19 +15,19 @@ XLDR outr loadr vdd 0 drv_first
 * Copy V
 VSV srcv 0 0
 RSV srcv inv 50
-XINV inv av bv vdd vdd 0 rx_input
+XINV inv av bv vdd enbv vdd 0 rx_input
 VINJV bxv bv DC 0 AC 1
-XFBV av bxv 0 rx_feedback
+XFBV av bxv vdd enbv vdd 0 rx_feedback
 XOUTV bv outv vdd 0 rx_output
 XLDV outv loadv vdd 0 drv_first
 
 * Copy I
 VSI srci 0 0
 RSI srci ini 50
-XINI ini ai bi vdd vdd 0 rx_input
+XINI ini ai bi vdd enbi vdd 0 rx_input
 VINJI bxi bi DC 0 AC 0
 IINJI 0 bxi DC 0 AC 1
-XFBI ai bxi 0 rx_feedback
+XFBI ai bxi vdd enbi vdd 0 rx_feedback
 XOUTI bi outi vdd 0 rx_output
 XLDI outi loadi vdd 0 drv_first
 

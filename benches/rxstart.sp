@@ -133,12 +133,19 @@ let delay_ps = 1e12 * (tout_rise - tin_rise + tout_fall - tin_fall) / 2
 echo "delay_ps = $&delay_ps"
 
 * Disabled receivers
-* A parks near VDD, so a running input lifts it about half a swing above VDD.
+* A is the gate of thin-oxide devices, so with the input running it must stay
+* within 0.1 V of either rail.
 meas tran iavg_off avg i(vddoff) from=30n to=40n > /dev/null
-meas tran a_peak max v(xrun.a) from=30n to=40n > /dev/null
+meas tran a_high max v(xrun.a) from=10n to=40n > /dev/null
+meas tran a_low min v(xrun.a) from=10n to=40n > /dev/null
 let ioff_ua = -1e6 * iavg_off
+let high_margin = v(vdd)[0] + 0.1 - a_high
+let low_margin = a_low + 0.1
 echo "ioff_ua = $&ioff_ua"
-echo "a_sleep_max_v = $&a_peak"
+echo "a_sleep_max_v = $&a_high"
+echo "a_sleep_min_v = $&a_low"
+echo "rx_in_high_margin_v = $&high_margin"
+echo "rx_in_low_margin_v = $&low_margin"
 .endc
 
 .end

@@ -222,10 +222,122 @@ The schematic figures are from the first cut's full sign-off run (commit 2e911de
 Dead time on the extracted core
    The first extracted run gave −12.0 ps and +14.8 ps of dead time at typ (``branch`` bench), against +10.8 ps and +0.6 ps on the schematic, because the wiring slows the GN chain about 18 ps more than the GP chain. The GP chain's second stage was narrowed to move its two edges back (pull-up 2.95 to 2.4 µm, pull-down 3.0 to 2.5 µm), which gives 9.7 / 7.0 ps at typ, 10.4 / 13.9 ps at slow_cold and 5.6 / 2.4 ps at fast_hot on the ``branch`` bench.
 
+Crossings
+---------
+
+Each block's shortest bench was run once at three crossings of the specification's ranges, with the configuration ``crossings/placo-crossings.toml`` (outside ``signoff/``, so CI does not run it). It includes ``signoff/placo.toml``, so the benches, the netlists (the extracted core) and the rows are those of sign-off, and adds three corners: slow_cold_bcs (ss, 1.0 V, −20 C, rsil and cmim at bcs), fast_hot_1v0 (ff, 1.0 V, 85 C, bcs) and fast_hot_wcs (ff, 1.32 V, 85 C, wcs). The run is ``make crossings`` (2026-12-21, figures in ``build/crossings/figures.txt``). Every row holds at every crossing. The thinnest margin is the back-off at slow_cold_bcs, 0.22 dB above its floor. The ``wake``, ``null``, ``pdentry`` and ``pdpulse`` benches were not run at the crossings.
+
+.. list-table:: Crossings (``make crossings``, 2026-12-21), extracted core
+   :header-rows: 1
+
+   * - Row or figure
+     - slow_cold_bcs
+     - fast_hot_1v0
+     - fast_hot_wcs
+   * - pout_0deg (at least 6 dBm)
+     - 7.81
+     - 8.07
+     - 11.6
+   * - drain_eff_0deg (at least 40%)
+     - 65.2
+     - 64.0
+     - 65.6
+   * - drain_eff_60deg (at least 30%)
+     - 47.8
+     - 40.8
+     - 41.4
+   * - supply_power_0deg (at most 50 mW)
+     - 17.2
+     - 18.7
+     - 38.1
+   * - function, back-off at 60 degrees (5 to 7 dB)
+     - 5.22
+     - 5.50
+     - 5.67
+   * - pd_current (at most 10 µA)
+     - 1.16
+     - 5.37
+     - 6.99
+   * - rx_stability (at least 45 degrees)
+     - 71.6
+     - 65.7
+     - 73.6
+   * - rx_startup (at most 30 ns)
+     - 3.15
+     - 2.44
+     - 2.42
+   * - rx_in_sleep_high / rx_in_sleep_low (at least 0 V)
+     - 0.201 / 0.132
+     - 0.197 / 0.149
+     - 0.213 / 0.155
+   * - Dead time rising / falling, branch 1 and branch 2 (ps), ``branch``
+     - 5.09 / 2.89, 3.19 / 5.16
+     - 7.29 / −1.50, 6.54 / −0.43
+     - 5.67 / 7.30, 5.29 / 7.78
+   * - GN high / GP low, branch 1 (V)
+     - 0.933 / 0.059
+     - 0.937 / 0.064
+     - 1.254 / 0.064
+
+At fast_hot_1v0 the falling-edge dead time is slightly negative with no mismatch (−1.5 and −0.4 ps in the ``branch`` bench, −1.3 and −0.3 ps in ``outphase``). That edge's lead comes partly from the rsil in the GN chain's second stage, whose RC does not stretch at 1.0 V as the gate delays do. No row binds the dead time and the efficiency rows hold there with 10.8 points to spare, so the case is recorded here and the fix belongs with the dead-time spread below.
+
+Mismatch of the drivers
+-----------------------
+
+The ``branch`` bench runs both branches of the extracted core, each with its own switches, decoupling and a 40 Ω load behind a 5 pF block, and prints each branch's dead times, gate levels, Ron, Cd and overlap charge. Six stretch rows print the spread of the dead times and overlap charge over 40 fixed-seed samples at fast_hot and slow_cold (``signoff sim signoff/placo.toml branch --corner fast_hot,slow_cold --samples 40``, 2026-12-20).
+
+.. list-table:: Dead times over 40 mismatch samples, extracted core (ps)
+   :header-rows: 1
+
+   * - Corner, figure
+     - Nominal
+     - Min
+     - Max
+     - Mean
+     - Sigma
+     - Negative
+   * - fast_hot, branch 1 rising / falling
+     - 5.6 / 2.4
+     - −3.4 / −7.2
+     - 12.6 / 11.8
+     - 5.3 / 3.0
+     - 3.9 / 4.6
+     - 3 / 9
+   * - fast_hot, branch 2 rising / falling
+     - 5.2 / 2.9
+     - −5.9 / −5.0
+     - 14.1 / 9.7
+     - 4.7 / 3.0
+     - 4.6 / 4.1
+     - 7 / 10
+   * - slow_cold, branch 1 rising / falling
+     - 10.4 / 13.9
+     - −11.5 / −8.7
+     - 32.1 / 37.5
+     - 10.1 / 15.5
+     - 9.5 / 11.2
+     - 3 / 4
+   * - slow_cold, branch 2 rising / falling
+     - 8.5 / 16.1
+     - −16.7 / −8.1
+     - 37.0 / 33.6
+     - 7.7 / 16.9
+     - 10.4 / 8.6
+     - 10 / 1
+
+In 22 of the 40 samples at fast_hot and 17 at slow_cold at least one edge of one branch overlaps. The dead time is the difference between two separate five-stage chains of mostly small devices, 240 ps long at fast_hot and 725 ps at slow_cold, so a few percent of random delay in either chain is several picoseconds. A break-before-make guard, where each last stage waits until the other output gate has crossed, would make the dead time positive by construction, and sharing the chains' first stages would cut the spread. Either is a change to the drivers that this step does not make.
+
+The overlap charge of this bench is the smaller positive part of the pair's two port currents. On the extracted core those ports also carry the displacement current of the drain's wiring capacitance to the pair's own supply and ground, and on both views the gate-source displacement current, so the figure reads 237 to 283 fC at the four corners where the channel currents (read from device probes in a scratch copy of the extracted deck) overlap by 1 to 161 fC. The printed overlap figures and their two mismatch rows are therefore not a measure of shoot-through. The ``outphase`` bench's ``qovl`` figures come from the same port currents at the top level and read high for the same reason. A channel-current figure needs device probes on the extracted netlist, which the model's parameter runs will need as well.
+
+Gate levels and the on-resistance they cost
+   At slow_cold GN reaches 0.934 V and GP stays 0.058 V above ground (``branch`` bench), because each switched rail droops about 80 mV at every edge and recovers through the plateau. With the pair's gates held at those levels its on-resistance at 10 mA is 3.20 Ω for the NMOS and 5.33 Ω for the PMOS, 22% and 16% above the full-rail figures, so the mean is 4.26 Ω against 3.61 Ω. At slow_hot it is 4.66 Ω, under the 5.5 Ω of the architecture's budget, and the row ``branch_ron`` of ``signoff/core.toml`` holds the gate-level figure. The null budget was written for 3.6 Ω, so this adds to finding 19 of the design review.
+
 Simulation time
 ---------------
 
-One whole-circuit transient of 130 ns (``outphase`` at typ, schematic, one ngspice thread) takes about 210 s of CPU time (``time signoff sim signoff/placo.toml outphase --corner typ`` on an idle machine, first drivers), against the 60 s budgeted in the architecture. About 70,000 time steps of about 3 ms each are spent, and the cost is in evaluating the PSP models of about 180 transistors, not in d_cosim (the same deck with the sequencer replaced by sources took as long) or the tolerance (reltol 1e-3 saved 15%). The extracted core has not been simulated yet.
+One whole-circuit transient of 130 ns (``outphase`` at typ, one ngspice thread) took about 210 s of CPU time on the schematic of the first cut (``time signoff sim signoff/placo.toml outphase --corner typ`` on an idle machine), against the 60 s budgeted in the architecture. About 70,000 time steps of about 3 ms each are spent, and the cost is in evaluating the PSP models of about 180 transistors, not in d_cosim (the same deck with the sequencer replaced by sources took as long) or the tolerance (reltol 1e-3 saved 15%).
+
+On the extracted core with merged fingers the same run takes 7.1 CPU-minutes at typ, because the coupling capacitors add nodes and shorten the steps (2026-12-20, machine shared with other runs). Single runs on the extracted core took, in CPU time: ``outphase`` 7 minutes, ``wake`` 3.7 minutes, ``null`` 75 s, ``branch`` 40 s (all ``signoff sim`` at one corner, 2026-12-20 and 21). The sign-off run of ``signoff/placo.toml`` holds four corners of ``outphase`` and ``wake``, 40 ``null`` samples and 84 ``branch`` runs (four corners and the 80 mismatch samples of its stretch rows), which adds up to about 3 CPU-hours; on 8 cores that is about 25 minutes if the runs pack well. The null and branch samples take half of it, so the branch bench's transient (12.7 ns, of which 7 ns settle the switched rails) is the one to shorten if CI runs long.
 
 Design failures
 ---------------
@@ -274,3 +386,24 @@ Drain duty cycle
 
 Wide last stages
    Making the last stages bigger barely sped the gates, because of their own drain capacitance, the pre-driver slope and the rail bounce on the switched rails. The fan-out from stage 4 into stage 5 is now about 2.5.
+
+GP chain bodies on the footer rail
+   The first schematic gave the GP chains' NMOS their bodies on the switched footer rail, which a p-substrate cannot do. LVS of the drawn core reported nine NMOS bodies missing from VSSP1 and VSSP2. Those bodies are on VSS now; with the footer on, the source sits a few millivolts above it.
+
+Dead time inverted by the wiring
+   The first extracted core gave −12.0 ps and +14.8 ps of dead time at typ, with shoot-through at every rising drain edge, because the wiring slows the GN chain about 18 ps more than the GP chain. The GP chain's second stage was narrowed (pull-up 2.95 to 2.4 µm, pull-down 3.0 to 2.5 µm), and the dead times are positive at the four corners without mismatch.
+
+Flat extraction too slow to simulate
+   One ``outphase`` run on Magic's netlist of 1196 transistors did not finish in 30 minutes. Each device's fingers are now merged back into one instance, which changes no node of a netlist without wiring resistance, and the run takes 7 CPU-minutes.
+
+Buried layer of the well taps
+   The kit's well-tap PCell draws its own buried-layer square, and the rule deck joins it with the buried layer that it derives from every large well, which left notches under NBL.a. The script drops the tap's square.
+
+Cuts off the grid
+   Vias placed at half-grid offsets were snapped edge by edge, so some came out 0.185 or 0.195 µm wide (V1.a, V2.a) or too close (V1.b, V2.b). Cuts now keep their exact size and only their corner goes to the grid, and the band edges are on the grid.
+
+Small gate bars and pads
+   Single-finger gate bars and the pads of 0.5 µm devices were under the metal-1 and metal-2 minimum areas. Gate bars are taller and short pads wider.
+
+Extraction reading its own output
+   With the ``extracted`` key set, ``signoff extract`` first checks the existing merged netlist against the schematic, so a resize could not be re-extracted. The extraction now runs from ``layout/extract.toml``, which has no such key.

@@ -1,11 +1,4 @@
-"""Draws the core: both branches' drivers and output pairs with their gate clamps.
-
-Branch 1 lies left of the centre line and branch 2 is its mirror image. The last stages of both
-branches' GP and GN chains sit on the centre line as four rows each, in the order A B B A (A the
-leading branch), so a gradient in either direction shifts both branches alike.
-
-    python3 layout/core.py build/layout/core.gds
-"""
+"""Draws the core cell: both branches' drivers and output pairs (python3 layout/core.py OUT.gds)."""
 import re
 import sys
 from pathlib import Path
@@ -26,7 +19,10 @@ LOGIC_GAP = 1.7     # between logic devices, for two gate stubs
 
 
 def finger(name, parts=1):
+    """Finger width and the fingers of each of 'parts' equal pieces of a schematic device."""
     size = SIZES[name]
+    if size["ng"] % parts:
+        raise SystemExit(f"layout: {name} has ng={size['ng']}, which does not split into {parts} equal parts")
     return snap(size["w"] / size["ng"]), size["ng"] // parts
 
 
@@ -290,6 +286,8 @@ def chain(frame, split, kind):
 
 
 # Last stages on the centre line
+# Both branches' last stages are split into halves in four rows, A B B A with A the leading
+# branch, so a gradient in either direction shifts both branches alike.
 
 def last_stage(frame, kind, y_start=0.0, split=None):
     """Four rows A B B A, each an N half and a P half of one branch's last stage.

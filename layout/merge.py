@@ -1,12 +1,4 @@
-"""Merges the parallel fingers of an extracted netlist into one multi-finger device each.
-
-Magic extracts every gate finger as its own transistor, about 1200 for the core. Fingers with
-the same gate, bulk, length and finger width, whose source and drain join the same two nets,
-become one device with the summed width and ng set to their count. The netlist has no wiring
-resistance, so this changes no node of it, and every capacitor is kept as extracted.
-
-    python3 layout/merge.py build/extracted/core.spice build/layout/core.spice
-"""
+"""Merges the parallel fingers of Magic's extraction into one device each (merge.py IN OUT)."""
 import re
 import sys
 from collections import OrderedDict
@@ -31,6 +23,11 @@ def device(line):
 
 
 def merge(lines):
+    # Magic extracts every gate finger as its own transistor, about 1200 for the core, which
+    # simulates several times slower. Fingers with the same gate, bulk, length and finger width
+    # whose source and drain join the same two nets become one device with the summed width and
+    # ng set to their count. The netlist has no wiring resistance, so no node changes, and every
+    # capacitor is kept as extracted.
     groups = OrderedDict()
     out = []
     for line in lines:

@@ -1,8 +1,4 @@
-"""Writes the kit's device PCells that core.py places, one GDS file each.
-
-Run with the kit's KLayout Python ($PYTHON_EXE). Each argument is NAME:CELL:KEY=VALUE,...
-and the file goes to OUTDIR/NAME.gds.
-"""
+"""Writes the kit's device PCells as GDS files, one at a time (run with $PYTHON_EXE)."""
 import os
 import sys
 
@@ -23,6 +19,7 @@ def parameters(text):
 
 
 def main(outdir, specs):
+    # each spec is NAME:PCELL:KEY=VALUE,... and goes to OUTDIR/NAME.gds
     os.makedirs(outdir, exist_ok=True)
     for spec in specs:
         name, cell, text = spec.split(":", 2)

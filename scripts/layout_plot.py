@@ -1,7 +1,4 @@
-"""Draws the core layout into a PNG for the design notes (run with $PYTHON_EXE, which has KLayout).
-
-    $PYTHON_EXE scripts/layout_plot.py build/layout/core.gds doc/core_layout.png
-"""
+"""Draws the core layout into a PNG (run with $PYTHON_EXE: layout_plot.py CORE.gds OUT.png)."""
 import os
 import sys
 

@@ -16,7 +16,8 @@ REVIEW = {
     "pd": ["idd_vdd_ua", "idd_vddpa_ua"],
     "pdentry": ["dmax_v", "dmin_v"],
     "combiner": ["g1_60_ms", "b1_60_ms", "g2_60_ms", "b2_60_ms", "g1_90_ms", "b1_90_ms", "g2_90_ms", "b2_90_ms"],
-    "branch": ["dead_rise_ps", "dead_fall_ps", "cd_pf", "ron_ohm"],
+    "branch": ["dead1_rise_ps", "dead1_fall_ps", "dead2_rise_ps", "dead2_fall_ps", "cd1_pf", "ron1_ohm",
+               "ron1_level_ohm", "gp1_low_v", "gn1_high_v"],
 }
 
 
