@@ -123,7 +123,7 @@ The power-on reset is an RC detector in ``pd_ctl`` (60 kΩ of rhigh into 150 fF)
 The 90-degree null
 ------------------
 
-The systematic null, with no mismatch, is the figure that limits this first cut. The ``null`` bench runs both receivers, ``core`` and the combiner with the sequencer outputs held, at 0 and then 90 degrees. With the current drivers it gives 27.9 dB at typ and 19.7 dB at slow_cold (``signoff sim signoff/placo.toml null --corner typ,slow_cold --samples 0``), against the 25 dB that 38 of 40 mismatch samples must reach. The row ``null_90deg`` is therefore open.
+The systematic null, with no mismatch, is the figure that limits this first cut. On the extracted core it is 27.5 dB at typ and 18.9 dB at slow_cold, and the 40 mismatch samples at slow_cold lie between 15.8 and 22.0 dB with a median of 19.1 dB (CI run of commit 3af4ec7). The paragraphs below were written on the schematic. The ``null`` bench runs both receivers, ``core`` and the combiner with the sequencer outputs held, at 0 and then 90 degrees. With the current drivers it gives 27.9 dB at typ and 19.7 dB at slow_cold (``signoff sim signoff/placo.toml null --corner typ,slow_cold --samples 0``), against the 25 dB that 38 of 40 mismatch samples must reach. The row ``null_90deg`` is therefore open.
 
 At 90 degrees the leading branch drives a capacitive load and the lagging branch an inductive one, each of 10.8 mS. Their currents tilt the drain plateaus in opposite directions through the switch resistance, and they also shift the drain edges, because the turning-on device must first overcome the load current. Both effects rotate the two drain fundamentals away from opposite phase, by 10.4 degrees at slow_cold. The architecture's floor of about −27.4 dB counts only the resistive part, with ideal edges.
 
@@ -281,6 +281,79 @@ Each block's shortest bench was run once at three crossings of the specification
 
 At fast_hot_1v0 the falling-edge dead time is slightly negative with no mismatch (−1.5 and −0.4 ps in the ``branch`` bench, −1.3 and −0.3 ps in ``outphase``). That edge's lead comes partly from the rsil in the GN chain's second stage, whose RC does not stretch at 1.0 V as the gate delays do. No row binds the dead time and the efficiency rows hold there with 10.8 points to spare, so the case is recorded here and the fix belongs with the dead-time spread below.
 
+Receiver input in sleep
+-----------------------
+
+With PD high the receiver's footer is off and a small PMOS holds B at VDD, so OUT parks low. In the first cut A was tied to B through the 8 kΩ bias resistor, and phases that kept running in sleep coupled through the 400 fF Cc on top of it, up to 1.97 V at fast_hot on the gate of thin-oxide devices. Now the bias resistor reaches B through a small switch (NMOS 1 µm, PMOS 2 µm) that opens in sleep, and a minimum transmission gate across Cc closes, so A follows IN through a resistance in parallel with Cc and cannot overshoot it. The switches draw no static current. A 2 µm / 4 µm feedback switch cost 8 degrees of phase margin at slow_cold and 5 ps of delay, so the small one stays, at the price of a slow bias loop (unity gain at 15 MHz at slow_cold).
+
+.. list-table:: Receiver before and after the mend (``signoff sim signoff/placo.toml rxstart rxloop --corner C``, 2026-12-20)
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin (deg)
+     - Delay (ps)
+     - Highest A in sleep (V)
+     - Margins to the rails in sleep, high / low (V)
+   * - typ
+     - 66.9 → 63.8
+     - 48.5 → 42.2
+     - 1.787 → 1.082
+     - 0.218 / 0.144
+   * - slow_cold
+     - 79.4 → 72.2
+     - 89.7 → 75.1
+     - 1.459 → 0.919
+     - 0.181 / 0.127
+   * - slow_hot
+     - 68.9 → 67.8
+     - 90.1 → 75.4
+     - 1.471 → 0.923
+     - 0.177 / 0.127
+   * - fast_hot
+     - 73.3 → 70.3
+     - 35.8 → 31.7
+     - 1.972 → 1.187
+     - 0.233 / 0.161
+
+The project rows ``rx_in_sleep_high`` and ``rx_in_sleep_low`` hold A within 0.1 V of the rails in ``rxstart`` at every corner, and ``rx_in_pd_high`` and ``rx_in_pd_low`` do the same for both receivers in the ``pd`` bench at fast_hot. Over 32 mismatch samples at slow_cold the margins stayed at 0.174 V and 0.122 V or more. The mend added 10 nA to the sleep current at fast_hot (6.988 to 6.998 µA on the schematic).
+
+Sleep current
+-------------
+
+The ``pd`` bench now runs to 500 ns and averages the supply current over 300 to 400 ns and over 400 to 500 ns. ``idd_ua`` is the larger of the two, which is the earlier window, because the current still falls: 6.94 µA on the extracted core in the CI run. The slow nodes are the drains. D1 carries about 20 pF and D2 about 33 pF through the combiner, with no DC path but the off output pair, and each settles at 1.19 V, where the pair's two off currents are equal (0.86 µA a stage), with time constants of about 12 and 20 µs. The switched ground VSSP drifts the same way, towards 1.18 V.
+
+``make pd-settle`` (outside CI, about 55 CPU-minutes a run, schematic) runs ``benches/long/pd_settle.sp`` twice at fast_hot: once from the rail ramp as the ``pd`` bench does, and once with D1, D2 and the switched rails precharged to the voltages where their leakage balances. Those voltages come from the operating point of a lone branch in its sleep state, which the deck holds beside the amplifier. Precharged, the total stays at 4.22 µA from 0.4 to 3 µs, moving by less than 0.1 nA/µs, while the run from the ramp falls from 7.00 to 6.37 µA over the same time (2026-12-21). The settled sleep current at fast_hot is therefore 4.22 µA, and today's row figure is on the safe side.
+
+.. list-table:: Sleep current at fast_hot over time (``make pd-settle``, 2026-12-21, schematic)
+   :header-rows: 1
+
+   * - End of 100 ns window
+     - 0.4 µs
+     - 1.0 µs
+     - 1.5 µs
+     - 2.0 µs
+     - 3.0 µs
+   * - From the ramp, total (µA)
+     - 7.000
+     - 6.828
+     - 6.700
+     - 6.584
+     - 6.369
+   * - From the ramp, D1 / D2 (V)
+     - 0.065 / 0.039
+     - 0.125 / 0.076
+     - 0.172 / 0.105
+     - 0.216 / 0.134
+     - 0.297 / 0.187
+   * - Precharged, total (µA)
+     - 4.223
+     - 4.223
+     - 4.222
+     - 4.220
+     - 4.220
+
+Note that every bench that wakes the amplifier (``wake``, ``pdentry``, ``pdpulse``) starts from a rail ramp with the drains near 0 V. After a long sleep the drains sit at 1.19 V with the DC blocks charged and VSSP near 1.18 V, and no bench wakes from that state yet. It is listed in ``signoff/pending``.
+
 Mismatch of the drivers
 -----------------------
 
@@ -337,7 +410,7 @@ Simulation time
 
 One whole-circuit transient of 130 ns (``outphase`` at typ, one ngspice thread) took about 210 s of CPU time on the schematic of the first cut (``time signoff sim signoff/placo.toml outphase --corner typ`` on an idle machine), against the 60 s budgeted in the architecture. About 70,000 time steps of about 3 ms each are spent, and the cost is in evaluating the PSP models of about 180 transistors, not in d_cosim (the same deck with the sequencer replaced by sources took as long) or the tolerance (reltol 1e-3 saved 15%).
 
-On the extracted core with merged fingers the same run takes 7.1 CPU-minutes at typ, because the coupling capacitors add nodes and shorten the steps (2026-12-20, machine shared with other runs). Single runs on the extracted core took, in CPU time: ``outphase`` 7 minutes, ``wake`` 3.7 minutes, ``null`` 75 s, ``branch`` 40 s (all ``signoff sim`` at one corner, 2026-12-20 and 21). The sign-off run of ``signoff/placo.toml`` holds four corners of ``outphase`` and ``wake``, 40 ``null`` samples and 84 ``branch`` runs (four corners and the 80 mismatch samples of its stretch rows), which adds up to about 3 CPU-hours; on 8 cores that is about 25 minutes if the runs pack well. The null and branch samples take half of it, so the branch bench's transient (12.7 ns, of which 7 ns settle the switched rails) is the one to shorten if CI runs long.
+On the extracted core with merged fingers the same run takes 7.1 CPU-minutes at typ, because the coupling capacitors add nodes and shorten the steps (2026-12-20, machine shared with other runs). Single runs on the extracted core took, in CPU time: ``outphase`` 7 minutes, ``wake`` 3.7 minutes, ``null`` 75 s, ``branch`` 40 s (all ``signoff sim`` at one corner, 2026-12-20 and 21). The sign-off run of ``signoff/placo.toml`` holds four corners of ``outphase`` and ``wake``, 40 ``null`` samples and 84 ``branch`` runs (four corners and the 80 mismatch samples of its stretch rows), which adds up to about 3 CPU-hours. The CI run of commit 3af4ec7 in a fresh clone took 28 minutes of wall time and 180 CPU-minutes on 8 cores (``bash .ci/run``, 2026-12-21, with two other simulations sharing the machine), of which 27 minutes were the sign-off of ``signoff/placo.toml``. The null and branch samples take about half of it, so the branch bench's transient (12.7 ns, of which 7 ns settle the switched rails) is the one to shorten if CI runs long. In that run signoff noted that one of the branch bench's operating points converged only through ngspice's transient fallback, so its static figures (Ron, leakage) may hold a node that has not settled.
 
 Design failures
 ---------------
@@ -404,6 +477,18 @@ Cuts off the grid
 
 Small gate bars and pads
    Single-finger gate bars and the pads of 0.5 µm devices were under the metal-1 and metal-2 minimum areas. Gate bars are taller and short pads wider.
+
+Receiver input above VDD in sleep
+   B held at VDD, A tied to B through 8 kΩ and the running phase coupled through 400 fF put A at 1.97 V at fast_hot. The feedback now opens in sleep and a gate across Cc ties A to IN.
+
+Feedback switch too large
+   A 2 µm / 4 µm switch cost 8 degrees of phase margin at slow_cold and 5 ps of delay. It is 1 µm / 2 µm.
+
+Sleep current still falling
+   The drains charge through leakage for tens of microseconds after the ramp. The pd bench averages a second window, and a long deck started from the balanced node voltages gives the settled figure. A first version precharged only the drains, and VSSP then drifted at −8 mV/µs, so the deck now precharges the switched rails too.
+
+Dead time on the schematic
+   The stage-2 sizes were set on the extracted core, so the schematic alone now gives −8.1 ps of falling-edge dead time at typ in ``outphase``. The schematic figures are no longer the design's.
 
 Extraction reading its own output
    With the ``extracted`` key set, ``signoff extract`` first checks the existing merged netlist against the schematic, so a resize could not be re-extracted. The extraction now runs from ``layout/extract.toml``, which has no such key.

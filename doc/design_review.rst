@@ -138,7 +138,7 @@ The first cut on transistors was then read as a design review of its own (findin
      - The falling-edge dead time is 0.3 ps at fast_hot, so mismatch makes it negative in some samples.
      - minor
      - Each branch's dead times and overlap charge are printed over 40 samples at fast_hot and slow_cold and their spread recorded.
-     - The stretch rows of the ``branch`` bench with 40 samples; the efficiency rows at fast_hot.
+     - The stretch rows of the ``branch`` bench with 40 samples (the dead times; its overlap figure also counts displacement currents, see the design notes); the efficiency rows at fast_hot.
    * - 24
      - The drivers draw 41% of the supply at typical, and no row binds total efficiency.
      - minor

@@ -4,6 +4,7 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|from=|at=)")
@@ -34,15 +35,41 @@ def figures(folder):
     return found
 
 
-def row_table(spec):
+# benches that hold no instance of the drawn core
+BLOCK_BENCHES = {"combiner", "rxloop", "rxstart"}
+
+
+def benches_of_rows(configs):
+    """Row name -> bench name, from the configurations and the files they include."""
+    found = {}
+    for path in configs:
+        data = tomllib.loads(Path(path).read_text())
+        if "include" in data:
+            found.update(benches_of_rows([data["include"]]))
+        for row in data.get("spec", []):
+            found[row["name"]] = row["figure"].split(".")[0]
+    return found
+
+
+def view(bench, netlist):
+    if netlist == "layout":
+        return "extracted core"
+    if bench in BLOCK_BENCHES:
+        return "schematic"
+    return "extracted core" if netlist == "configured" else "extracted core, other blocks schematic"
+
+
+def row_table(spec, configs):
     path = spec / "values.csv"
     if not path.is_file():
         raise SystemExit(f"{path}: no values from a sign-off run")
+    benches = benches_of_rows(configs)
     lines = ["| Row | Corner | Value | Unit | View |", "|---|---|---|---|---|"]
     with open(path, newline="") as stream:
         for entry in csv.DictReader(stream):
             value = float(entry["value"])
-            lines.append(f"| {entry['row']} | {entry['where']} | {value:.4g} | {entry['unit']} | {entry['netlist']} |")
+            where = view(benches.get(entry["row"], ""), entry["netlist"])
+            lines.append(f"| {entry['row']} | {entry['where']} | {value:.4g} | {entry['unit']} | {where} |")
     return "\n".join(lines)
 
 
@@ -60,9 +87,10 @@ def review_table(spec):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default="build/signoff/placo/spec", help="the spec folder of a signoff run")
+    parser.add_argument("--config", default="signoff/placo.toml", help="the configuration of that run")
     arguments = parser.parse_args(argv)
     spec = Path(arguments.spec)
-    sys.stdout.write(row_table(spec) + "\n\n" + review_table(spec) + "\n")
+    sys.stdout.write(row_table(spec, [arguments.config]) + "\n\n" + review_table(spec) + "\n")
 
 
 if __name__ == "__main__":

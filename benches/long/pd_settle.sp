@@ -109,8 +109,8 @@ SPRE6 xdut.vssp2 vssp_start precharge_on 0 precharge_switch
 .meas tran vssp1_v_3000ns AVG v(xdut.vssp1) from=2900n to=3000n
 
 * drift over the last microsecond
-.meas tran d1_drift_mv_per_us param='(d1_v_3000ns-d1_v_2000ns)*1e3'
-.meas tran d2_drift_mv_per_us param='(d2_v_3000ns-d2_v_2000ns)*1e3'
-.meas tran vssp1_drift_mv_per_us param='(vssp1_v_3000ns-vssp1_v_2000ns)*1e3'
-.meas tran idd_drift_na_per_us param='(idd_ua_3000ns-idd_ua_2000ns)*1e3'
+.meas tran d1_drift_mv_us param='(d1_v_3000ns-d1_v_2000ns)*1e3'
+.meas tran d2_drift_mv_us param='(d2_v_3000ns-d2_v_2000ns)*1e3'
+.meas tran vssp1_drift_mv_us param='(vssp1_v_3000ns-vssp1_v_2000ns)*1e3'
+.meas tran idd_drift_na_us param='(idd_ua_3000ns-idd_ua_2000ns)*1e3'
 .end

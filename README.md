@@ -15,7 +15,7 @@ Placo is an 800 MHz Chireix outphasing transmit amplifier macro on IHP SG13G2, f
 
 | Block | File | Contents |
 |---|---|---|
-| `rx` | `circuits/rx.sp` | cmim-coupled inverter self-biased by an rsil resistor, restoring inverter, footer for sleep |
+| `rx` | `circuits/rx.sp` | cmim-coupled inverter self-biased by an rsil resistor, restoring inverter, footer for sleep, with the bias opened and the coupling capacitor bypassed in sleep so its input stays within the rails |
 | `drv` | `circuits/drv.sp` | two tapered chains per branch with strong last stages, dead time from second-stage timing, EN and PARK gating |
 | `pa_stage` | `circuits/pa_stage.sp` | class-D inverter pair in sg13_lv at minimum length, shared-drain fingers |
 | `pd_ctl` | `circuits/pd_ctl.sp` | power-on reset, sequencer buffers, driver header and footer with their decoupling |
@@ -27,78 +27,108 @@ Placo is an 800 MHz Chireix outphasing transmit amplifier macro on IHP SG13G2, f
 
 ## Results
 
-Every figure below is from the schematic (nothing is drawn or extracted yet) and was made by one run of `signoff run signoff/placo.toml` on 2026-12-20, with the sequencer in d_cosim. The two tables were written from that run's `build/signoff/placo/spec` folder by `python3 scripts/results_table.py`. The rows that are not met, and the parts not built yet, are listed with their reasons in `signoff/pending`.
+The core is drawn (`layout/core.py`, picture in `doc/core_layout.png`) and passes the kit's DRC, LVS and extraction in `signoff run signoff/core.toml`, which ends SIGNOFF PASS. Every bench that holds the core simulates its extracted netlist; the receivers, `pd_ctl` and the combiner are schematics. The figures below were made by the CI run of commit 3af4ec7 in a fresh clone (`bash .ci/run`, 2026-12-21, 28 minutes on 8 cores), with the sequencer in d_cosim, and the tables were written from that run's `build/signoff/placo/spec` folder by `python3 scripts/results_table.py`. The rows that are not met, and the parts not built yet, are listed with their reasons in `signoff/pending`.
 
-Rows of the specification and of the project, worst value at each corner (a mismatch row gives its statistic):
+Row of the drawn core alone (`signoff/core.toml`, `branch` bench on the extracted core, leading pair's on-resistance at 10 mA with its gates at the levels its own driver sets, at most 5.5 Ω):
 
 | Row | Corner | Value | Unit | View |
 |---|---|---|---|---|
-| pout_0deg | typ | 10.25 | dBm | schematic |
-| pout_0deg | slow_cold | 8.639 | dBm | schematic |
-| pout_0deg | slow_hot | 8.546 | dBm | schematic |
-| pout_0deg | fast_hot | 10.68 | dBm | schematic |
-| drain_eff_0deg | typ | 67.38 | % | schematic |
-| drain_eff_0deg | slow_cold | 65.84 | % | schematic |
-| drain_eff_0deg | slow_hot | 64.82 | % | schematic |
-| drain_eff_0deg | fast_hot | 65.84 | % | schematic |
-| drain_eff_60deg | typ | 44.78 | % | schematic |
-| drain_eff_60deg | slow_cold | 49.34 | % | schematic |
-| drain_eff_60deg | slow_hot | 48.84 | % | schematic |
-| drain_eff_60deg | fast_hot | 40.5 | % | schematic |
-| supply_power_0deg | typ | 26.86 | mW | schematic |
-| function_typ | typ | 5.597 | dB | schematic |
-| function | typ | 5.597 | dB | schematic |
-| function | slow_cold | 5.229 | dB | schematic |
-| function | slow_hot | 5.174 | dB | schematic |
-| function | fast_hot | 5.678 | dB | schematic |
-| pd_current | fast_hot | 6.994 | uA | schematic |
-| wake_time | typ | 32.5 | ns | schematic |
-| wake_time | slow_cold | 32.5 | ns | schematic |
-| wake_time | slow_hot | 32.5 | ns | schematic |
-| wake_time | fast_hot | 32.5 | ns | schematic |
-| null_90deg | slow_cold, mean of 40 samples | 0 | share | schematic |
-| rx_stability | typ | 66.89 | deg | schematic |
-| rx_stability | slow_cold | 79.39 | deg | schematic |
-| rx_stability | slow_hot | 68.85 | deg | schematic |
-| rx_stability | fast_hot | 73.25 | deg | schematic |
-| rx_startup | typ | 2.433 | ns | schematic |
-| rx_startup | slow_cold | 3.72 | ns | schematic |
-| rx_startup | slow_hot | 4.445 | ns | schematic |
-| rx_startup | fast_hot | 2.425 | ns | schematic |
-| drain_eff_0deg_stretch | typ | 67.38 | % | schematic |
-| pd_entry_high | fast_hot | 1.369 | V | schematic |
-| pd_entry_low | fast_hot | -0.1554 | V | schematic |
-| pd_pulse_high | fast_hot | 1.369 | V | schematic |
-| pd_pulse_low | fast_hot | -0.1554 | V | schematic |
-| null_systematic | typ | 27.89 | dB | schematic |
-| null_systematic | slow_cold | 19.7 | dB | schematic |
+| branch_ron | typ | 2.577 | ohm | extracted core |
+| branch_ron | slow_cold | 4.263 | ohm | extracted core |
+| branch_ron | fast_hot | 2.17 | ohm | extracted core |
+
+Rows of the specification and of the project (`signoff/placo.toml`), worst value at each corner (a mismatch row gives its statistic):
+
+| Row | Corner | Value | Unit | View |
+|---|---|---|---|---|
+| pout_0deg | typ | 10.25 | dBm | extracted core, other blocks schematic |
+| pout_0deg | slow_cold | 8.589 | dBm | extracted core, other blocks schematic |
+| pout_0deg | slow_hot | 8.5 | dBm | extracted core, other blocks schematic |
+| pout_0deg | fast_hot | 10.67 | dBm | extracted core, other blocks schematic |
+| drain_eff_0deg | typ | 66 | % | extracted core, other blocks schematic |
+| drain_eff_0deg | slow_cold | 64.58 | % | extracted core, other blocks schematic |
+| drain_eff_0deg | slow_hot | 63.57 | % | extracted core, other blocks schematic |
+| drain_eff_0deg | fast_hot | 64.11 | % | extracted core, other blocks schematic |
+| drain_eff_60deg | typ | 42.57 | % | extracted core, other blocks schematic |
+| drain_eff_60deg | slow_cold | 47.11 | % | extracted core, other blocks schematic |
+| drain_eff_60deg | slow_hot | 46.7 | % | extracted core, other blocks schematic |
+| drain_eff_60deg | fast_hot | 38.24 | % | extracted core, other blocks schematic |
+| supply_power_0deg | typ | 28.3 | mW | extracted core, other blocks schematic |
+| function_typ | typ | 5.597 | dB | extracted core, other blocks schematic |
+| function | typ | 5.597 | dB | extracted core, other blocks schematic |
+| function | slow_cold | 5.206 | dB | extracted core, other blocks schematic |
+| function | slow_hot | 5.147 | dB | extracted core, other blocks schematic |
+| function | fast_hot | 5.677 | dB | extracted core, other blocks schematic |
+| pd_current | fast_hot | 6.939 | uA | extracted core, other blocks schematic |
+| wake_time | typ | 32.5 | ns | extracted core, other blocks schematic |
+| wake_time | slow_cold | 33.75 | ns | extracted core, other blocks schematic |
+| wake_time | slow_hot | 33.75 | ns | extracted core, other blocks schematic |
+| wake_time | fast_hot | 32.5 | ns | extracted core, other blocks schematic |
+| null_90deg | slow_cold, mean of 40 samples | 0 | share | extracted core, other blocks schematic |
+| rx_stability | typ | 63.8 | deg | schematic |
+| rx_stability | slow_cold | 72.15 | deg | schematic |
+| rx_stability | slow_hot | 67.8 | deg | schematic |
+| rx_stability | fast_hot | 70.33 | deg | schematic |
+| rx_startup | typ | 2.431 | ns | schematic |
+| rx_startup | slow_cold | 3.705 | ns | schematic |
+| rx_startup | slow_hot | 4.432 | ns | schematic |
+| rx_startup | fast_hot | 2.424 | ns | schematic |
+| drain_eff_0deg_stretch | typ | 66 | % | extracted core, other blocks schematic |
+| pd_entry_high | fast_hot | 1.403 | V | extracted core, other blocks schematic |
+| pd_entry_low | fast_hot | -0.1394 | V | extracted core, other blocks schematic |
+| pd_pulse_high | fast_hot | 1.403 | V | extracted core, other blocks schematic |
+| pd_pulse_low | fast_hot | -0.1394 | V | extracted core, other blocks schematic |
+| rx_in_sleep_high | typ | 0.2176 | V | schematic |
+| rx_in_sleep_high | slow_cold | 0.1808 | V | schematic |
+| rx_in_sleep_high | slow_hot | 0.1774 | V | schematic |
+| rx_in_sleep_high | fast_hot | 0.2334 | V | schematic |
+| rx_in_sleep_low | typ | 0.144 | V | schematic |
+| rx_in_sleep_low | slow_cold | 0.1266 | V | schematic |
+| rx_in_sleep_low | slow_hot | 0.1275 | V | schematic |
+| rx_in_sleep_low | fast_hot | 0.1612 | V | schematic |
+| rx_in_pd_high | fast_hot | 0.2341 | V | extracted core, other blocks schematic |
+| rx_in_pd_low | fast_hot | 0.1615 | V | extracted core, other blocks schematic |
+| null_systematic | typ | 27.47 | dB | extracted core, other blocks schematic |
+| null_systematic | slow_cold | 18.93 | dB | extracted core, other blocks schematic |
 | combiner_backoff | typ | 6.021 | dB | schematic |
 | combiner_backoff | slow_cold | 6.021 | dB | schematic |
 | combiner_backoff | slow_hot | 6.021 | dB | schematic |
 | combiner_backoff | fast_hot | 6.021 | dB | schematic |
-| branch_dead_time | typ | 9.58 | ps | schematic |
-| branch_dead_time | slow_cold | 7.12 | ps | schematic |
-| branch_dead_time | slow_hot | 10.65 | ps | schematic |
-| branch_dead_time | fast_hot | 7.212 | ps | schematic |
+| branch_dead_time | typ | 9.703 | ps | extracted core |
+| branch_dead_time | slow_cold | 10.38 | ps | extracted core |
+| branch_dead_time | slow_hot | 12.44 | ps | extracted core |
+| branch_dead_time | fast_hot | 5.592 | ps | extracted core |
+| branch1_dead_rise_mismatch | fast_hot, sigma of 40 samples | 3.846 | ps | extracted core |
+| branch1_dead_rise_mismatch | slow_cold, sigma of 40 samples | 9.457 | ps | extracted core |
+| branch1_dead_fall_mismatch | fast_hot, sigma of 40 samples | 4.644 | ps | extracted core |
+| branch1_dead_fall_mismatch | slow_cold, sigma of 40 samples | 11.19 | ps | extracted core |
+| branch1_overlap_mismatch | fast_hot, sigma of 40 samples | 32.94 | fC | extracted core |
+| branch1_overlap_mismatch | slow_cold, sigma of 40 samples | 36.3 | fC | extracted core |
+| branch2_dead_rise_mismatch | fast_hot, sigma of 40 samples | 4.641 | ps | extracted core |
+| branch2_dead_rise_mismatch | slow_cold, sigma of 40 samples | 10.37 | ps | extracted core |
+| branch2_dead_fall_mismatch | fast_hot, sigma of 40 samples | 4.065 | ps | extracted core |
+| branch2_dead_fall_mismatch | slow_cold, sigma of 40 samples | 8.58 | ps | extracted core |
+| branch2_overlap_mismatch | fast_hot, sigma of 40 samples | 29.64 | fC | extracted core |
+| branch2_overlap_mismatch | slow_cold, sigma of 40 samples | 24.06 | fC | extracted core |
 
-Figures the design review asks for, from the same run. Dead times are at mid-swing over the 0-degree window (positive means no overlap), and the overlap charge is that carried by both output devices at once in one cycle. The combiner admittances are each branch's input admittance with ideal drives; the ideal Chireix values are 6.25 mS and 0 at 60 degrees, and 0 and ±10.83 mS at 90 degrees.
+Figures the design review asks for, from the same run. Dead times are at mid-swing over the 0-degree window (positive means no overlap). The overlap charge `qovl` is read from the pairs' supply and ground currents, which also carry displacement currents, so it reads far above the channels' true overlap (see the design notes). The combiner admittances are each branch's input admittance with ideal drives; the ideal Chireix values are 6.25 mS and 0 at 60 degrees, and 0 and ±10.83 mS at 90 degrees.
 
 | Bench | Figure | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| outphase | dead1_rise_ps | 9.937 | 9.469 | 13.07 | 7.132 |
-| outphase | dead1_fall_ps | 1.811 | 8.623 | 12.9 | 0.333 |
-| outphase | dead2_rise_ps | 10.64 | 11.54 | 15.32 | 7.432 |
-| outphase | dead2_fall_ps | 1.686 | 9.384 | 13.98 | 0.28 |
-| outphase | qovl1_fc | 49.31 | 2.685 | 10.08 | 157.6 |
-| outphase | qovl2_fc | 28.56 | 0.4729 | 4.455 | 127.2 |
-| outphase | ptot0_mw | 26.86 | 18.26 | 18.07 | 32.42 |
-| null | null_db | 27.89 | 19.7 |  |  |
-| wake | ipa_peak_ma | 0.9439 | 0.4303 | 0.367 | 1.365 |
-| wake | first_edge_ns | 31.3 | 31.64 | 31.61 | 31.21 |
-| pd | idd_vdd_ua |  |  |  | 2.481 |
-| pd | idd_vddpa_ua |  |  |  | 4.513 |
-| pdentry | dmax_v |  |  |  | 1.369 |
-| pdentry | dmin_v |  |  |  | -0.1554 |
+| outphase | dead1_rise_ps | 9.628 | 12.27 | 14.25 | 5.301 |
+| outphase | dead1_fall_ps | 6.861 | 14.99 | 22.48 | 2.31 |
+| outphase | dead2_rise_ps | 9.67 | 11.87 | 14.24 | 5.124 |
+| outphase | dead2_fall_ps | 7.799 | 17.58 | 25.89 | 2.839 |
+| outphase | qovl1_fc | 863.2 | 735.1 | 695.2 | 946.5 |
+| outphase | qovl2_fc | 592.7 | 397.5 | 371.5 | 649.5 |
+| outphase | ptot0_mw | 28.3 | 19.05 | 18.88 | 34.32 |
+| null | null_db | 27.47 | 18.93 |  |  |
+| wake | ipa_peak_ma | 0.9602 | 2.556 | 2.142 | 1.465 |
+| wake | first_edge_ns | 31.41 | 32.99 | 32.96 | 31.25 |
+| pd | idd_vdd_ua |  |  |  | 2.534 |
+| pd | idd_vddpa_ua |  |  |  | 4.404 |
+| pdentry | dmax_v |  |  |  | 1.403 |
+| pdentry | dmin_v |  |  |  | -0.1394 |
 | combiner | g1_60_ms | 7.272 | 6.961 | 6.958 | 7.24 |
 | combiner | b1_60_ms | 1.105 | 1.634 | 1.637 | 0.5335 |
 | combiner | g2_60_ms | 8.116 | 10.51 | 10.52 | 6.315 |
@@ -107,12 +137,17 @@ Figures the design review asks for, from the same run. Dead times are at mid-swi
 | combiner | b1_90_ms | 10.82 | 13.54 | 13.55 | 8.392 |
 | combiner | g2_90_ms | 2.596 | 2.785 | 2.786 | 2.489 |
 | combiner | b2_90_ms | -10.71 | -8.734 | -8.726 | -12.53 |
-| branch | dead_rise_ps | 9.58 | 7.12 | 10.65 | 7.212 |
-| branch | dead_fall_ps | 2.289 | 8.611 | 12.88 | 0.674 |
-| branch | cd_pf | 0.5327 | 0.5475 | 0.5526 | 0.5234 |
-| branch | ron_ohm | 2.41 | 3.608 | 3.977 | 2.067 |
+| branch | dead1_rise_ps | 9.703 | 10.38 | 12.44 | 5.592 |
+| branch | dead1_fall_ps | 6.998 | 13.85 | 21.29 | 2.393 |
+| branch | dead2_rise_ps | 9.127 | 8.478 | 10.68 | 5.214 |
+| branch | dead2_fall_ps | 7.721 | 16.13 | 23.47 | 2.905 |
+| branch | cd1_pf | 0.7979 | 0.8125 | 0.8178 | 0.795 |
+| branch | ron1_ohm | 2.41 | 3.608 | 3.977 | 2.067 |
+| branch | ron1_level_ohm | 2.577 | 4.263 | 4.661 | 2.17 |
+| branch | gp1_low_v | 0.0535 | 0.05791 | 0.06548 | 0.06386 |
+| branch | gn1_high_v | 1.136 | 0.9335 | 0.9245 | 1.253 |
 
-The row `null_90deg` is not met. Its systematic floor at 1.0 V, slow, cold is 19.7 dB against the 25 dB that 38 of 40 samples must reach, and the design notes give the analysis and the three attempts so far.
+The row `null_90deg` is not met. On the extracted core the 40 samples at slow_cold lie between 15.8 and 22.0 dB (median 19.1 dB) and the systematic null is 18.9 dB there, against the 25 dB that 38 of 40 samples must reach. The design notes give the analysis and the three attempts so far.
 
 ## Using it
 
