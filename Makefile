@@ -75,7 +75,7 @@ crossings: all
 	} > $(BUILD)/crossings/figures.txt; \
 	exit $$status
 
-# power-down current long after the ramp at fast_hot, outside CI (about 40 CPU-minutes a run)
+# power-down current long after the ramp at fast_hot, outside CI (about 55 CPU-minutes a run)
 # precharge=0 repeats the pd bench from the ramp, and precharge=1 starts the drains and the
 # switched rails at the voltages where their leakage balances, which the ramp alone reaches only
 # after tens of microseconds. The schematic is used because the balance fixture instantiates

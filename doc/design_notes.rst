@@ -173,7 +173,7 @@ Checks
    ``signoff run signoff/core.toml`` runs the kit's KLayout DRC, LVS against ``circuits/core.sp`` and the extraction. Its one row, ``branch_ron``, holds the leading pair's on-resistance at 10 mA with its own driver's gate levels at or under 5.5 Ω (the architecture's limit) at typ, slow_cold and fast_hot, from the ``branch`` bench on the extracted core. The planted layout fault (``tests/faults/strap_vias_short.patch``) stops the strap vias one row short, which leaves the top PMOS row's drains and sources unconnected, and LVS must fail on it.
 
 Extraction and simulation time
-   Magic extracts every gate finger as its own transistor, 1196 in all, with 366 coupling capacitors. One ``outphase`` run at typ on that flat netlist had not finished after 30 minutes of wall time (25.5 CPU-minutes, with the machine shared; ``signoff sim`` with the core's ``layout`` key set, 2026-12-20), against about 3.5 CPU-minutes on the schematic. ``layout/merge.py`` merges the fingers of each device back into one instance with the summed width and ``ng`` set, keeping every capacitor, which leaves 80 transistors. The netlist has no wiring resistance, so parallel fingers on the same nets are exactly one device. The merged netlist is what both configurations simulate (their ``extracted`` key), and signoff checks that it matches the schematic and holds Magic's capacitance. ``outphase`` at typ on it takes 7.1 CPU-minutes.
+   Magic extracts every gate finger as its own transistor, 1194 in all besides the two rsil resistors, with 366 coupling capacitors. One ``outphase`` run at typ on that flat netlist had not finished after 30 minutes of wall time (25.5 CPU-minutes, with the machine shared; ``signoff sim`` with the core's ``layout`` key set, 2026-12-20), against about 3.5 CPU-minutes on the schematic. ``layout/merge.py`` merges the fingers of each device back into one instance with the summed width and ``ng`` set, keeping every capacitor, which leaves 80 transistors. The netlist has no wiring resistance, so parallel fingers on the same nets are exactly one device. The merged netlist is what both configurations simulate (their ``extracted`` key), and signoff checks that it matches the schematic and holds Magic's capacitance. ``outphase`` at typ on it takes 7.1 CPU-minutes.
 
 What the extraction adds
    The wiring adds 0.26 pF to each drain (``cd1_pf`` of the ``branch`` bench, 0.80 pF against 0.53 pF on the schematic), mostly between the drain and source stripes and straps of the pair itself, and 180 fF to GP, 122 fF to GN, 89 fF to the GP chain's stage-4 output and 70 fF to the GN chain's. The schematic's estimates were 55 fF on each drain and 40 fF on each gate. The combiner was tuned for 0.60 pF of drain capacitance and was not retuned, and the rows still hold (table below).
@@ -467,7 +467,7 @@ Dead time inverted by the wiring
    The first extracted core gave −12.0 ps and +14.8 ps of dead time at typ, with shoot-through at every rising drain edge, because the wiring slows the GN chain about 18 ps more than the GP chain. The GP chain's second stage was narrowed (pull-up 2.95 to 2.4 µm, pull-down 3.0 to 2.5 µm), and the dead times are positive at the four corners without mismatch.
 
 Flat extraction too slow to simulate
-   One ``outphase`` run on Magic's netlist of 1196 transistors did not finish in 30 minutes. Each device's fingers are now merged back into one instance, which changes no node of a netlist without wiring resistance, and the run takes 7 CPU-minutes.
+   One ``outphase`` run on Magic's netlist of 1194 transistors did not finish in 30 minutes. Each device's fingers are now merged back into one instance, which changes no node of a netlist without wiring resistance, and the run takes 7 CPU-minutes.
 
 Buried layer of the well taps
    The kit's well-tap PCell draws its own buried-layer square, and the rule deck joins it with the buried layer that it derives from every large well, which left notches under NBL.a. The script drops the tap's square.

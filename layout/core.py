@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from geometry import Drawing, Frame, Mos, draw_mos, pin, read_sizes, snap, PITCH, GATE, STRIPE
+from geometry import Drawing, Frame, Mos, draw_mos, pin, read_sizes, snap, PITCH, GATE
 from write import pcells, report_conflicts, write
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,19 +26,19 @@ def finger(name, parts=1):
     return snap(size["w"] / size["ng"]), size["ng"] // parts
 
 
-def mos(name, kind, gates, stripes, low, parts=1):
-    width, _ = finger(name, parts)
-    return Mos(kind, width, gates, stripes, low, SIZES[name]["l"])
+def mos(name, kind, gates, stripes, low):
+    """A device of the schematic drawn whole, with its own finger width and length."""
+    return Mos(kind, finger(name)[0], gates, stripes, low, SIZES[name]["l"])
 
 
 def alternate(ng, source, drain):
     return [source if i % 2 == 0 else drain for i in range(ng + 1)]
 
 
-def inverter_row(name_n, name_p, gate, out, source_n, source_p, parts=1):
+def inverter_row(name_n, name_p, gate, out, source_n, source_p):
     """N and P devices of one chain stage, drains on the high band."""
-    n_finger, n_ng = finger(name_n, parts)
-    p_finger, p_ng = finger(name_p, parts)
+    n_finger, n_ng = finger(name_n)
+    p_finger, p_ng = finger(name_p)
     n = Mos("n", n_finger, [gate] * n_ng, alternate(n_ng, source_n, out), source_n)
     p = Mos("p", p_finger, [gate] * p_ng, alternate(p_ng, source_p, out), source_p)
     return n, p
@@ -58,49 +58,38 @@ class Router:
         f.via("via2", x - width / 2, y_pin - 0.15, x + width / 2, y_pin + 0.15, net, margin=margin)
         f.via("via3", x - width / 2, y_track - 0.15, x + width / 2, y_track + 0.15, net, margin=margin)
 
-    def track(self, net, y, x0, x1, width=TRACK):
-        self.frame.box("m4", x0, y - width / 2, x1, y + width / 2, net)
-
-
-def pins_of(pins, net, kind=None):
-    return [p for p in pins if p[0] == net and (kind is None or p[1] == kind)]
-
-
-def centre(p):
-    return (p[2] + p[4]) / 2, (p[3] + p[5]) / 2
-
 
 # Chains
 
 def logic_gp():
     """Stage 1 of the GP chain with its enable gates, left to right: N devices, then P devices."""
     n = [
-        ("PENBN", Mos("n", finger("XPENBN")[0], ["EN"], ["VSSP1", "enbp1"], "VSSP1")),
-        ("PENN1", Mos("n", finger("XPENN1")[0], ["enbp1"], ["VSSP1", "enp1"], "VSSP1")),
-        ("PENN2", Mos("n", finger("XPENN2")[0], ["PARK"], ["VSSP1", "enp1"], "VSSP1")),
-        ("P1N", Mos("n", finger("XP1N1")[0], ["IN1", "enp1"], ["p1_1", "pstack1", "VSSP1"], "VSSP1")),
+        ("PENBN", mos("XPENBN", "n", ["EN"], ["VSSP1", "enbp1"], "VSSP1")),
+        ("PENN1", mos("XPENN1", "n", ["enbp1"], ["VSSP1", "enp1"], "VSSP1")),
+        ("PENN2", mos("XPENN2", "n", ["PARK"], ["VSSP1", "enp1"], "VSSP1")),
+        ("P1N", mos("XP1N1", "n", ["IN1", "enp1"], ["p1_1", "pstack1", "VSSP1"], "VSSP1")),
     ]
     p = [
-        ("P1P", Mos("p", finger("XP1P1")[0], ["enp1", "IN1"], ["VDD", "p1_1", "VDD"], "VDD")),
-        ("PENP", Mos("p", finger("XPENP1")[0], ["PARK", "enbp1"], ["enp1", "pmid1", "VDD"], "VDD")),
-        ("PENBP", Mos("p", finger("XPENBP")[0], ["EN"], ["enbp1", "VDD"], "VDD")),
+        ("P1P", mos("XP1P1", "p", ["enp1", "IN1"], ["VDD", "p1_1", "VDD"], "VDD")),
+        ("PENP", mos("XPENP1", "p", ["PARK", "enbp1"], ["enp1", "pmid1", "VDD"], "VDD")),
+        ("PENBP", mos("XPENBP", "p", ["EN"], ["enbp1", "VDD"], "VDD")),
     ]
     return n, p, ["enbp1", "enp1", "p1_1"], "p1_1"
 
 
 def logic_gn():
     n = [
-        ("NENBN", Mos("n", finger("XNENBN")[0], ["EN"], ["VSS", "enbn1"], "VSS")),
-        ("NPKN", Mos("n", finger("XNPKN")[0], ["PARK"], ["VSS", "parkbn1"], "VSS")),
-        ("N1N3", Mos("n", finger("XN1N3")[0], ["enbn1"], ["VSS", "n1_1"], "VSS")),
-        ("N1N", Mos("n", finger("XN1N1")[0], ["parkbn1", "IN1"], ["VSS", "nstack1", "n1_1"], "VSS")),
+        ("NENBN", mos("XNENBN", "n", ["EN"], ["VSS", "enbn1"], "VSS")),
+        ("NPKN", mos("XNPKN", "n", ["PARK"], ["VSS", "parkbn1"], "VSS")),
+        ("N1N3", mos("XN1N3", "n", ["enbn1"], ["VSS", "n1_1"], "VSS")),
+        ("N1N", mos("XN1N1", "n", ["parkbn1", "IN1"], ["VSS", "nstack1", "n1_1"], "VSS")),
     ]
     p = [
-        ("N1P1", Mos("p", finger("XN1P1")[0], ["IN1"], ["n1_1", "nmid1"], "nmid1")),
-        ("N1P2", Mos("p", finger("XN1P2")[0], ["parkbn1"], ["n1_1", "nmid1"], "nmid1")),
-        ("N1P3", Mos("p", finger("XN1P3")[0], ["enbn1", "enbn1"], ["VDDN1", "nmid1", "VDDN1"], "VDDN1")),
-        ("NENBP", Mos("p", finger("XNENBP")[0], ["EN"], ["enbn1", "VDDN1"], "VDDN1")),
-        ("NPKP", Mos("p", finger("XNPKP")[0], ["PARK"], ["parkbn1", "VDDN1"], "VDDN1")),
+        ("N1P1", mos("XN1P1", "p", ["IN1"], ["n1_1", "nmid1"], "nmid1")),
+        ("N1P2", mos("XN1P2", "p", ["parkbn1"], ["n1_1", "nmid1"], "nmid1")),
+        ("N1P3", mos("XN1P3", "p", ["enbn1", "enbn1"], ["VDDN1", "nmid1", "VDDN1"], "VDDN1")),
+        ("NENBP", mos("XNENBP", "p", ["EN"], ["enbn1", "VDDN1"], "VDDN1")),
+        ("NPKP", mos("XNPKP", "p", ["PARK"], ["parkbn1", "VDDN1"], "VDDN1")),
     ]
     return n, p, ["enbn1", "parkbn1", "nmid1", "n1_1"], "n1_1"
 
@@ -179,8 +168,8 @@ def chain(frame, split, kind):
         out = f"{prefix}{index + 2}_1"
         source_n = "n2s1" if (not gp and index == 0) else n_source
         n, p = inverter_row(name_n, name_p, gate, out, source_n, p_source)
-        if n.ng == 1:
-            n.stripes = [source_n, out]
+        if p.ng == 1:
+            # a lone PMOS finger turns its drain toward the split, as the NMOS's already faces it
             p.stripes = [out, p_source]
         n_x = split - SPLIT - n.width
         p_x = split + SPLIT
@@ -232,7 +221,7 @@ def chain(frame, split, kind):
         frame.box("m4", min(x_rail[0], n_left), y_track - TRACK / 2, max(x_rail[1], p_right), y_track + TRACK / 2, net)
         frame.cuts("via3", x_rail[0] + 0.1, y_track - 0.095, x_rail[1] - 0.1, y_track + 0.095, net)
     for row in rows:
-        for side, device, pins_ in (("n", row["n"], row["n_pins"]), ("p", row["p"], row["p_pins"])):
+        for side, pins_ in (("n", row["n_pins"]), ("p", row["p_pins"])):
             net = row["source_n"] if side == "n" else p_source
             if net == "n2s1":
                 continue
@@ -498,7 +487,7 @@ def pair(frame, right_edge, tracks, gp_y, gn_y):
     frame.cuts("via2", vss_rail[0] + 0.15, ptap_strip[0] + 0.15, vss_rail[1] - 0.15, ptap_strip[1] - 0.15, "VSS")
 
     # gate clamps, beside the taps that feed their sources
-    gpc = Mos("p", finger("XGPC1")[0], ["EN"], ["VDDPA1", "GP1"], "VDDPA1")
+    gpc = mos("XGPC1", "p", ["EN"], ["VDDPA1", "GP1"], "VDDPA1")
     gpc_x = en_riser - GATE
     gpc_y = ntap_top[0]
     pins = draw_mos(frame, gpc, gpc_x, gpc_y)
@@ -507,7 +496,7 @@ def pair(frame, right_edge, tracks, gp_y, gn_y):
     frame.box("m2", d[2], d[5] - 0.8, collector[1] - 0.05, d[5], "GP1")
     frame.cuts("via2", collector[0] + 0.15, d[5] - 0.75, collector[1] - 0.15, d[5] - 0.05, "GP1")
     frame.box("nwell", array_left - 0.31, ntap_strip[0] - 0.31, gpc_x + gpc.width + 0.31, gpc_y + gpc.finger + 0.31)
-    gnc = Mos("n", finger("XGNC1")[0], ["CLAMPP"], ["VSS", "GN1"], "VSS")
+    gnc = mos("XGNC1", "n", ["CLAMPP"], ["VSS", "GN1"], "VSS")
     gnc_x = clamp_riser - GATE
     gnc_y = ptap_strip[0] - 0.6
     pins = draw_mos(frame, gnc, gnc_x, gnc_y)

@@ -11,12 +11,11 @@ LAYERS = {
     "via4": (66, 0), "m5": (67, 0), "nwell": (31, 0), "psd": (14, 0),
 }
 TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
-PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2)}
 
 # metal width and space, and the cut, its enclosures and space, of each via
 METAL = {"m1": (0.16, 0.18), "m2": (0.20, 0.21), "m3": (0.20, 0.21), "m4": (0.20, 0.21), "m5": (0.20, 0.21)}
 VIAS = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4"), "via4": ("m4", "m5")}
-CUT, CUT_SPACE = 0.19, 0.22
+CUT = 0.19
 CUT_PITCH = 0.46
 
 # finger geometry of the kit's MOS PCell
@@ -73,12 +72,6 @@ class Frame:
     def point(self, x, y):
         return self.ox + self.sx * x, self.oy + self.sy * y
 
-    def local_x(self, gx):
-        return (gx - self.ox) * self.sx
-
-    def local_y(self, gy):
-        return (gy - self.oy) * self.sy
-
     def box(self, layer, x0, y0, x1, y1, net=""):
         ax, ay = self.point(x0, y0)
         bx, by = self.point(x1, y1)
@@ -103,8 +96,7 @@ class Frame:
         self.drawing.labels.append((layer, snap(gx), snap(gy), text))
 
     def cuts(self, via, x0, y0, x1, y1, net=""):
-        """An array of cuts filling the box, with both metals drawn over the box."""
-        lower, upper = VIAS[via]
+        """An array of cuts filling the box."""
         nx = max(1, int((x1 - x0 - CUT) // CUT_PITCH) + 1)
         ny = max(1, int((y1 - y0 - CUT) // CUT_PITCH) + 1)
         if x1 - x0 < CUT - 1e-9 or y1 - y0 < CUT - 1e-9:
@@ -145,8 +137,7 @@ def read_sizes(paths):
             params = dict(item.split("=") for item in fields if "=" in item)
             if "w" not in params:
                 continue
-            sizes[fields[0]] = {"w": micro(params["w"]), "l": micro(params["l"]), "ng": int(params.get("ng", 1)),
-                                "model": [item for item in fields[1:] if "=" not in item][-1]}
+            sizes[fields[0]] = {"w": micro(params["w"]), "l": micro(params["l"]), "ng": int(params.get("ng", 1))}
     return sizes
 
 
@@ -183,9 +174,8 @@ class Mos:
 
     @property
     def cell(self):
-        total = snap(self.finger * self.ng * 1000) / 1000
-        return f"{self.kind}mos_w{self.finger:g}_ng{self.ng}_l{self.length:g}", \
-            f"{'n' if self.kind == 'n' else 'p'}mos:w={total:g}u,l={self.length:g}u,ng={self.ng}"
+        """Name of its PCell file; core.cell_specs turns the name back into the PCell's parameters."""
+        return f"{self.kind}mos_w{self.finger:g}_ng{self.ng}_l{self.length:g}"
 
     @property
     def split(self):
@@ -196,22 +186,19 @@ class Mos:
         return low_top, low_top + 0.21
 
 
-def draw_mos(frame, mos, x, y, mirror=False):
-    """Draws mos with its active's lower left at x, y of frame (mirrored left to right if asked).
+def draw_mos(frame, mos, x, y):
+    """Draws mos with its active's lower left at x, y of frame.
 
     Returns the pins: a list of (net, kind, x0, y0, x1, y1) in the frame's coordinates, kind
     being 'gate', 'low' or 'high', all on metal 2.
     """
-    sx = -1 if mirror else 1
-    local = frame.sub(x + (mos.width if mirror else 0.0), y, sx, 1)
-    name, _ = mos.cell
+    local = frame.sub(x, y)
+    name = mos.cell
     local.cell(name, 0.0, 0.0)
     pins = []
 
     def record(net, kind, x0, y0, x1, y1):
-        ax = x + (mos.width - x0 if mirror else x0)
-        bx = x + (mos.width - x1 if mirror else x1)
-        pins.append((net, kind, min(ax, bx), y + y0, max(ax, bx), y + y1))
+        pins.append((net, kind, x + x0, y + y0, x + x1, y + y1))
 
     # gates, one bar for each run of fingers on one net
     runs = []
