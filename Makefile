@@ -13,7 +13,7 @@ $(BUILD)/rtl/wake_seq.vvp: rtl/wake_seq.sv rtl/wake_seq_cosim.sv
 	iverilog -g2012 -Wall -o $@ -s wake_seq_cosim rtl/wake_seq_cosim.sv rtl/wake_seq.sv
 
 # phase sources from the signal component separator
-STIMULI := outphase wake null pdentry
+STIMULI := outphase wake null pdentry model
 stimuli: $(STIMULI:%=$(BUILD)/stimuli/%.sp)
 
 $(BUILD)/stimuli/outphase.sp: placo/scs.py Makefile
@@ -27,6 +27,9 @@ $(BUILD)/stimuli/null.sp: placo/scs.py Makefile
 
 $(BUILD)/stimuli/pdentry.sp: placo/scs.py Makefile
 	$(PYTHON) -m placo.scs $@ --segments 0:0 --stop 110n
+
+$(BUILD)/stimuli/model.sp: placo/scs.py Makefile
+	$(PYTHON) -m placo.scs $@ --segments 0:0,90n:30,115n:60,140n:75 --stop 165n --periods 12
 
 # the drawn core; the kit's PCells are made with its KLayout Python
 LAYOUT_SOURCES := layout/core.py layout/geometry.py layout/write.py layout/pcells.py \

@@ -182,6 +182,12 @@ end
 
 let dead_rise_ps = dead1_rise_ps
 print dead_rise_ps
+
+* shorter dead time of the two branches at each drain edge
+let dead_rise_min_ps = (dead1_rise_ps + dead2_rise_ps - abs(dead1_rise_ps - dead2_rise_ps)) / 2
+let dead_fall_min_ps = (dead1_fall_ps + dead2_fall_ps - abs(dead1_fall_ps - dead2_fall_ps)) / 2
+print dead_rise_min_ps dead_fall_min_ps
+
 print dead1_rise_ps dead1_fall_ps qovl1_fc gp1_on_ps gn1_on_ps gp1_off_ps gn1_off_ps
 print gp1_low_v gp1_high_v gn1_low_v gn1_high_v
 print pdd1_mw pdrv1_mw tpd1_ps tpd1_rise_ps tpd1_fall_ps d1_rise_ps d1_fall_ps vddn1_drop_mv vssp1_rise_mv

@@ -405,6 +405,176 @@ The overlap charge of this bench is the smaller positive part of the pair's two 
 Gate levels and the on-resistance they cost
    At slow_cold GN reaches 0.934 V and GP stays 0.058 V above ground (``branch`` bench), because each switched rail droops about 80 mV at every edge and recovers through the plateau. With the pair's gates held at those levels its on-resistance at 10 mA is 3.20 Ω for the NMOS and 5.33 Ω for the PMOS, 22% and 16% above the full-rail figures, so the mean is 4.26 Ω against 3.61 Ω. At slow_hot it is 4.66 Ω, under the 5.5 Ω of the architecture's budget, and the row ``branch_ron`` of ``signoff/core.toml`` holds the gate-level figure. The null budget was written for 3.6 Ω, so this adds to finding 19 of the design review.
 
+The model
+---------
+
+``placo/model.py`` treats each branch as a square wave between ground and VDD behind its switch resistance, and solves the two drains against the combiner at the carrier. The fundamental of each switch is
+
+.. math::
+
+   V_{s,k} = a_k \frac{2 V_{DD}}{\pi} e^{j(\pm\theta + \varphi_k - \omega \tau_k(i_k))}
+
+with S1 leading (+θ). The drain voltages follow from
+
+.. math::
+
+   (1 + R_k(|I_k|) (Y + j\omega C_d))\, V_d = V_s, \qquad I = (Y + j\omega C_d) V_d, \qquad V_{out} = h^T V_d
+
+where Y is the combiner's admittance matrix at the two drains with the 50 Ω load in place, h its output voltage per drain volt, and C_d the pair's drain capacitance. The delay τ_k depends on i_k, the current drawn from the drain at its rising edge, which is the part of the combiner's current in quadrature with the switch's fundamental:
+
+.. math::
+
+   i_k = \mathrm{Im}\left[ \big((Y - j\omega C_{drain}) V_d\big)_k \, V_{s,k}^* / |V_{s,k}| \right]
+
+C_drain is the capacitance that the combiner puts right at each drain (the spirals' substrate capacitance), which the edge charges itself, so neither it nor C_d counts as load current. The switch resistance is a line in the current, R(i) = R0 + R1·|i|, whose fundamental for a sine of peak I is R0 + 8/(3π)·R1·I. τ, R and i depend on each other, so ``operate`` iterates them to a fixed point, which takes a few steps. The supply power of each branch is Re(½·V_s·I*) plus its switching loss per cycle E_sw(i_k) times the carrier frequency, and the drain efficiency is the output power over the sum. The amplitude a_k and the phase φ_k are imbalance parameters, 1 and 0 unless a study sets them.
+
+At 0 degrees the leading branch carries about +4 mA at its rising edge and the lagging branch about −11 mA, so the leading edge is late and hard-switched and the lagging edge is early and partly soft. As θ grows the two currents change, and the edges with them. That is the AM-PM that lifts the transistors' output above cos²θ, for example to 5.2 dB of back-off at 60 degrees at slow_cold instead of 6.0 dB.
+
+Parameters
+~~~~~~~~~~
+
+Every parameter comes from the ``model`` command bench's own block runs at the corner (``placo/modelbench.py``), which include ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the core is its extraction. Nothing is cached, and the parameters are written to ``parameters.json`` in the run folder only so that the model reads them the way its tests do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - How
+   * - Y, h
+     - ``benches/model/combiner.sp``
+     - AC at 800 MHz, one drain driven and the other held at AC ground
+   * - C_drain
+     - ``benches/model/combiner.sp``
+     - capacitance at each drain at 30 GHz, where the spirals block
+   * - R0, R1
+     - ``benches/model/branch.sp``
+     - operating points at 10 and 25 mA, with the gates at the plateau levels of the switching run
+   * - C_d
+     - ``benches/model/branch.sp``
+     - charge from a 0 to VDD ramp on the drain in sleep
+   * - τ(i), E_sw(i)
+     - ``benches/model/branch.sp``
+     - three transients with a sine current of 0, +12 and −12 mA drawn from each drain, peaking at the drain fundamental's rising zero crossing
+   * - jitter
+     - ``benches/model/driver.sp``
+     - ``.noise`` of branch 1's chains biased at mid-swing (estimate, see below)
+
+In the branch deck each drain carries C_drain as measured on the combiner at the same corner, and a sine current source stands for the combiner's spirals, whose current hardly changes while the drain swings. Each run gives the delay from the core's input to the drain (the mean of the rising and falling edges), the current at the rising edge, and the energy per cycle that the pair's supply gives less the energy that the load takes. Less the conduction loss of the sine current, that is E_sw. With no load current it is the drain charge and the overlap charge times the supply, so the overlap charge is E_sw(0)/VDD less (C_d + C_drain)·VDD, read without the displacement currents that spoil the branch bench's port-current figure.
+
+.. list-table:: Branch parameters on the extracted core (``signoff sim signoff/placo.toml model``, 2026-12-21)
+   :header-rows: 1
+
+   * - Corner
+     - R at 10 mA (Ω)
+     - R1 (Ω/mA)
+     - C_d (pF)
+     - C_drain 1 / 2 (pF)
+     - Edge shift (ps/mA)
+     - E_sw at 0 mA, 1 / 2 (fJ)
+     - Overlap, 1 / 2 (fC)
+     - Skew (ps)
+   * - typ
+     - 2.56
+     - 0.0064
+     - 0.798
+     - 0.41 / 0.50
+     - 0.35
+     - 1792 / 1882
+     - 47 / 14
+     - −1.04
+   * - slow_cold
+     - 4.20
+     - 0.0557
+     - 0.812
+     - 0.41 / 0.50
+     - 1.95
+     - 1528 / 1596
+     - 305 / 286
+     - −2.45
+   * - slow_hot
+     - 4.61
+     - 0.0588
+     - 0.818
+     - 0.41 / 0.50
+     - 1.94
+     - 1445 / 1544
+     - 217 / 229
+     - −2.36
+   * - fast_hot
+     - 2.16
+     - 0.0029
+     - 0.795
+     - 0.40 / 0.50
+     - 0.16
+     - 2183 / 2337
+     - 72 / 66
+     - −0.74
+
+The overlap charge is what a driver slip moves first. With the planted fault ``driver_stage2_pullup`` applied to a copy (the GP chain's stage-2 pull-up at 2.95 µm, so GP falls before GN at the rising edge) the model's overlap charge rises from 47 and 14 fC to 136 and 152 fC at typ and from 305 and 286 fC to 326 and 360 fC at slow_cold, and E_sw at zero current by up to 9% (``signoff sim signoff/placo.toml modelnull --corner typ,slow_cold --samples 0`` in the patched copy after ``make layout``, 2026-12-21). The row that catches the fault is ``branch_dead_rise``.
+
+Driver jitter
+~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the driver jitter is an estimate from ``.noise``. The deck holds branch 1's input where GP1 (then GN1) sits at mid-swing, with the switched rails held at their running averages, and integrates the output noise from 100 kHz to 10 GHz. Held at mid-swing the five stages have 118 to 133 dB of static gain, and the raw output noise integrates to tens of volts, which no edge sees. So at each frequency the deck takes the smaller of the output noise and the input-referred noise times the ratio of the gate's slope to the input's slope, and divides the result by the gate's slope at mid-swing. Later stages count only through the static gain in front of them, so their share is understated. The kit's rsil makes noise in ``.noise`` (within 1 ppm of √(4kTR) at each corner, checked in the deck as ``rsil_noise_ratio``), and the GN chain's rsil adds about 1 fs.
+
+The estimate, root sum of the GP and GN chains, is 18.6 fs rms at typ, 32.8 fs at slow_cold, 42.2 fs at slow_hot and 14.5 fs at fast_hot (same run as the tables above). It is printed as ``jitter_estimate_fs`` and does not enter the output power.
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same command bench then runs the whole circuit on transistors (``benches/model/whole.sp``, receivers, sequencer, extracted core and combiner) at 0, 30, 60 and 75 degrees in one 165 ns transient, with 12 settled periods measured in each. ``err30_db`` to ``err75_db`` are the magnitudes of the model's output power at each angle, normalised to 0 degrees, less the transistors'. The signed differences are printed as ``diff30_db`` to ``diff75_db``.
+
+.. list-table:: Model against transistors (``signoff sim signoff/placo.toml model --corner typ,slow_cold,slow_hot,fast_hot --samples 0``, 2026-12-21)
+   :header-rows: 1
+
+   * - Corner
+     - Back-off at 30 / 60 / 75 degrees, model (dB)
+     - Back-off at 30 / 60 / 75 degrees, transistors (dB)
+     - err30 / err60 / err75 (dB)
+     - Pout at 0 degrees, model / transistors (dBm)
+     - Drain efficiency at 0 / 60 degrees, model (%)
+     - Drain efficiency at 0 / 60 degrees, transistors (%)
+   * - typ
+     - 1.11 / 5.62 / 10.76
+     - 1.10 / 5.60 / 10.70
+     - 0.01 / 0.02 / 0.07
+     - 10.26 / 10.25
+     - 65.2 / 42.1
+     - 66.0 / 42.6
+   * - slow_cold
+     - 0.94 / 5.28 / 9.76
+     - 0.92 / 5.21 / 9.48
+     - 0.02 / 0.08 / 0.27
+     - 8.65 / 8.59
+     - 59.2 / 39.4
+     - 64.6 / 47.1
+   * - slow_hot
+     - 0.92 / 5.22 / 9.64
+     - 0.90 / 5.15 / 9.42
+     - 0.02 / 0.07 / 0.22
+     - 8.56 / 8.50
+     - 58.8 / 39.9
+     - 63.6 / 46.7
+   * - fast_hot
+     - 1.14 / 5.69 / 10.98
+     - 1.13 / 5.68 / 10.96
+     - 0.00 / 0.01 / 0.02
+     - 10.67 / 10.67
+     - 65.0 / 39.6
+     - 64.1 / 38.3
+
+The model meets the 0.5 dB of the three rows at every corner. It is worst at 75 degrees at the slow corners, where it puts out 0.2 to 0.3 dB too little against 0 degrees, so the transistors' AM-PM is somewhat stronger there than the sine-current bench shows.
+
+The model's drain efficiency is within about one point of the transistors' at typ and fast_hot, but 5 to 8 points low at slow_cold and slow_hot. At the slow corners E_sw rises steeply with the current at the edge (about 150 fJ/mA against 50 to 80 fJ/mA at typ and fast_hot), and the sine current of the bench is a poorer stand-in for the combiner there, where the edges are slow enough for the current to change during them. The efficiency figures of the model are printed for the datasheet and no row holds them.
+
+The null on the model
+~~~~~~~~~~~~~~~~~~~~~
+
+With no mismatch the model's null at 90 degrees is 28.3 dB at typ and 20.4 dB at slow_cold (same run), against 27.5 dB and 18.9 dB on the transistors (``null`` bench, CI run of 3af4ec7). The resistive part alone, 20·log10(1/(R·Bc)), would be about 26 dB at slow_cold. The rest comes from the edge shift, because at 90 degrees the two branches carry opposite quadrature currents and their edges move apart.
+
+The stretch row ``null_model_stretch`` runs ``modelnull``, the branch and combiner decks and the model alone, for each of the 40 mismatch samples at slow_cold. The model's null then lies between 17.9 and 24.5 dB, with the skew between the branches from −18.4 to +10.2 ps and the two switch resistances within 2.3% (``signoff sim signoff/placo.toml modelnull --corner slow_cold``, 2026-12-21, 19 CPU-minutes), against 15.8 to 22.0 dB on the transistors. No sample reaches the 30 dB of the stretch row. Its samples are not device for device the ``null`` bench's, because the decks differ and ngspice draws the mismatch per instance in netlist order.
+
 Simulation time
 ---------------
 
@@ -492,3 +662,21 @@ Dead time on the schematic
 
 Extraction reading its own output
    With the ``extracted`` key set, ``signoff extract`` first checks the existing merged netlist against the schematic, so a resize could not be re-extracted. The extraction now runs from ``layout/extract.toml``, which has no such key.
+
+Switching loss read from the supply alone
+   The first model branch deck took the switching charge as the pair's supply charge per cycle with the sine load current on. The load current's edge shift moves the drain's fundamental away from quadrature with it, so the current source gave or took real power, and the figure swung from −170 to 2020 fC at slow_cold. The deck now subtracts the energy that the load takes, and the model the conduction loss of the sine.
+
+Load current peaking at the rising edge
+   The sine current was first set to peak at the drain's rising edge. The falling edge is a few picoseconds off half a period, so the fundamental sits half of that away and the current was not in quadrature with it. The peak now sits on the mean of the two edges, and the current at the edge is read from the fundamentals of the drain voltage and the load current.
+
+Drain capacitances counted as load current
+   The first model took the current at the edge from all the current that leaves the switch, including that of C_d and of the spirals' capacitance at the drain, which the edge charges itself. The edge current now comes from the combiner's admittance less its drain capacitance, which raised the model's drain efficiency by about 3 points at slow_cold and changed the back-off by less than 0.02 dB.
+
+Switch resistance at one current
+   With R at 10 mA alone the model put out 0.13 dB too much at 0 degrees at slow_cold, where each switch carries about 18 mA peak. R is now a line through 10 and 25 mA (4.2 and 5.0 Ω at slow_cold), which took 0.05 dB off the error at 30 and 60 degrees.
+
+Load current range of the branch deck
+   The lagging branch carries −10.5 to −12.6 mA at its edge at 0 degrees, beyond the ±8 mA of the first branch deck, so the model extrapolated. The deck now draws ±12 mA.
+
+Driver noise at full static gain
+   Held at mid-swing, the driver chain's output noise integrated to 49 to 104 V, because its five stages have about 10^6 of static gain. The estimate now caps the gain at the ratio of the output and input slopes. The DC sweep for the bias point was also bistable through the driver switches, because the crowbar current moves the switched rails, so the sweep holds those rails at their running averages, and the bias point is trimmed in three steps because ``meas`` keeps seven digits.

@@ -19,13 +19,16 @@ REVIEW = {
     "combiner": ["g1_60_ms", "b1_60_ms", "g2_60_ms", "b2_60_ms", "g1_90_ms", "b1_90_ms", "g2_90_ms", "b2_90_ms"],
     "branch": ["dead1_rise_ps", "dead1_fall_ps", "dead2_rise_ps", "dead2_fall_ps", "cd1_pf", "ron1_ohm",
                "ron1_level_ohm", "gp1_low_v", "gn1_high_v"],
+    "model": ["model_pout0_dbm", "model_de0_pct", "model_de60_pct", "model_backoff60_db", "model_backoff75_db",
+              "diff30_db", "diff60_db", "diff75_db", "model_null_db", "shift1_ps_per_ma", "qovl1_fc", "skew_ps",
+              "jitter_estimate_fs"],
 }
 
 
 def figures(folder):
     """Every 'name = number' line of a run's deck log and post-step log."""
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():
@@ -37,6 +40,7 @@ def figures(folder):
 
 # benches that hold no instance of the drawn core
 BLOCK_BENCHES = {"combiner", "rxloop", "rxstart"}
+MODEL_BENCHES = {"model", "modelnull"}
 
 
 def benches_of_rows(configs):
@@ -52,6 +56,8 @@ def benches_of_rows(configs):
 
 
 def view(bench, netlist):
+    if bench in MODEL_BENCHES:
+        return "model, from block runs on the extracted core"
     if netlist == "layout":
         return "extracted core"
     if bench in BLOCK_BENCHES:

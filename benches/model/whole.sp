@@ -1,0 +1,27 @@
+* model whole: whole amplifier at 0, 30, 60 and 75 degrees in one run
+
+.include ../../circuits/placo.sp
+.include ../../build/stimuli/model.sp
+
+* rails, ramped so the power-on reset acts
+VDD vdd_pin 0 PWL(0 0 1n {vdd})
+VDDPA vddpa_pin 0 PWL(0 0 1n {vdd})
+
+* phases, clock and PD through 50 ohm
+RS1 s1src s1 50
+RS2 s2src s2 50
+VCLK clksrc 0 PULSE(0 {vdd} 0.5n 50p 50p 2.45n 5n)
+RCLK clksrc clk 50
+VPD pdsrc 0 PWL(0 {vdd} 15n {vdd} 15.05n 0)
+RPD pdsrc pd 50
+
+XDUT s1 s2 pd clk out vdd_pin vddpa_pin 0 placo
+RL out 0 50
+
+.control
+set num_threads=1
+save v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd)
+tran 2p 165n
+wrdata whole.txt v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd)
+.endc
+.end

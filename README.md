@@ -24,6 +24,7 @@ Placo is an 800 MHz Chireix outphasing transmit amplifier macro on IHP SG13G2, f
 | `core` | `circuits/core.sp`, `layout/core.py` | the drawn cell: both branches' `drv` and `pa_stage` with the four gate clamps, each pair on its own supply and ground ports |
 | `placo` | `circuits/placo.sp` | the top level, with estimated wiring between the blocks and the sequencer |
 | `wake_seq` | `rtl/wake_seq.sv` | wake-up and sleep-entry sequencer with its own clock gate and power-on reset input |
+| model | `placo/model.py`, `placo/modelbench.py` | the two branches as switched sources behind their resistance into the combiner's two-port, with AM-PM from the current at the edge and switching loss; parameters from block runs at the same corner |
 
 ## Results
 
@@ -167,5 +168,5 @@ Tests, the measurement code's pytest suite and then the whole sign-off, first of
 
 ## Documents
 
-- `doc/design_notes.rst`: sizing, the device tables, the measured k and the recomputed budget, the drawn core and what its extraction changes, the crossings, and the design failures met with their fixes.
+- `doc/design_notes.rst`: sizing, the device tables, the measured k and the recomputed budget, the drawn core and what its extraction changes, the crossings, the model with its parameters and its agreement with the transistors, and the design failures met with their fixes.
 - `doc/design_review.rst`: the review findings on the architecture and on the first cut, with their fixes and the runs that cover them.
