@@ -400,7 +400,7 @@ The ``branch`` bench runs both branches of the extracted core, each with its own
 
 In 22 of the 40 samples at fast_hot and 17 at slow_cold at least one edge of one branch overlaps. The dead time is the difference between two separate five-stage chains of mostly small devices, 240 ps long at fast_hot and 725 ps at slow_cold, so a few percent of random delay in either chain is several picoseconds. A break-before-make guard, where each last stage waits until the other output gate has crossed, would make the dead time positive by construction, and sharing the chains' first stages would cut the spread. Either is a change to the drivers that this step does not make.
 
-The overlap charge of this bench is the smaller positive part of the pair's two port currents. On the extracted core those ports also carry the displacement current of the drain's wiring capacitance to the pair's own supply and ground, and on both views the gate-source displacement current, so the figure reads 237 to 283 fC at the four corners where the channel currents (read from device probes in a scratch copy of the extracted deck) overlap by 1 to 161 fC. The printed overlap figures and their two mismatch rows are therefore not a measure of shoot-through. The ``outphase`` bench's ``qovl`` figures come from the same port currents at the top level and read high for the same reason. A channel-current figure needs device probes on the extracted netlist, which the model's parameter runs will need as well.
+The overlap charge of this bench is the smaller positive part of the pair's two port currents. On the extracted core those ports also carry the displacement current of the drain's wiring capacitance to the pair's own supply and ground, and on both views the gate-source displacement current, so the figure reads 237 to 283 fC at the four corners where the channel currents (read from device probes in a scratch copy of the extracted deck) overlap by 1 to 161 fC. The printed overlap figures and their two mismatch rows are therefore not a measure of shoot-through. The ``outphase`` bench's ``qovl`` figures come from the same port currents at the top level and read high for the same reason. The model's branch deck reads the overlap charge from the supply's energy per cycle instead, with the drain charge and the load's energy taken out (see the model below).
 
 Gate levels and the on-resistance they cost
    At slow_cold GN reaches 0.934 V and GP stays 0.058 V above ground (``branch`` bench), because each switched rail droops about 80 mV at every edge and recovers through the plateau. With the pair's gates held at those levels its on-resistance at 10 mA is 3.20 Ω for the NMOS and 5.33 Ω for the PMOS, 22% and 16% above the full-rail figures, so the mean is 4.26 Ω against 3.61 Ω. At slow_hot it is 4.66 Ω, under the 5.5 Ω of the architecture's budget, and the row ``branch_ron`` of ``signoff/core.toml`` holds the gate-level figure. The null budget was written for 3.6 Ω, so this adds to finding 19 of the design review.
@@ -462,7 +462,7 @@ Every parameter comes from the ``model`` command bench's own block runs at the c
 
 In the branch deck each drain carries C_drain as measured on the combiner at the same corner, and a sine current source stands for the combiner's spirals, whose current hardly changes while the drain swings. Each run gives the delay from the core's input to the drain (the mean of the rising and falling edges), the current at the rising edge, and the energy per cycle that the pair's supply gives less the energy that the load takes. Less the conduction loss of the sine current, that is E_sw. With no load current it is the drain charge and the overlap charge times the supply, so the overlap charge is E_sw(0)/VDD less (C_d + C_drain)·VDD, read without the displacement currents that spoil the branch bench's port-current figure.
 
-.. list-table:: Branch parameters on the extracted core (``signoff sim signoff/placo.toml model``, 2026-12-21)
+.. list-table:: Branch parameters on the extracted core (CI run of commit 6accd66, 2026-12-21)
    :header-rows: 1
 
    * - Corner
@@ -518,14 +518,14 @@ Driver jitter
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the driver jitter is an estimate from ``.noise``. The deck holds branch 1's input where GP1 (then GN1) sits at mid-swing, with the switched rails held at their running averages, and integrates the output noise from 100 kHz to 10 GHz. Held at mid-swing the five stages have 118 to 133 dB of static gain, and the raw output noise integrates to tens of volts, which no edge sees. So at each frequency the deck takes the smaller of the output noise and the input-referred noise times the ratio of the gate's slope to the input's slope, and divides the result by the gate's slope at mid-swing. Later stages count only through the static gain in front of them, so their share is understated. The kit's rsil makes noise in ``.noise`` (within 1 ppm of √(4kTR) at each corner, checked in the deck as ``rsil_noise_ratio``), and the GN chain's rsil adds about 1 fs.
 
-The estimate, root sum of the GP and GN chains, is 18.6 fs rms at typ, 32.8 fs at slow_cold, 42.2 fs at slow_hot and 14.5 fs at fast_hot (same run as the tables above). It is printed as ``jitter_estimate_fs`` and does not enter the output power.
+The estimate, root sum of the GP and GN chains, is 18.6 fs rms at typ, 32.8 fs at slow_cold, 42.2 fs at slow_hot and 14.5 fs at fast_hot (CI run of 6accd66). It is printed as ``jitter_estimate_fs`` and does not enter the output power.
 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The same command bench then runs the whole circuit on transistors (``benches/model/whole.sp``, receivers, sequencer, extracted core and combiner) at 0, 30, 60 and 75 degrees in one 165 ns transient, with 12 settled periods measured in each. ``err30_db`` to ``err75_db`` are the magnitudes of the model's output power at each angle, normalised to 0 degrees, less the transistors'. The signed differences are printed as ``diff30_db`` to ``diff75_db``.
 
-.. list-table:: Model against transistors (``signoff sim signoff/placo.toml model --corner typ,slow_cold,slow_hot,fast_hot --samples 0``, 2026-12-21)
+.. list-table:: Model against transistors (CI run of commit 6accd66, 2026-12-21)
    :header-rows: 1
 
    * - Corner
@@ -571,9 +571,9 @@ The model's drain efficiency is within about one point of the transistors' at ty
 The null on the model
 ~~~~~~~~~~~~~~~~~~~~~
 
-With no mismatch the model's null at 90 degrees is 28.3 dB at typ and 20.4 dB at slow_cold (same run), against 27.5 dB and 18.9 dB on the transistors (``null`` bench, CI run of 3af4ec7). The resistive part alone, 20·log10(1/(R·Bc)), would be about 26 dB at slow_cold. The rest comes from the edge shift, because at 90 degrees the two branches carry opposite quadrature currents and their edges move apart.
+With no mismatch the model's null at 90 degrees is 28.3 dB at typ and 20.4 dB at slow_cold (CI run of 6accd66), against 27.5 dB and 18.9 dB on the transistors (``null`` bench, CI run of 3af4ec7). The resistive part alone, 20·log10(1/(R·Bc)), would be about 26 dB at slow_cold. The rest comes from the edge shift, because at 90 degrees the two branches carry opposite quadrature currents and their edges move apart.
 
-The stretch row ``null_model_stretch`` runs ``modelnull``, the branch and combiner decks and the model alone, for each of the 40 mismatch samples at slow_cold. The model's null then lies between 17.9 and 24.5 dB, with the skew between the branches from −18.4 to +10.2 ps and the two switch resistances within 2.3% (``signoff sim signoff/placo.toml modelnull --corner slow_cold``, 2026-12-21, 19 CPU-minutes), against 15.8 to 22.0 dB on the transistors. No sample reaches the 30 dB of the stretch row. Its samples are not device for device the ``null`` bench's, because the decks differ and ngspice draws the mismatch per instance in netlist order.
+The stretch row ``null_model_stretch`` runs ``modelnull``, the branch and combiner decks and the model alone, for each of the 40 mismatch samples at slow_cold. The model's null then lies between 17.9 and 24.5 dB, with the skew between the branches from −18.4 to +10.2 ps and the two switch resistances within 2.3% (CI run of 6accd66, and the same figures from ``signoff sim signoff/placo.toml modelnull --corner slow_cold`` before it, which took 19 CPU-minutes), against 15.8 to 22.0 dB on the transistors. No sample reaches the 30 dB of the stretch row. Its samples are not device for device the ``null`` bench's, because the decks differ and ngspice draws the mismatch per instance in netlist order.
 
 Simulation time
 ---------------
@@ -581,6 +581,8 @@ Simulation time
 One whole-circuit transient of 130 ns (``outphase`` at typ, one ngspice thread) took about 210 s of CPU time on the schematic of the first cut (``time signoff sim signoff/placo.toml outphase --corner typ`` on an idle machine), against the 60 s budgeted in the architecture. About 70,000 time steps of about 3 ms each are spent, and the cost is in evaluating the PSP models of about 180 transistors, not in d_cosim (the same deck with the sequencer replaced by sources took as long) or the tolerance (reltol 1e-3 saved 15%).
 
 On the extracted core with merged fingers the same run takes 7.1 CPU-minutes at typ, because the coupling capacitors add nodes and shorten the steps (2026-12-20, machine shared with other runs). Single runs on the extracted core took, in CPU time: ``outphase`` 7 minutes, ``wake`` 3.7 minutes, ``null`` 75 s, ``branch`` 40 s (all ``signoff sim`` at one corner, 2026-12-20 and 21). The sign-off run of ``signoff/placo.toml`` holds four corners of ``outphase`` and ``wake``, 40 ``null`` samples and 84 ``branch`` runs (four corners and the 80 mismatch samples of its stretch rows), which adds up to about 3 CPU-hours. The CI run of commit 3af4ec7 in a fresh clone took 28 minutes of wall time and 180 CPU-minutes on 8 cores (``bash .ci/run``, 2026-12-21, with two other simulations sharing the machine), of which 27 minutes were the sign-off of ``signoff/placo.toml``. The null and branch samples take about half of it, so the branch bench's transient (12.7 ns, of which 7 ns settle the switched rails) is the one to shorten if CI runs long. In that run signoff noted that one of the branch bench's operating points converged only through ngspice's transient fallback, so its static figures (Ron, leakage) may hold a node that has not settled.
+
+The model adds a whole-circuit transient of 165 ns at each corner, about 8.5 CPU-minutes on an idle machine with 1.5 minutes of block runs (branch deck about 50 s, driver deck about 30 s, combiner deck under a second), and ``modelnull`` adds 40 block runs of about 28 s at slow_cold (19 CPU-minutes), and the two planted circuit faults add the ``branch`` bench and ``rxstart`` at four corners each, with one redraw and extraction of the core (about 5 s, measured in a patched copy). The CI run of commit 6accd66 in a fresh clone took 39 minutes of wall time and 256 CPU-minutes on 8 cores (``bash .ci/run``, 2026-12-21, nothing else running), of which the sign-off of ``signoff/placo.toml`` took 37 minutes. Summed over the runs of each bench under that load, ``null`` took about 84 run-minutes, ``branch`` 59 (80 of its 84 runs are the mismatch samples of its stretch rows), ``model`` 44, ``outphase`` 31, ``wake`` 25 and ``modelnull`` 22. Even packed perfectly the run needs about 32 minutes on 8 cores, so it misses the 30-minute aim. The model ran from 18 to 30 minutes into the sign-off and the branch bench's mismatch samples from 25 to 37 minutes, last. The candidates for a shorter run are the 7 ns of rail settling in the ``branch`` bench's transient, which every one of its 84 runs pays, and the null bench's 40-ns transient.
 
 Design failures
 ---------------

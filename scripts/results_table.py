@@ -40,7 +40,6 @@ def figures(folder):
 
 # benches that hold no instance of the drawn core
 BLOCK_BENCHES = {"combiner", "rxloop", "rxstart"}
-MODEL_BENCHES = {"model", "modelnull"}
 
 
 def benches_of_rows(configs):
@@ -56,8 +55,10 @@ def benches_of_rows(configs):
 
 
 def view(bench, netlist):
-    if bench in MODEL_BENCHES:
-        return "model, from block runs on the extracted core"
+    if bench == "model":
+        return "model against the whole circuit (extracted core), parameters from block runs"
+    if bench == "modelnull":
+        return "model, parameters from block runs on the extracted core"
     if netlist == "layout":
         return "extracted core"
     if bench in BLOCK_BENCHES:
@@ -71,11 +72,26 @@ def row_table(spec, configs):
         raise SystemExit(f"{path}: no values from a sign-off run")
     benches = benches_of_rows(configs)
     lines = ["| Row | Corner | Value | Unit | View |", "|---|---|---|---|---|"]
+    # a row judged sample by sample is given as the range of its samples
+    samples = {}
     with open(path, newline="") as stream:
         for entry in csv.DictReader(stream):
             value = float(entry["value"])
             where = view(benches.get(entry["row"], ""), entry["netlist"])
+            sample = re.match(r"^(.*) sample \d+$", entry["where"])
+            if sample:
+                key = (entry["row"], sample[1], entry["unit"], where)
+                if key not in samples:
+                    samples[key] = []
+                    lines.append(key)
+                samples[key].append(value)
+                continue
             lines.append(f"| {entry['row']} | {entry['where']} | {value:.4g} | {entry['unit']} | {where} |")
+    for index, line in enumerate(lines):
+        if isinstance(line, tuple):
+            row, corner, unit, where = line
+            values = samples[line]
+            lines[index] = f"| {row} | {corner}, {len(values)} samples | {min(values):.4g} to {max(values):.4g} | {unit} | {where} |"
     return "\n".join(lines)
 
 

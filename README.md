@@ -28,7 +28,9 @@ Placo is an 800 MHz Chireix outphasing transmit amplifier macro on IHP SG13G2, f
 
 ## Results
 
-The core is drawn (`layout/core.py`, picture in `doc/core_layout.png`) and passes the kit's DRC, LVS and extraction in `signoff run signoff/core.toml`, which ends SIGNOFF PASS. Every bench that holds the core simulates its extracted netlist; the receivers, `pd_ctl` and the combiner are schematics. The figures below were made by the CI run of commit 3af4ec7 in a fresh clone (`bash .ci/run`, 2026-12-21, 28 minutes on 8 cores), with the sequencer in d_cosim, and the tables were written from that run's `build/signoff/placo/spec` folder by `python3 scripts/results_table.py`. The rows that are not met, and the parts not built yet, are listed with their reasons in `signoff/pending`.
+The core is drawn (`layout/core.py`, picture in `doc/core_layout.png`) and passes the kit's DRC, LVS and extraction in `signoff run signoff/core.toml`, which ends SIGNOFF PASS. Every bench that holds the core simulates its extracted netlist; the receivers, `pd_ctl` and the combiner are schematics. The figures below were made by the CI run of commit 6accd66 in a fresh clone (`bash .ci/run`, 2026-12-21, 39 minutes on 8 cores), with the sequencer in d_cosim, and the tables were written from that run's `build/signoff/*/spec` folders by `python3 scripts/results_table.py`. The rows that are not met, and the parts not built yet, are listed with their reasons in `signoff/pending`.
+
+Each figure names its view. The model (`placo/model.py`) takes its parameters from block runs on the extracted core at the same corner, and its rows compare its output power at 30, 60 and 75 degrees, normalised to 0 degrees, with the whole circuit's in the same command bench; `err` is the magnitude of the difference and `diff` below gives its sign. The model's jitter figure is an estimate from `.noise` at mid-swing, because ngspice has no periodic noise analysis.
 
 Row of the drawn core alone (`signoff/core.toml`, `branch` bench on the extracted core, leading pair's on-resistance at 10 mA with its gates at the levels its own driver sets, at most 5.5 Ω):
 
@@ -38,7 +40,7 @@ Row of the drawn core alone (`signoff/core.toml`, `branch` bench on the extracte
 | branch_ron | slow_cold | 4.263 | ohm | extracted core |
 | branch_ron | fast_hot | 2.17 | ohm | extracted core |
 
-Rows of the specification and of the project (`signoff/placo.toml`), worst value at each corner (a mismatch row gives its statistic):
+Rows of the specification and of the project (`signoff/placo.toml`), worst value at each corner (a mismatch row gives its statistic, or the range of its samples):
 
 | Row | Corner | Value | Unit | View |
 |---|---|---|---|---|
@@ -74,7 +76,20 @@ Rows of the specification and of the project (`signoff/placo.toml`), worst value
 | rx_startup | slow_cold | 3.705 | ns | schematic |
 | rx_startup | slow_hot | 4.432 | ns | schematic |
 | rx_startup | fast_hot | 2.424 | ns | schematic |
+| model_30deg | typ | 0.006814 | dB | model against the whole circuit (extracted core), parameters from block runs |
+| model_30deg | slow_cold | 0.0232 | dB | model against the whole circuit (extracted core), parameters from block runs |
+| model_30deg | slow_hot | 0.02121 | dB | model against the whole circuit (extracted core), parameters from block runs |
+| model_30deg | fast_hot | 0.003189 | dB | model against the whole circuit (extracted core), parameters from block runs |
+| model_60deg | typ | 0.02096 | dB | model against the whole circuit (extracted core), parameters from block runs |
+| model_60deg | slow_cold | 0.07948 | dB | model against the whole circuit (extracted core), parameters from block runs |
+| model_60deg | slow_hot | 0.06985 | dB | model against the whole circuit (extracted core), parameters from block runs |
+| model_60deg | fast_hot | 0.01182 | dB | model against the whole circuit (extracted core), parameters from block runs |
+| model_75deg | typ | 0.06734 | dB | model against the whole circuit (extracted core), parameters from block runs |
+| model_75deg | slow_cold | 0.2728 | dB | model against the whole circuit (extracted core), parameters from block runs |
+| model_75deg | slow_hot | 0.2241 | dB | model against the whole circuit (extracted core), parameters from block runs |
+| model_75deg | fast_hot | 0.01853 | dB | model against the whole circuit (extracted core), parameters from block runs |
 | drain_eff_0deg_stretch | typ | 66 | % | extracted core, other blocks schematic |
+| null_model_stretch | slow_cold, 40 samples | 17.93 to 24.45 | dB | model, parameters from block runs on the extracted core |
 | pd_entry_high | fast_hot | 1.403 | V | extracted core, other blocks schematic |
 | pd_entry_low | fast_hot | -0.1394 | V | extracted core, other blocks schematic |
 | pd_pulse_high | fast_hot | 1.403 | V | extracted core, other blocks schematic |
@@ -89,6 +104,14 @@ Rows of the specification and of the project (`signoff/placo.toml`), worst value
 | rx_in_sleep_low | fast_hot | 0.1612 | V | schematic |
 | rx_in_pd_high | fast_hot | 0.2341 | V | extracted core, other blocks schematic |
 | rx_in_pd_low | fast_hot | 0.1615 | V | extracted core, other blocks schematic |
+| branch_dead_rise | typ | 9.127 | ps | extracted core |
+| branch_dead_rise | slow_cold | 8.478 | ps | extracted core |
+| branch_dead_rise | slow_hot | 10.68 | ps | extracted core |
+| branch_dead_rise | fast_hot | 5.214 | ps | extracted core |
+| branch_dead_fall | typ | 6.998 | ps | extracted core |
+| branch_dead_fall | slow_cold | 13.85 | ps | extracted core |
+| branch_dead_fall | slow_hot | 21.29 | ps | extracted core |
+| branch_dead_fall | fast_hot | 2.393 | ps | extracted core |
 | null_systematic | typ | 27.47 | dB | extracted core, other blocks schematic |
 | null_systematic | slow_cold | 18.93 | dB | extracted core, other blocks schematic |
 | combiner_backoff | typ | 6.021 | dB | schematic |
@@ -112,7 +135,7 @@ Rows of the specification and of the project (`signoff/placo.toml`), worst value
 | branch2_overlap_mismatch | fast_hot, sigma of 40 samples | 29.64 | fC | extracted core |
 | branch2_overlap_mismatch | slow_cold, sigma of 40 samples | 24.06 | fC | extracted core |
 
-Figures the design review asks for, from the same run. Dead times are at mid-swing over the 0-degree window (positive means no overlap). The overlap charge `qovl` is read from the pairs' supply and ground currents, which also carry displacement currents, so it reads far above the channels' true overlap (see the design notes). The combiner admittances are each branch's input admittance with ideal drives; the ideal Chireix values are 6.25 mS and 0 at 60 degrees, and 0 and ±10.83 mS at 90 degrees.
+Figures the design review asks for, from the same run. Dead times are at mid-swing over the 0-degree window (positive means no overlap). The overlap charge `qovl` of `outphase` is read from the pairs' supply and ground currents, which also carry displacement currents, so it reads far above the channels' true overlap; the model's `qovl1_fc` is the supply energy per cycle at zero load current less the drain charge, with the load's energy taken out (see the design notes). The combiner admittances are each branch's input admittance with ideal drives; the ideal Chireix values are 6.25 mS and 0 at 60 degrees, and 0 and ±10.83 mS at 90 degrees.
 
 | Bench | Figure | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
@@ -147,8 +170,23 @@ Figures the design review asks for, from the same run. Dead times are at mid-swi
 | branch | ron1_level_ohm | 2.577 | 4.263 | 4.661 | 2.17 |
 | branch | gp1_low_v | 0.0535 | 0.05791 | 0.06548 | 0.06386 |
 | branch | gn1_high_v | 1.136 | 0.9335 | 0.9245 | 1.253 |
+| model | model_pout0_dbm | 10.26 | 8.648 | 8.556 | 10.67 |
+| model | model_de0_pct | 65.22 | 59.19 | 58.81 | 65.03 |
+| model | model_de60_pct | 42.06 | 39.44 | 39.9 | 39.61 |
+| model | model_backoff60_db | 5.618 | 5.285 | 5.217 | 5.689 |
+| model | model_backoff75_db | 10.76 | 9.757 | 9.644 | 10.98 |
+| model | diff30_db | -0.006814 | -0.0232 | -0.02121 | -0.003189 |
+| model | diff60_db | -0.02096 | -0.07948 | -0.06985 | -0.01182 |
+| model | diff75_db | -0.06734 | -0.2728 | -0.2241 | -0.01853 |
+| model | model_null_db | 28.3 | 20.38 | 20.04 | 31.21 |
+| model | shift1_ps_per_ma | 0.3538 | 1.952 | 1.94 | 0.1602 |
+| model | qovl1_fc | 47.38 | 304.6 | 216.6 | 72.12 |
+| model | skew_ps | -1.043 | -2.446 | -2.357 | -0.7405 |
+| model | jitter_estimate_fs | 18.55 | 32.84 | 42.16 | 14.54 |
 
-The row `null_90deg` is not met. On the extracted core the 40 samples at slow_cold lie between 15.8 and 22.0 dB (median 19.1 dB) and the systematic null is 18.9 dB there, against the 25 dB that 38 of 40 samples must reach. The design notes give the analysis and the three attempts so far.
+The row `null_90deg` is not met. On the extracted core the 40 samples at slow_cold lie between 15.8 and 22.0 dB (median 19.1 dB) and the systematic null is 18.9 dB there, against the 25 dB that 38 of 40 samples must reach. The model puts the systematic null at 20.4 dB and its 40 samples between 17.9 and 24.5 dB. The design notes give the analysis and the three attempts so far.
+
+Two circuit faults are planted by the sign-off run, each a patch applied to a copy: `driver_stage2_pullup` (the GP chain's stage-2 pull-up at its width before the extracted core was tuned, caught by `branch_dead_rise` at −12 to −48 ps) and `rx_feedback_node` (the receiver's feedback switch with EN on both gates, caught by `rx_startup` at slow_cold, where the output takes 39.9 ns to reach a good duty against 30 ns). A layout fault, `strap_vias_short`, is caught by LVS in `signoff/core.toml`.
 
 ## Using it
 
