@@ -5,12 +5,28 @@ BUILD := build
 
 all: rtl stimuli layout
 
-# sequencer for d_cosim
+# sequencer for d_cosim, with the kit's cell models for its clock gate
+# Icarus warns about the models' timing paths, so its messages go to a log.
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+	$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+
 rtl: $(BUILD)/rtl/wake_seq.vvp
 
 $(BUILD)/rtl/wake_seq.vvp: rtl/wake_seq.sv rtl/wake_seq_cosim.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ -s wake_seq_cosim rtl/wake_seq_cosim.sv rtl/wake_seq.sv
+	iverilog -g2012 -Wall -o $@ -s wake_seq_cosim rtl/wake_seq_cosim.sv rtl/wake_seq.sv \
+		$(CELL_VERILOG) 2> $@.log || { cat $@.log; exit 1; }
+
+# sequencer gate netlist from the flow's synthesis, and its SPICE on the kit's cells
+SEQ_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/wake_seq/base
+seq: $(BUILD)/seq/wake_seq.v $(BUILD)/seq/wake_seq.sp
+
+$(BUILD)/seq/wake_seq.v: rtl/wake_seq.sv flow/config.mk flow/wake_seq.sdc
+	mkdir -p $(@D)
+	rm -rf $(BUILD)/flow
+	PLACO_ROOT=$(CURDIR) $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(BUILD)/flow synth > $(@D)/synth.log 2>&1 || { tail -40 $(@D)/synth.log; exit 1; }
+	cp $(SEQ_RESULTS)/1_2_yosys.v $@
 
 # phase sources from the signal component separator
 STIMULI := outphase wake null pdentry model

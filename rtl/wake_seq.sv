@@ -27,21 +27,21 @@ module wake_seq (
   } state_t;
 
   state_t state;
-  logic   gate_open, clk_enable, gated_clk;
+  logic   clk_enable, gated_clk;
   logic   pd_meta, pd_sync;
   logic   park_set, park_meta, park_sync;
   logic   wake_start, entry_start;
 
   // Clock gate
-  // The enable reads PD directly, so the gate opens without a clock; the latch is
-  // transparent while clk is low, so the gated clock never glitches.
+  // The enable reads PD directly, so the gate opens without a clock. The kit's gate latches
+  // the enable while clk is low, so the gated clock never glitches.
   assign clk_enable = (state != SLEEP) | ~pd;
 
-  always_latch begin
-    if (!clk) gate_open = clk_enable;
-  end
-
-  assign gated_clk = clk & gate_open;
+  sg13g2_lgcp_1 clock_gate (
+      .CLK (clk),
+      .GATE(clk_enable),
+      .GCLK(gated_clk)
+  );
 
   // PD synchroniser
   always_ff @(posedge gated_clk or negedge por_n) begin
