@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl stimuli layout test check typ tables plots clean
+.PHONY: all rtl seq stimuli layout test check typ tables plots clean
 
-all: rtl stimuli layout
+all: rtl seq stimuli layout
 
 # sequencer for d_cosim, with the kit's cell models for its clock gate
 # Icarus warns about the models' timing paths, so its messages go to a log.
@@ -27,6 +27,9 @@ $(BUILD)/seq/wake_seq.v: rtl/wake_seq.sv flow/config.mk flow/wake_seq.sdc
 	PLACO_ROOT=$(CURDIR) $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 		WORK_HOME=$(CURDIR)/$(BUILD)/flow synth > $(@D)/synth.log 2>&1 || { tail -40 $(@D)/synth.log; exit 1; }
 	cp $(SEQ_RESULTS)/1_2_yosys.v $@
+
+$(BUILD)/seq/wake_seq.sp: $(BUILD)/seq/wake_seq.v scripts/seq_spice.py
+	$(PYTHON) scripts/seq_spice.py $< $@
 
 # phase sources from the signal component separator
 STIMULI := outphase wake null pdentry model
@@ -100,7 +103,7 @@ crossings: all
 # after tens of microseconds. The schematic is used because the balance fixture instantiates
 # drv and pa_stage, which the merged extraction of core does not keep.
 .PHONY: pd-settle
-pd-settle: rtl
+pd-settle: seq
 	signoff sim benches/long/pd_settle.toml pd_settle --corner fast_hot --at precharge=0,1 \
 		--schematic -j 2 --out $(BUILD)/pd-settle
 

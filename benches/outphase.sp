@@ -1,6 +1,7 @@
 * outphase: whole amplifier at 0 and then 60 degrees
 
 .include ../circuits/placo.sp
+.include ../circuits/wake_seq_cosim.sp
 .include ../build/stimuli/outphase.sp
 
 * rails, ramped so the power-on reset acts

@@ -1,6 +1,7 @@
 * pd: supply current in power-down after a rail ramp, clock running
 
 .include ../circuits/placo.sp
+.include ../build/seq/wake_seq.sp
 
 * The rail ramps with PD high, so the power-on reset alone must leave both output devices off.
 VDD vdd_pin 0 PWL(0 0 5n {vdd})
@@ -18,7 +19,7 @@ RPD pdsrc pd 50
 XDUT s1 s2 pd clk out vdd_pin vddpa_pin 0 placo
 RL out 0 50
 
-.tran 10p 500n
+.tran 50p 500n
 
 * supply current, early and late window
 * The drains, DC blocks and switched rails still charge through leakage long after the

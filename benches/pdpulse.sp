@@ -1,6 +1,7 @@
 * pdpulse: drain voltages for a 12 ns PD pulse at full output
 
 .include ../circuits/placo.sp
+.include ../circuits/wake_seq_cosim.sp
 .include ../build/stimuli/pdentry.sp
 
 VDD vdd_pin 0 PWL(0 0 1n {vdd})

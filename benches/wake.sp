@@ -1,6 +1,7 @@
 * wake: PD falling to output within 1 dB, whole amplifier with the sequencer
 
 .include ../circuits/placo.sp
+.include ../circuits/wake_seq_cosim.sp
 .include ../build/stimuli/wake.sp
 
 * rails, ramped so the power-on reset acts

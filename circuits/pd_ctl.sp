@@ -1,12 +1,17 @@
 * pd_ctl: power-on reset, sequencer buffers and driver power switches
 
-.subckt pd_ctl CLK_IN PD_IN CLK PD PORN RXEN_D DRVEN_D PARK_D CLAMP_D RXEN PARK EN CLAMPP
+.subckt pd_ctl CLK_IN CLKREQ PD_IN CLK PD PORN RXEN_D DRVEN_D PARK_D CLAMP_D RXEN PARK EN CLAMPP
 + VDDN1 VSSP1 VDDN2 VSSP2 VDD VSS
 
 * clock and PD input buffers
+* The clock passes only while the sequencer requests it, so in sleep the running bench clock
+* moves no node inside the macro. CLK_IN's NMOS sits at ground, so with the request low its
+* edges only reach the floating stack node.
 XCLKP1 CLKB CLK_IN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small pin load on the 50 ohm bench source
-XCLKN1 CLKB CLK_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCLKP2 CLK CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the bridge input only
+XCLKRP CLKB CLKREQ VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds CLKB high in sleep
+XCLKRN CLKB CLKREQ CLKS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the inverter's NMOS for the two-high stack
+XCLKN1 CLKS CLK_IN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCLKP2 CLK CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the sequencer's clock gate only
 XCLKN2 CLK CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPDP1 PDB PD_IN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPDN1 PDB PD_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

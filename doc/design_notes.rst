@@ -116,9 +116,43 @@ The inductor model has R = ωL/15 at 800 MHz in series with L and 20 fF/nH to su
 Sequencer
 ---------
 
-The sequencer runs on the 200 MHz bench clock inside ngspice through d_cosim and Icarus. A falling PD opens its clock gate, and after a two-flop synchroniser rx_en rises in the third clock edge, drv_en two edges later and the clamp release two edges after that, together with the drivers' data enable. A rising PD sets the park flop at once, the clamps assert three edges later, and the next edge removes driver power and rx_en and closes the clock gate. The park flop is cleared only when the next wake-up starts, which is only possible from the sleep state, so a short PD pulse always runs the whole entry.
+The sequencer runs on the 200 MHz bench clock. A falling PD raises its clock request, ``clk_req``, which lets the clock through the first buffer of ``pd_ctl`` (a NAND with the request), and opens the kit's clock gate (``sg13g2_lgcp_1``) in front of the flip-flops. After a two-flop synchroniser rx_en rises in the third clock edge, drv_en two edges later and the clamp release two edges after that, together with the drivers' data enable. A rising PD sets the park flop at once, the clamps assert three edges later, and the next edge removes driver power and rx_en. On the falling edge after that, the awake flop drops the clock request, so the clock stops at the pin while it is low, and the kit's gate closes. The park flop is cleared only when the next wake-up starts, which is only possible from the sleep state, so a short PD pulse always runs the whole entry. The synchroniser is preset while PD is high, so every wake-up waits for PD to pass both of its stages.
 
-The power-on reset is an RC detector in ``pd_ctl`` (60 kΩ of rhigh into 150 fF) followed by two inverters. While it is low, the sequencer sits in the sleep state with the clamps asserted and the park flop set.
+The power-on reset is an RC detector in ``pd_ctl`` (60 kΩ of rhigh into 150 fF) followed by two inverters. While it is low, the sequencer sits in the sleep state with the clamps asserted, the park flop set and the clock request following PD. On the first edge after it rises, every flip-flop but the synchroniser's first stage loads the value it was reset to, so the release needs no recovery timing and the flow's constraints treat PD and por_n as false paths.
+
+The RTL (``rtl/wake_seq.sv``) instantiates the kit's clock gate, so every simulation of it reads the kit's Verilog cell models, Icarus 13 or later being needed for their timing-check nets. The whole-circuit benches run the RTL inside ngspice through d_cosim, with bridges that switch at half the rail. The ``pd`` bench instead runs the gate netlist that ``make seq`` synthesises with the stock OpenROAD flow's Yosys script (``flow/config.mk``, 51 cells with 12 flip-flops, 596 transistors), written as a SPICE subcircuit on the kit's standard-cell netlists by ``scripts/seq_spice.py`` with an estimated 1 fF per net and 0.5 fF per load.
+
+Logic checks
+~~~~~~~~~~~~
+
+``benches/seq/seqbench.sv`` is a self-checking testbench around a cycle-based reference model of the sequence, written in terms of the sequence's steps rather than the RTL's states. It changes PD and por_n at seven offsets within the clock period and at random times, never closer than 0.25 ns to a rising edge, so the model always knows which edge sees a change first. It covers power-up, wake-up and entry at every offset, PD rising at each wake-up step and falling at each entry step, high pulses while running (5 to 30 ns), low pulses in sleep (5 to 45 ns) and 600 random PD changes with a fixed seed. Besides comparing the four outputs and the gated clock with the model at every edge, it checks that park rises in the same time step as PD, that rx_en, drv_en and the clamp release come in order with their gaps, that nothing else changes in the edge that releases the clamps, that the clamps assert exactly three edges after PD rises, that no wake-up starts before the entry has completed or earlier than the third edge after PD last fell, that outputs move only on edges, that the clock request matches the model at every falling edge, and that no output is unknown after reset. A check that is never evaluated, or a scenario bin never reached, counts as a failure. ``benches/seq/seqbench.sh`` runs it on the RTL and on the gate netlist and prints ``failures`` as the sum.
+
+``benches/seq/seqreset.sv`` starts with every flip-flop unknown, in four cases: por_n low from time zero, and a supply-ramp case with every input unknown for three periods, each released with PD high and with PD low. It counts every output that is unknown from one period into reset to twelve periods after the release, on the RTL and on the gate netlist, and prints no count (so the bench fails) if the known outputs do not end in sleep or awake as PD asks.
+
+Both run in a few seconds (``signoff sim signoff/placo.toml seqbench --corner typ``, 2026-12-21): no failures and no unknown outputs. Before the synchroniser preset the testbench counted 1484 failures on each netlist, all from wake-ups that started one or two edges early after a short low PD pulse in sleep (finding 28 of the design review).
+
+Flow
+~~~~
+
+``flow/seqflow.sh`` runs the stock OpenROAD flow on the sequencer to a routed and extracted block in its own run folder, on two threads, and then times the routed block with OpenSTA in one run per Liberty corner, slow (1.08 V, 125 C) and fast (1.32 V, −40 C), each with only its own Liberty loaded, the flow's parasitics, propagated clocks and a derate of 0.95 early and 1.05 late. OpenSTA makes a clock-gating check on the kit's gate, which is included. The flow repairs at both corners (``CORNERS = slow fast``) with 0.1 ns of setup and hold margin. The platform's power grid stopped with PDN-0185 on a core 45 µm wide, so the core is 60 µm square, about a quarter full. The tracks are set on the cells' pin grid (0.48 µm by 0.42 µm) with a layer adjustment of 0.3, and filler cells without decap are placed before detailed routing.
+
+The routed sequencer has 1.34 ns of setup slack and 0.095 ns of hold slack, the worst of the two corners, with no routing or antenna violation and the one kit clock gate in the final netlist (``signoff sim signoff/placo.toml seqflow --corner typ``, 2026-12-21, 105 s). The setup figure is the half-cycle path from the state into the awake flop, which runs on the falling edge. The kit's slow Liberty stops at 1.08 V, so the timing at the 1.0 V end of the supply range rests on the cosimulation alone, as the datasheet states.
+
+Sleep current with the gate netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the sequencer's gate netlist in place of d_cosim, the ``pd`` bench first read 12.4 µA at fast_hot, 8.04 µA of it from VDD against 2.53 µA before (``signoff sim signoff/placo.toml pd --corner fast_hot``, 2026-12-21). The sequencer alone, in a scratch deck at fast_hot with PD high, drew 3.28 µA with the clock running and 0.53 µA with it stopped, so the kit's clock gate, whose clock pin sees every edge even with its output held low, took about 2.7 µA. The buffer in ``pd_ctl`` that drives it added about 1.3 µA. The architecture's budget of 3 µA for the sequencer had counted the flip-flops' clock pins but not the gate's own.
+
+The clock now stops at the pin. The sequencer drives ``clk_req``, which is high while PD is low or the awake flop is set, and the first clock buffer in ``pd_ctl`` is a NAND with it. The awake flop follows the state on the falling edge, so the request only falls while the clock is low and never shortens a pulse, and it rises with PD falling without a clock. The kit's gate stays in front of the flip-flops, so the enable they see still changes only while the clock is low. The ``pd`` bench now reads 5.83 µA at fast_hot (1.44 µA from VDD, 4.39 µA from VDDPA), and the two windows agree within 0.04 µA. Note that the locked row ``pd_current`` still describes its figure as the schematic's, while the bench runs the extracted core and the gate netlist; that description is the lead's to change.
+
+The gate netlist slows the ``pd`` bench, because its 596 transistors outnumber those of the rest of the circuit. At the former step limit of 10 ps the run did not finish in signoff's 30 minutes. With a 50 ps limit it takes about 16 minutes. On the sequencer's scratch deck the 50 ps limit moved the average current by 0.4% (3.282 to 3.295 µA).
+
+Wake-up after a long sleep
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After a long sleep each drain sits where its pair's two off currents balance, with the DC blocks charged to it, and each switched ground rail sits near the drain (1.19 V and 1.18 V at fast_hot, see the sleep current section). The ``wakesleep`` command bench finds that state at each corner from the operating point of a copy of ``core`` and ``pd_ctl`` held in sleep by its inputs (``benches/wakesleep/balance.sp``), and then wakes the whole circuit from it (``benches/wakesleep/wake.sp``), with the rails up from the start and the power-on reset node discharged, so that the sequencer is reset into sleep at the first step. It is two decks because d_cosim's Icarus process cannot be started again after ngspice's ``reset``, which a single deck would need to take the balance into its initial conditions. Three project rows hold the wake-up time to the 60 ns of ``wake_time`` and the drains within 0.3 V of the rails during the wake-up, at slow_cold and fast_hot.
+
+The drains sleep at 0.76 V at slow_cold and 1.19 V at fast_hot, the switched grounds at 0.88 V and 1.18 V. They hold there until the clamps release, apart from a dip to 1.01 V and a rise to 1.36 V at fast_hot when drv_en powers the chains, and the first low phase of each branch then discharges the DC blocks through the NMOS. The output is within 1 dB after 33.75 ns at slow_cold and 32.5 ns at fast_hot, as from the rail ramp, and the drains stay 0.13 V below VDD + 0.3 V and 0.19 V above −0.3 V or better (``signoff sim signoff/placo.toml wakesleep --corner slow_cold,fast_hot``, 2026-12-21). The wake bench's figure of VDDPA current before the first drain edge is not printed here, because the charged drains' first event is a discharge and not that edge.
 
 The 90-degree null
 ------------------
@@ -320,9 +354,9 @@ The project rows ``rx_in_sleep_high`` and ``rx_in_sleep_low`` hold A within 0.1 
 Sleep current
 -------------
 
-The ``pd`` bench now runs to 500 ns and averages the supply current over 300 to 400 ns and over 400 to 500 ns. ``idd_ua`` is the larger of the two, which is the earlier window, because the current still falls: 6.94 µA on the extracted core in the CI run. The slow nodes are the drains. D1 carries about 20 pF and D2 about 33 pF through the combiner, with no DC path but the off output pair, and each settles at 1.19 V, where the pair's two off currents are equal (0.86 µA a stage), with time constants of about 12 and 20 µs. The switched ground VSSP drifts the same way, towards 1.18 V.
+The ``pd`` bench now runs to 500 ns and averages the supply current over 300 to 400 ns and over 400 to 500 ns. ``idd_ua`` is the larger of the two, which is the earlier window, because the current still falls: 6.94 µA on the extracted core in the CI run of 3af4ec7, with the sequencer in d_cosim. With the gate netlist and the clock stopped at the pin the two windows agree within 0.04 µA (see the sequencer section). The slow nodes are the drains. D1 carries about 20 pF and D2 about 33 pF through the combiner, with no DC path but the off output pair, and each settles at 1.19 V, where the pair's two off currents are equal (0.86 µA a stage), with time constants of about 12 and 20 µs. The switched ground VSSP drifts the same way, towards 1.18 V.
 
-``make pd-settle`` (outside CI, about 55 CPU-minutes a run, schematic) runs ``benches/long/pd_settle.sp`` twice at fast_hot: once from the rail ramp as the ``pd`` bench does, and once with D1, D2 and the switched rails precharged to the voltages where their leakage balances. Those voltages come from the operating point of a lone branch in its sleep state, which the deck holds beside the amplifier. Precharged, the total stays at 4.22 µA from 0.4 to 3 µs, moving by less than 0.1 nA/µs, while the run from the ramp falls from 7.00 to 6.37 µA over the same time (2026-12-21). The settled sleep current at fast_hot is therefore 4.22 µA, and today's row figure is on the safe side.
+``make pd-settle`` (outside CI, about 55 CPU-minutes a run, schematic) runs ``benches/long/pd_settle.sp`` twice at fast_hot: once from the rail ramp as the ``pd`` bench does, and once with D1, D2 and the switched rails precharged to the voltages where their leakage balances. Those voltages come from the operating point of a lone branch in its sleep state, which the deck holds beside the amplifier. Precharged, the total stays at 4.22 µA from 0.4 to 3 µs, moving by less than 0.1 nA/µs, while the run from the ramp falls from 7.00 to 6.37 µA over the same time (2026-12-21). The settled sleep current at fast_hot is therefore 4.22 µA, and today's row figure is on the safe side. That run had the sequencer in d_cosim, before its clock was stopped at the pin. The deck now runs the gate netlist with a 50 ps step limit, as the ``pd`` bench does, and has not been run again.
 
 .. list-table:: Sleep current at fast_hot over time (``make pd-settle``, 2026-12-21, schematic)
    :header-rows: 1
@@ -682,3 +716,18 @@ Load current range of the branch deck
 
 Driver noise at full static gain
    Held at mid-swing, the driver chain's output noise integrated to 49 to 104 V, because its five stages have about 10^6 of static gain. The estimate now caps the gain at the ratio of the output and input slopes. The DC sweep for the bias point was also bistable through the driver switches, because the crowbar current moves the switched rails, so the sweep holds those rails at their running averages, and the bias point is trimmed in three steps because ``meas`` keeps seven digits.
+
+Stale PD synchroniser
+   The synchroniser was reset only by por_n and clocked only while the gate was open. A PD pulse low for one or two edges in sleep left a 0 in it when the gate closed again, and the next wake-up started one or two edges after PD fell. It is now preset while PD is high.
+
+Clock gate's own clock pin in sleep
+   With the gate netlist in the ``pd`` bench the sleep current was 12.4 µA at fast_hot. The flip-flops' clock was gated, but the kit's gate and its buffer toggled at 200 MHz. The sequencer now requests the clock, and ``pd_ctl`` stops it at the pin in sleep (5.83 µA).
+
+pd bench too slow with the gate netlist
+   At a 10 ps step limit the ``pd`` bench did not finish in 30 minutes once the sequencer's 596 transistors were added. The limit is 50 ps.
+
+Cosimulation lost on reset
+   A single ``wakesleep`` deck that read the balance at its operating point and took it into its initial conditions with ``alterparam`` and ``reset`` lost the sequencer, because d_cosim cannot start its Icarus process a second time. The balance and the wake-up are now two decks in a command bench.
+
+Sequencer core too small for the power grid
+   A first core of 25 µm was too small for the sequencer's 880 µm² of cells, and at 45 µm the platform's power grid stopped with PDN-0185. The core is 60 µm square.

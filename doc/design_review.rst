@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - drv_en rose one clock before the clamps released while the receivers toggled, so every driver edge fought a clamp for 5 ns.
      - serious
      - drv_en only powers the chains. The clamp signal also gates the drivers' data path, so one sequencer edge releases both.
-     - ``wake`` bench figure ``ipa_peak_ma`` (VDDPA current before the first drain edge). The assertion in the sequencer's self-checking testbench is later work.
+     - ``wake`` bench figure ``ipa_peak_ma`` (VDDPA current before the first drain edge), and the clamp-release check of the ``seqbench`` testbench, which requires that nothing else changes in the edge that releases the clamps and the data path (row ``seq_bench``).
    * - 4
      - The sign-off sweeps did not fit the CI time as planned (about 142 run-minutes before extraction).
      - serious
@@ -61,22 +61,22 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The model rows had no transistor runs at 30 and 75 degrees.
      - minor
      - The model's command bench runs its own whole-circuit transients at 0, 30, 60 and 75 degrees.
-     - Later work (the model).
+     - Rows ``model_30deg``, ``model_60deg`` and ``model_75deg`` (``model`` bench).
    * - 11
      - The branch delay depends on the current at the switching edge, so one delay is off by about 0.4 dB at 75 degrees.
      - minor
      - The model takes the delay at two load currents.
-     - Later work (row ``model_75deg``).
+     - Row ``model_75deg``; the model's ``shift1_ps_per_ma``.
    * - 12
      - The slow standard-cell Liberty is at 1.08 V, not 1.0 V.
      - minor
      - The datasheet states that 1.0 V timing is covered only by the cosimulation.
-     - Later work (datasheet, flow).
+     - Rows ``seq_setup_slack`` and ``seq_hold_slack`` at the slow and fast Liberty corners (``seqflow`` bench); the datasheet's sequencer timing section.
    * - 13
      - Six running flip-flops at 200 MHz draw about 29 µA at fast_hot, and d_cosim shows none of it.
      - serious
-     - The sequencer gates its own clock in sleep. Once the flow exists, the ``pd`` bench runs the synthesised sequencer on the kit's cells with the clock running.
-     - Row ``pd_current`` on the cosimulated sequencer now; the synthesised run is listed as pending.
+     - The sequencer gates its own clock in sleep with the kit's clock gate. The ``pd`` bench runs the sequencer's gate netlist from the flow's synthesis on the kit's cell SPICE with the clock running. That run found the gate's own clock pin too costly (finding 29).
+     - Row ``pd_current`` with the gate netlist.
    * - 14
      - Turning both output devices off with 21 mA in the inductors rings the drains to about 2.3 V and −1.0 V.
      - serious
@@ -96,12 +96,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The sequencer had no reset. Powered up with PD high it could start in an awake state with rx_en, drv_en and clamp low, leaving the output gates neither driven nor clamped, so both devices could conduct about 180 mA.
      - serious
      - An asynchronous power-on reset from an RC detector in ``pd_ctl`` forces the sleep state (rx_en and drv_en low, clamp high). The RTL has no initial values.
-     - ``pd`` bench: rail ramp with PD high, supply current and clamped gate levels afterwards. The Icarus reset test is later work.
+     - ``pd`` bench: rail ramp with PD high, supply current and clamped gate levels afterwards. Row ``seq_reset`` (``seqreset``, every flop unknown, por_n released with PD high and low, on the RTL and the gate netlist).
    * - 18
      - A PD pulse that ends before the clamps assert released PARK while the captured PD still asserted the clamps, so both devices turned off at full inductor current.
      - serious
      - PD sets a park flop asynchronously, the sleep entry runs from that flop, and it is cleared only after the clamps have asserted. Wake-up starts only from the sleep state.
-     - Rows ``pd_pulse_high`` and ``pd_pulse_low`` (``pdpulse`` bench, 12 ns PD pulse at full output, fast_hot). A pulse-width sweep in the sequencer testbench is later work.
+     - Rows ``pd_pulse_high`` and ``pd_pulse_low`` (``pdpulse`` bench, 12 ns PD pulse at full output, fast_hot), and the PD pulse-width sweeps of the ``seqbench`` testbench (row ``seq_bench``).
 
 The first cut on transistors was then read as a design review of its own (findings 19 to 24).
 
@@ -159,3 +159,23 @@ The first cut on transistors was then read as a design review of its own (findin
      - minor
      - Printed beside the transistors' figures and labelled as the model's, and held by no row. The back-off that the model's rows judge agrees within 0.3 dB.
      - ``model`` bench (``model_de*_pct`` against ``de*_pct``), see the design notes.
+   * - 28
+     - A PD pulse low for one or two clock edges in sleep left a 0 in the PD synchroniser when the clock gate closed again, so the next wake-up started one or two edges after PD fell instead of three, and its first edge could be the gate's first, possibly short, pulse.
+     - serious
+     - The synchroniser is preset while PD is high, so every wake-up waits for PD to pass both of its stages.
+     - Row ``seq_bench``: the ``seqbench`` testbench's low-pulse sweep and random PD changes, with the check that rx_en rises no earlier than the third edge after PD last fell (1484 failures on the RTL before the fix, none after).
+   * - 29
+     - With the sequencer's gate netlist in the ``pd`` bench, the sleep current at fast_hot was 12.4 µA against the 10 µA row. The flip-flops' clock was gated, but the kit's clock gate itself and the buffer in front of it still toggled at 200 MHz, about 2.7 µA and 1.3 µA, with 0.5 µA of cell leakage.
+     - serious
+     - The sequencer drives a clock request, ``clk_req``, which is ``~pd`` or an awake flop that falls on the falling clock edge after the entry. The first clock buffer in ``pd_ctl`` is a NAND with it, so in sleep the clock stops at the pin. The kit's clock gate stays as the flip-flops' gate.
+     - Row ``pd_current`` (``pd`` bench with the gate netlist), the ``seqbench`` check of ``clk_req`` at every falling edge, and ``wake``, ``pdentry`` and ``pdpulse``, which run the request through ``pd_ctl``.
+   * - 30
+     - The clamps and the drivers' data path released one edge early, in the step after drv_en, so the drivers switch into a chain that has had one cycle to power up.
+     - serious
+     - None needed in the design, which releases them two edges after drv_en; the testbench catches the slip.
+     - Planted logic fault ``seq_clamp_early`` (``tests/faults/seq_clamp_early.patch``, rebuilds the gate netlist), caught by row ``seq_bench`` through the reference model and the order check (725 failures on the RTL and 725 on the gate netlist).
+   * - 31
+     - Every bench that woke the amplifier started from a rail ramp with the drains near 0 V. After a long sleep the drains sit near 1.19 V with their DC blocks charged to it, and the switched ground rails near 1.18 V, and no bench woke from there.
+     - minor
+     - A bench that finds that state and wakes from it.
+     - Rows ``wake_after_sleep``, ``wake_after_sleep_high`` and ``wake_after_sleep_low`` (``wakesleep`` bench at slow_cold and fast_hot).

@@ -4,10 +4,10 @@ current_design wake_seq
 create_clock -name clk -period 5.0 [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
-# PD and the power-on reset are asynchronous to the clock. PD goes through the
-# synchroniser and the clock gate's latch. On the first edge after por_n rises every flop
-# but the synchroniser's first stage loads its own reset value, so the release needs no
-# recovery timing.
+# PD and the power-on reset are asynchronous to the clock. PD enters the logic only
+# through the synchroniser, the clock gate's latch and the park flop's asynchronous set.
+# On the first edge after por_n rises every flop but the synchroniser's first stage
+# loads its own reset value, so the release needs no recovery timing.
 set_false_path -from [get_ports {pd por_n}]
 
 # The outputs drive the buffers in pd_ctl, which act asynchronously.

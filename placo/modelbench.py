@@ -42,13 +42,13 @@ def _inline(path, seen=()):
     return lines
 
 
-def run_deck(name, folder, parameters=None):
-    """Run one block deck with the corner's header, the cells' netlist and the given parameters,
-    and return its figures."""
+def run_deck(name, folder, parameters=None, decks=DECKS):
+    """Run one deck of the folder decks with the corner's header, the cells' netlist and the given
+    parameters, and return its figures."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
-    deck = DECKS / f"{name}.sp"
+    deck = decks / f"{name}.sp"
     if not deck.is_file():
         raise BenchError(f"{deck}: no such deck")
     title = deck.read_text().splitlines()[0]

@@ -4,7 +4,7 @@
 
 module wake_seq_cosim (
     input  logic [0:2] inputs,  // clk, pd, por_n
-    output logic [0:3] outputs  // rx_en, drv_en, park, clamp
+    output logic [0:4] outputs  // rx_en, drv_en, park, clamp, clk_req
 );
 
   wake_seq sequencer (
@@ -14,7 +14,8 @@ module wake_seq_cosim (
       .rx_en (outputs[0]),
       .drv_en(outputs[1]),
       .park  (outputs[2]),
-      .clamp (outputs[3])
+      .clamp (outputs[3]),
+      .clk_req(outputs[4])
   );
 
 endmodule

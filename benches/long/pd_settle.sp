@@ -1,6 +1,7 @@
 * pd_settle: power-down current long after the ramp, slow nodes started at their leakage balance
 
 .include ../../circuits/placo.sp
+.include ../../build/seq/wake_seq.sp
 
 * rails, phases and clock as in the pd bench
 VDD vdd_pin 0 PWL(0 0 5n {vdd})
@@ -51,7 +52,7 @@ SPRE6 xdut.vssp2 vssp_start precharge_on 0 precharge_switch
 
 .save i(VDD) i(VDDPA) v(xdut.d1) v(xdut.d2) v(xdut.vddn1) v(xdut.vssp1)
 + v(balance_drain) v(balance_vddn) v(balance_vssp)
-.tran 10p 3u
+.tran 50p 3u
 
 .meas tran drain_balance_v AVG v(balance_drain) from=100n to=3u
 .meas tran vddn_balance_v AVG v(balance_vddn) from=100n to=3u

@@ -1,6 +1,7 @@
 * model whole: whole amplifier at 0, 30, 60 and 75 degrees in one run
 
 .include ../../circuits/placo.sp
+.include ../../circuits/wake_seq_cosim.sp
 .include ../../build/stimuli/model.sp
 
 * rails, ramped so the power-on reset acts

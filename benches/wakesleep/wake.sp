@@ -1,0 +1,50 @@
+* wakesleep wake: PD falling to output within 1 dB, starting from the state of a long sleep
+
+.include ../../circuits/placo.sp
+.include ../../circuits/wake_seq_cosim.sp
+.include ../../build/stimuli/wake.sp
+
+* rails up from the start
+VDD vdd_pin 0 {vdd}
+VDDPA vddpa_pin 0 {vdd}
+
+* phases, clock and PD through 50 ohm, as in the wake bench
+RS1 s1src s1 50
+RS2 s2src s2 50
+VCLK clksrc 0 PULSE(0 {vdd} 0.5n 50p 50p 2.45n 5n)
+RCLK clksrc clk 50
+VPD pdsrc 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)
+RPD pdsrc pd 50
+
+XDUT s1 s2 pd clk out vdd_pin vddpa_pin 0 placo
+RL out 0 50
+
+* long-sleep state
+* The drains and switched rails start at the balance that the first deck found, the DC blocks
+* charged to the drains by the operating point. The power-on reset node starts discharged, so
+* the sequencer is reset into sleep at the first step, as it would have been long before.
+.ic v(xdut.d1)={sleep_d1} v(xdut.d2)={sleep_d2}
+.ic v(xdut.vddn1)={sleep_vddn1} v(xdut.vddn2)={sleep_vddn2}
+.ic v(xdut.vssp1)={sleep_vssp1} v(xdut.vssp2)={sleep_vssp2}
+.ic v(xdut.xctl.pora)=0
+
+.tran 2p 110n
+
+* starting state and the drains' extremes during the wake-up
+.meas tran start_d1_v FIND v(xdut.d1) AT=1n
+.meas tran start_d2_v FIND v(xdut.d2) AT=1n
+.meas tran wake_d1_max_v MAX v(xdut.d1) from=20n to=110n
+.meas tran wake_d2_max_v MAX v(xdut.d2) from=20n to=110n
+.meas tran wake_d1_min_v MIN v(xdut.d1) from=20n to=110n
+.meas tran wake_d2_min_v MIN v(xdut.d2) from=20n to=110n
+.meas tran wake_dmax_v param='max(wake_d1_max_v,wake_d2_max_v)'
+.meas tran wake_dmin_v param='min(wake_d1_min_v,wake_d2_min_v)'
+.meas tran wake_high_margin_v param='vdd+0.3-wake_dmax_v'
+.meas tran wake_low_margin_v param='wake_dmin_v+0.3'
+
+.control
+save v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
+run
+wrdata wake.txt v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
+.endc
+.end

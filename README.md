@@ -9,8 +9,9 @@ Placo is an 800 MHz Chireix outphasing transmit amplifier macro on IHP SG13G2, f
  S2 ─50Ω─┤rx├─ IN2 ─┤ drv ─ GP2/GN2 ─ pa_stage ─────────────────────├─ D2 ─┘
                     └──── EN, PARK, CLAMPP, VDDN1/2, VSSP1/2 ───────┘
                                           │
- PD, CLK ─┤pd_ctl├─ bridges ─ wake_seq (SystemVerilog in d_cosim) ─ bridges ─┤pd_ctl├
-          pd_ctl: power-on reset, sequencer buffers, driver power switches and their decoupling
+ PD, CLK ─┤pd_ctl├─ wake_seq (RTL in d_cosim, or its gate netlist) ─┤pd_ctl├
+          pd_ctl: power-on reset, clock input gated by the sequencer's request, sequencer buffers,
+          driver power switches and their decoupling
 ```
 
 | Block | File | Contents |
@@ -18,12 +19,12 @@ Placo is an 800 MHz Chireix outphasing transmit amplifier macro on IHP SG13G2, f
 | `rx` | `circuits/rx.sp` | cmim-coupled inverter self-biased by an rsil resistor, restoring inverter, footer for sleep, with the bias opened and the coupling capacitor bypassed in sleep so its input stays within the rails |
 | `drv` | `circuits/drv.sp` | two tapered chains per branch with strong last stages, dead time from second-stage timing, EN and PARK gating |
 | `pa_stage` | `circuits/pa_stage.sp` | class-D inverter pair in sg13_lv at minimum length, shared-drain fingers |
-| `pd_ctl` | `circuits/pd_ctl.sp` | power-on reset, sequencer buffers, driver header and footer with their decoupling |
+| `pd_ctl` | `circuits/pd_ctl.sp` | power-on reset, clock input NAND with the sequencer's clock request, sequencer buffers, driver header and footer with their decoupling |
 | `combiner` | `circuits/combiner.sp` | two T-section quarter-wave lines, drain tuning with the Chireix compensation, a DC block in each branch |
 | inductor model | `circuits/lq15.sp` | Q = 15 at 800 MHz with the substrate capacitance of a TopMetal2 spiral |
 | `core` | `circuits/core.sp`, `layout/core.py` | the drawn cell: both branches' `drv` and `pa_stage` with the four gate clamps, each pair on its own supply and ground ports |
 | `placo` | `circuits/placo.sp` | the top level, with estimated wiring between the blocks and the sequencer |
-| `wake_seq` | `rtl/wake_seq.sv` | wake-up and sleep-entry sequencer with its own clock gate and power-on reset input |
+| `wake_seq` | `rtl/wake_seq.sv`, `flow/` | wake-up and sleep-entry sequencer with the kit's clock gate, a clock request that stops the clock at the pin in sleep, and a power-on reset input; its stock OpenROAD flow |
 | model | `placo/model.py`, `placo/modelbench.py` | the two branches as switched sources behind their resistance into the combiner's two-port, with AM-PM from the current at the edge and switching loss; parameters from block runs at the same corner |
 
 ## Results
@@ -192,7 +193,7 @@ Two circuit faults are planted by the sign-off run, each a patch applied to a co
 
 The sign-off tool `signoff` is needed; it comes with the machine image and is not part of this repository. Only a final line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which CI prints.
 
-Other tools: ngspice 45 with d_cosim, Icarus Verilog, GNU make, Python 3 with the packages in `requirements.txt` (gdstk draws the core), and the kit's KLayout Python as `$PYTHON_EXE`, which makes the kit's device PCells. The IHP SG13G2 kit must be under `$PDK_ROOT`.
+Other tools: ngspice 45 with d_cosim, Icarus Verilog 13 or later (the kit's cell models need it), Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` and KLayout for the sequencer's flow, GNU make, Python 3 with the packages in `requirements.txt` (gdstk draws the core, matplotlib draws the datasheet's plots), and the kit's KLayout Python as `$PYTHON_EXE`, which makes the kit's device PCells. The IHP SG13G2 kit must be under `$PDK_ROOT`.
 
 Main job, the whole amplifier at typical with its figures and rows:
 
@@ -202,9 +203,10 @@ Tests, the measurement code's pytest suite and then the whole sign-off, first of
 
     make check
 
-`make` alone builds the sequencer for d_cosim, the phase sources from the signal component separator (`placo/scs.py`), the core's layout (`build/layout/core.gds`) and its extracted netlist with each device's fingers merged (`build/layout/core.spice`), which every bench simulates. `make crossings` runs the block benches at the crossings of the specification's ranges, outside CI. `.ci/run` installs what CI needs and runs `make check`.
+`make` alone builds the sequencer for d_cosim, its gate netlist from the flow's synthesis and that netlist's SPICE on the kit's cells (`make seq`, for the `pd` bench), the phase sources from the signal component separator (`placo/scs.py`), the core's layout (`build/layout/core.gds`) and its extracted netlist with each device's fingers merged (`build/layout/core.spice`), which every bench simulates. `make crossings` runs the block benches at the crossings of the specification's ranges, outside CI. `.ci/run` installs what CI needs and runs `make check`.
 
 ## Documents
 
-- `doc/design_notes.rst`: sizing, the device tables, the measured k and the recomputed budget, the drawn core and what its extraction changes, the crossings, the model with its parameters and its agreement with the transistors, and the design failures met with their fixes.
+- `doc/datasheet.rst`: the datasheet, written by `scripts/datasheet.py` from one sign-off run, with its plots.
+- `doc/design_notes.rst`: sizing, the device tables, the measured k and the recomputed budget, the drawn core and what its extraction changes, the crossings, the model with its parameters and its agreement with the transistors, the sequencer with its testbench, reset test, flow and sleep current, and the design failures met with their fixes.
 - `doc/design_review.rst`: the review findings on the architecture and on the first cut, with their fixes and the runs that cover them.
