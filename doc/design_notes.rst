@@ -731,3 +731,6 @@ Cosimulation lost on reset
 
 Sequencer core too small for the power grid
    A first core of 25 µm was too small for the sequencer's 880 µm² of cells, and at 45 µm the platform's power grid stopped with PDN-0185. The core is 60 µm square.
+
+Second transient in the long-sleep deck
+   With ``.meas`` lines beside its control block, the ``wakesleep`` wake-up deck ran its transient a second time in ngspice's batch mode, and d_cosim could not start Icarus again. At fast_hot the second run failed its measures after the first had printed them, and at slow_cold it hung, in a sign-off run of 0686b4c that was then stopped. The measurements are now in the control block, and the deck runs one transient.

@@ -33,6 +33,8 @@ from placo.model import load_parameters  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
 COLOURS = {"typ": "tab:blue", "slow_cold": "tab:purple", "slow_hot": "tab:red", "fast_hot": "tab:orange"}
+# slow_cold and slow_hot share the 1.0 V supply and lie close together
+STYLES = {"typ": "-", "slow_cold": "--", "slow_hot": "-", "fast_hot": "-"}
 
 
 class DatasheetError(Exception):
@@ -182,8 +184,9 @@ def plot_angle(run, path):
         amplifier = load_parameters(parameters)
         states = [amplifier.operate(angle) for angle in angles]
         colour = COLOURS[corner]
-        power.plot(angles, [measure.dbm(state.pout) for state in states], color=colour, label=corner)
-        efficiency.plot(angles, [100 * state.drain_efficiency for state in states], color=colour)
+        style = STYLES[corner]
+        power.plot(angles, [measure.dbm(state.pout) for state in states], style, color=colour, label=corner)
+        efficiency.plot(angles, [100 * state.drain_efficiency for state in states], style, color=colour)
         points = [0, 30, 60, 75]
         found = run.figures("model", corner)
         power.plot(points, [found[f"pout{angle}_dbm"] for angle in points], "o", color=colour, markersize=4)
@@ -208,21 +211,23 @@ def plot_wake(run, path):
     stimulus = json.loads((run.project / "build" / "stimuli" / "wake.json").read_text())
     frequency = stimulus["frequency"]
     figure, axes = plt.subplots(figsize=(6, 3.2))
-    for corner in CORNERS:
-        folder = run.spec / "wake" / corner
-        data = folder / "wake.txt"
+    curves = [("wake", corner, "-", corner) for corner in CORNERS]
+    curves += [("wakesleep", corner, ":", f"{corner}, after a long sleep") for corner in ("slow_cold", "fast_hot")]
+    for bench, corner, style, label in curves:
+        data = run.spec / bench / corner / "wake.txt"
         if not data.is_file():
-            raise DatasheetError(f"{data}: the wake bench left no waveform")
+            raise DatasheetError(f"{data}: the {bench} bench left no waveform")
         time, waves = measure.read_wrdata(data, ["out", "pd", "vdd", "ipa", "d1", "d2"])
         vdd = float(np.median(waves["vdd"][-100:]))
         released = measure.crossing(time, waves["pd"], vdd / 2, rising=False)
         ends, amplitudes = measure.envelope(time, waves["out"], frequency, released, stimulus["stop"])
         final = float(np.mean(amplitudes[-8:]))
         level = 20 * np.log10(np.maximum(amplitudes / final, 1e-3))
-        axes.plot(1e9 * (ends - released), level, color=COLOURS[corner], label=corner)
+        axes.plot(1e9 * (ends - released), level, style, color=COLOURS[corner], label=label)
     axes.axhline(-1.0, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("time after PD falls (ns)")
     axes.set_ylabel("output amplitude to final (dB)")
+    axes.set_xlim(25, 50)
     axes.set_ylim(-40, 3)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
@@ -401,7 +406,9 @@ def sheet(run):
          "parameters of each corner's block runs, and the dots the whole circuit at 0, 30, 60 and 75 degrees in "
          "the model bench's own transient.", "",
          ".. image:: datasheet_wake.png", "   :alt: output envelope during wake-up", "",
-         "Output envelope during wake-up, per RF period, relative to its final value (``wake`` bench).", ""])
+         "Output envelope during wake-up, per RF period, relative to its final value, from the rail ramp "
+         "(``wake`` bench) and from the state of a long sleep (``wakesleep`` bench). Nothing comes out in the "
+         "first 30 ns, while the receivers start and the drivers are powered.", ""])
 
     add(["Mismatch", "--------", "",
          "Fixed-seed samples of the run. The null row asks that 38 of 40 samples at slow_cold reach 25 dB.", ""])

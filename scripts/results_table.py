@@ -14,11 +14,14 @@ REVIEW = {
     "outphase": ["dead1_rise_ps", "dead1_fall_ps", "dead2_rise_ps", "dead2_fall_ps", "qovl1_fc", "qovl2_fc", "ptot0_mw"],
     "null": ["null_db"],
     "wake": ["ipa_peak_ma", "first_edge_ns"],
+    "wakesleep": ["sleep_d1_v", "sleep_vssp1_v", "wake_dmax_v", "wake_dmin_v"],
     "pd": ["idd_vdd_ua", "idd_vddpa_ua"],
     "pdentry": ["dmax_v", "dmin_v"],
     "combiner": ["g1_60_ms", "b1_60_ms", "g2_60_ms", "b2_60_ms", "g1_90_ms", "b1_90_ms", "g2_90_ms", "b2_90_ms"],
     "branch": ["dead1_rise_ps", "dead1_fall_ps", "dead2_rise_ps", "dead2_fall_ps", "cd1_pf", "ron1_ohm",
                "ron1_level_ohm", "gp1_low_v", "gn1_high_v"],
+    "seqflow": ["setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns", "hold_slack_fast_ns",
+                "antenna_violations", "clock_gate_cells"],
     "model": ["model_pout0_dbm", "model_de0_pct", "model_de60_pct", "model_backoff60_db", "model_backoff75_db",
               "diff30_db", "diff60_db", "diff75_db", "model_null_db", "shift1_ps_per_ma", "qovl1_fc", "skew_ps",
               "jitter_estimate_fs"],
@@ -40,6 +43,7 @@ def figures(folder):
 
 # benches that hold no instance of the drawn core
 BLOCK_BENCHES = {"combiner", "rxloop", "rxstart"}
+LOGIC_BENCHES = {"seqbench", "seqreset", "seqflow"}
 
 
 def benches_of_rows(configs):
@@ -55,10 +59,14 @@ def benches_of_rows(configs):
 
 
 def view(bench, netlist):
+    if bench in LOGIC_BENCHES:
+        return "logic: RTL and gate netlist" if bench != "seqflow" else "logic: routed block"
     if bench == "model":
         return "model against the whole circuit (extracted core), parameters from block runs"
     if bench == "modelnull":
         return "model, parameters from block runs on the extracted core"
+    if bench == "pd":
+        return "extracted core, sequencer's gate netlist, other blocks schematic"
     if netlist == "layout":
         return "extracted core"
     if bench in BLOCK_BENCHES:

@@ -30,21 +30,28 @@ RL out 0 50
 
 .tran 2p 110n
 
-* starting state and the drains' extremes during the wake-up
-.meas tran start_d1_v FIND v(xdut.d1) AT=1n
-.meas tran start_d2_v FIND v(xdut.d2) AT=1n
-.meas tran wake_d1_max_v MAX v(xdut.d1) from=20n to=110n
-.meas tran wake_d2_max_v MAX v(xdut.d2) from=20n to=110n
-.meas tran wake_d1_min_v MIN v(xdut.d1) from=20n to=110n
-.meas tran wake_d2_min_v MIN v(xdut.d2) from=20n to=110n
-.meas tran wake_dmax_v param='max(wake_d1_max_v,wake_d2_max_v)'
-.meas tran wake_dmin_v param='min(wake_d1_min_v,wake_d2_min_v)'
-.meas tran wake_high_margin_v param='vdd+0.3-wake_dmax_v'
-.meas tran wake_low_margin_v param='wake_dmin_v+0.3'
-
+* The measurements sit in the control block: with .meas lines as well, ngspice in batch mode
+* runs the transient a second time, and d_cosim cannot start Icarus again.
 .control
 save v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
 run
 wrdata wake.txt v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
+
+* starting state and the drains' extremes during the wake-up
+meas tran rail_v FIND v(vdd_pin) AT=100n
+meas tran start_d1_v FIND v(xdut.d1) AT=1n
+meas tran start_d2_v FIND v(xdut.d2) AT=1n
+meas tran wake_d1_max_v MAX v(xdut.d1) from=20n to=110n
+meas tran wake_d2_max_v MAX v(xdut.d2) from=20n to=110n
+meas tran wake_d1_min_v MIN v(xdut.d1) from=20n to=110n
+meas tran wake_d2_min_v MIN v(xdut.d2) from=20n to=110n
+let wake_dmax_v = (wake_d1_max_v + wake_d2_max_v + abs(wake_d1_max_v - wake_d2_max_v)) / 2
+let wake_dmin_v = (wake_d1_min_v + wake_d2_min_v - abs(wake_d1_min_v - wake_d2_min_v)) / 2
+let wake_high_margin_v = rail_v + 0.3 - wake_dmax_v
+let wake_low_margin_v = wake_dmin_v + 0.3
+echo "wake_dmax_v = $&wake_dmax_v"
+echo "wake_dmin_v = $&wake_dmin_v"
+echo "wake_high_margin_v = $&wake_high_margin_v"
+echo "wake_low_margin_v = $&wake_low_margin_v"
 .endc
 .end
