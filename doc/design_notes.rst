@@ -136,7 +136,7 @@ Flow
 
 ``flow/seqflow.sh`` runs the stock OpenROAD flow on the sequencer to a routed and extracted block in its own run folder, on two threads, and then times the routed block with OpenSTA in one run per Liberty corner, slow (1.08 V, 125 C) and fast (1.32 V, −40 C), each with only its own Liberty loaded, the flow's parasitics, propagated clocks and a derate of 0.95 early and 1.05 late. OpenSTA makes a clock-gating check on the kit's gate, which is included. The flow repairs at both corners (``CORNERS = slow fast``) with 0.1 ns of setup and hold margin. The platform's power grid stopped with PDN-0185 on a core 45 µm wide, so the core is 60 µm square, about a quarter full. The tracks are set on the cells' pin grid (0.48 µm by 0.42 µm) with a layer adjustment of 0.3, and filler cells without decap are placed before detailed routing.
 
-The routed sequencer has 1.34 ns of setup slack and 0.095 ns of hold slack, the worst of the two corners, with no routing or antenna violation and the one kit clock gate in the final netlist (``signoff sim signoff/placo.toml seqflow --corner typ``, 2026-12-21, 105 s). The setup figure is the half-cycle path from the state into the awake flop, which runs on the falling edge. The kit's slow Liberty stops at 1.08 V, so the timing at the 1.0 V end of the supply range rests on the cosimulation alone, as the datasheet states.
+The routed sequencer has 1.34 ns of setup slack and 0.095 ns of hold slack, the worst of the two corners, with no routing or antenna violation and the one kit clock gate in the final netlist (``signoff sim signoff/placo.toml seqflow --corner typ``, 2026-12-21, 105 s). The setup figure is the half-cycle path from the awake flop, which runs on the falling edge, to the clock gate's enable. The kit's slow Liberty stops at 1.08 V, so the timing at the 1.0 V end of the supply range rests on the cosimulation alone, as the datasheet states.
 
 Sleep current with the gate netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -157,7 +157,7 @@ The drains sleep at 0.76 V at slow_cold and 1.19 V at fast_hot, the switched gro
 The 90-degree null
 ------------------
 
-The systematic null, with no mismatch, is the figure that limits this first cut. On the extracted core it is 27.5 dB at typ and 18.9 dB at slow_cold, and the 40 mismatch samples at slow_cold lie between 15.8 and 22.0 dB with a median of 19.1 dB (CI run of commit 3af4ec7). The paragraphs below were written on the schematic. The ``null`` bench runs both receivers, ``core`` and the combiner with the sequencer outputs held, at 0 and then 90 degrees. With the current drivers it gives 27.9 dB at typ and 19.7 dB at slow_cold (``signoff sim signoff/placo.toml null --corner typ,slow_cold --samples 0``), against the 25 dB that 38 of 40 mismatch samples must reach. The row ``null_90deg`` is therefore open.
+The systematic null, with no mismatch, is the figure that limits this first cut. On the extracted core it is 27.5 dB at typ and 18.9 dB at slow_cold, and the 40 mismatch samples at slow_cold lie between 15.8 and 22.0 dB with a median of 19.1 dB (CI run of commit 3af4ec7). In the CI run of 8101620 the samples lie between 17.2 and 25.2 dB with a median of 19.3 dB, and one of them reaches 25 dB. The systematic figures are unchanged. The samples moved, most likely because ``pd_ctl`` gained two transistors for the clock request and ngspice draws the mismatch per instance in netlist order, so every later device got another draw. The paragraphs below were written on the schematic. The ``null`` bench runs both receivers, ``core`` and the combiner with the sequencer outputs held, at 0 and then 90 degrees. With the current drivers it gives 27.9 dB at typ and 19.7 dB at slow_cold (``signoff sim signoff/placo.toml null --corner typ,slow_cold --samples 0``), against the 25 dB that 38 of 40 mismatch samples must reach. The row ``null_90deg`` is therefore open.
 
 At 90 degrees the leading branch drives a capacitive load and the lagging branch an inductive one, each of 10.8 mS. Their currents tilt the drain plateaus in opposite directions through the switch resistance, and they also shift the drain edges, because the turning-on device must first overcome the load current. Both effects rotate the two drain fundamentals away from opposite phase, by 10.4 degrees at slow_cold. The architecture's floor of about −27.4 dB counts only the resistive part, with ideal edges.
 
@@ -617,6 +617,8 @@ One whole-circuit transient of 130 ns (``outphase`` at typ, one ngspice thread) 
 On the extracted core with merged fingers the same run takes 7.1 CPU-minutes at typ, because the coupling capacitors add nodes and shorten the steps (2026-12-20, machine shared with other runs). Single runs on the extracted core took, in CPU time: ``outphase`` 7 minutes, ``wake`` 3.7 minutes, ``null`` 75 s, ``branch`` 40 s (all ``signoff sim`` at one corner, 2026-12-20 and 21). The sign-off run of ``signoff/placo.toml`` holds four corners of ``outphase`` and ``wake``, 40 ``null`` samples and 84 ``branch`` runs (four corners and the 80 mismatch samples of its stretch rows), which adds up to about 3 CPU-hours. The CI run of commit 3af4ec7 in a fresh clone took 28 minutes of wall time and 180 CPU-minutes on 8 cores (``bash .ci/run``, 2026-12-21, with two other simulations sharing the machine), of which 27 minutes were the sign-off of ``signoff/placo.toml``. The null and branch samples take about half of it, so the branch bench's transient (12.7 ns, of which 7 ns settle the switched rails) is the one to shorten if CI runs long. In that run signoff noted that one of the branch bench's operating points converged only through ngspice's transient fallback, so its static figures (Ron, leakage) may hold a node that has not settled.
 
 The model adds a whole-circuit transient of 165 ns at each corner, about 8.5 CPU-minutes on an idle machine with 1.5 minutes of block runs (branch deck about 50 s, driver deck about 30 s, combiner deck under a second), and ``modelnull`` adds 40 block runs of about 28 s at slow_cold (19 CPU-minutes), and the two planted circuit faults add the ``branch`` bench and ``rxstart`` at four corners each, with one redraw and extraction of the core (about 5 s, measured in a patched copy). The CI run of commit 6accd66 in a fresh clone took 39 minutes of wall time and 256 CPU-minutes on 8 cores (``bash .ci/run``, 2026-12-21, nothing else running), of which the sign-off of ``signoff/placo.toml`` took 37 minutes. Summed over the runs of each bench under that load, ``null`` took about 84 run-minutes, ``branch`` 59 (80 of its 84 runs are the mismatch samples of its stretch rows), ``model`` 44, ``outphase`` 31, ``wake`` 25 and ``modelnull`` 22. Even packed perfectly the run needs about 32 minutes on 8 cores, so it misses the 30-minute aim. The model ran from 18 to 30 minutes into the sign-off and the branch bench's mismatch samples from 25 to 37 minutes, last. The candidates for a shorter run are the 7 ns of rail settling in the ``branch`` bench's transient, which every one of its 84 runs pays, and the null bench's 40-ns transient.
+
+The sequencer's benches and the long-sleep wake-up add to that. The CI run of commit 8101620 in a fresh clone took 39 minutes of wall time and 284 CPU-minutes on 8 cores (``bash .ci/run``, 2026-12-21, nothing else running), with the spec of ``signoff/placo.toml`` taking 36 minutes and its three faults 108 s. Summed over each bench's runs, ``null`` took about 72 run-minutes, ``branch`` 58, ``model`` 34, ``outphase`` 33, ``wake`` 25, ``pd`` 19 (one run, with the gate netlist), ``modelnull`` 17 and ``wakesleep`` 10, and the flow ``seqflow`` 1.7 minutes, the testbench and the reset test a few seconds each. The ``pd`` run started with the first benches and ended 19 minutes in, so it stays off the end of the run, which the branch bench's mismatch samples set at 35 minutes. The run misses the 30-minute aim by about as much as before.
 
 Design failures
 ---------------

@@ -142,7 +142,7 @@ The first cut on transistors was then read as a design review of its own (findin
    * - 24
      - The drivers draw 41% of the supply at typical, and no row binds total efficiency.
      - minor
-     - The datasheet will give total efficiency beside drain efficiency, and the study of finding 19 counts driver power as a cost of every pair width.
+     - The datasheet gives total efficiency beside drain efficiency (34.0 to 37.9% at 0 degrees over the corners, CI run of 8101620), and the study of finding 19 counts driver power as a cost of every pair width.
      - ``ptot0_mw`` and ``pdd0_mw`` of the ``outphase`` bench.
    * - 25
      - A driver resize that loses the stage-2 skew (for example the GP chain's stage-2 pull-up left at 2.95 µm, its width before the extracted core was tuned) lets GP fall before GN at every rising drain edge, so both devices of each pair conduct together and the overlap charge that the model reads grows (47 and 14 fC to 136 and 152 fC at typ).
