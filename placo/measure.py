@@ -4,6 +4,7 @@ import json
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -197,7 +198,21 @@ def outphase(folder):
     return figures
 
 
-def wake(folder):
+@dataclass
+class WakeUp:
+    """A wake-up waveform with PD's fall and the output's fundamental over each period after it."""
+
+    frequency: float
+    time: np.ndarray
+    waves: dict
+    vdd: float
+    released: float
+    ends: np.ndarray
+    amplitudes: np.ndarray
+    final: float
+
+
+def read_wake(folder):
     stimulus = _stimulus("wake")
     frequency = stimulus["frequency"]
     time, waves = read_wrdata(folder / "wake.txt", ["out", "pd", "vdd", "ipa", "d1", "d2"])
@@ -205,12 +220,18 @@ def wake(folder):
     released = crossing(time, waves["pd"], vdd / 2, rising=False)
     ends, amplitudes = envelope(time, waves["out"], frequency, released, stimulus["stop"])
     final = float(np.mean(amplitudes[-8:]))
-    settled = settling_time(ends, amplitudes, final)
+    return WakeUp(frequency, time, waves, vdd, released, ends, amplitudes, final)
+
+
+def wake(folder):
+    woken = read_wake(folder)
+    time, waves, released = woken.time, woken.waves, woken.released
+    settled = settling_time(woken.ends, woken.amplitudes, woken.final)
     # The first edge is where either drain leaves ground. The current until a quarter period
     # before it must stay at leakage level, so no driver fights a clamp.
-    first_edge = min(crossing(time, waves[drain], 0.1 * vdd, rising=True, after=released) for drain in ("d1", "d2"))
-    before = (time >= released) & (time <= first_edge - 0.25 / frequency)
-    return {"wake_ns": 1e9 * (settled - released), "final_dbm": dbm(final ** 2 / (2 * LOAD_OHMS)),
+    first_edge = min(crossing(time, waves[drain], 0.1 * woken.vdd, rising=True, after=released) for drain in ("d1", "d2"))
+    before = (time >= released) & (time <= first_edge - 0.25 / woken.frequency)
+    return {"wake_ns": 1e9 * (settled - released), "final_dbm": dbm(woken.final ** 2 / (2 * LOAD_OHMS)),
             "first_edge_ns": 1e9 * (first_edge - released), "ipa_peak_ma": 1e3 * float(np.max(-waves["ipa"][before]))}
 
 

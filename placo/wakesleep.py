@@ -14,13 +14,13 @@ NODES = ("d1", "d2", "vddn1", "vddn2", "vssp1", "vssp2")
 
 def wakesleep(folder):
     balance = run_deck("balance", folder, decks=DECKS)
-    start = {}
+    figures = {}
     for node in NODES:
         value = balance.get(f"sleep_{node}_v")
         if value is None or not math.isfinite(value):
             raise BenchError(f"balance: printed no sleep_{node}_v")
-        start[f"sleep_{node}"] = value
-    figures = {f"sleep_{node}_v": value for node, value in zip(NODES, start.values())}
+        figures[f"sleep_{node}_v"] = value
+    start = {f"sleep_{node}": figures[f"sleep_{node}_v"] for node in NODES}
     figures.update(run_deck("wake", folder, start, decks=DECKS))
     # The drains start charged, so their first event is a discharge and not the first edge
     # that the wake bench's current check looks for.

@@ -1,11 +1,10 @@
 // Wake-up and sleep-entry sequencer of the Placo amplifier.
 // A falling PD requests the clock and opens the clock gate, and after a two-flop synchroniser
-// the sequencer
-// releases the receivers, powers the driver chains two cycles later and releases the gate
-// clamps with the driver data path two cycles after that. A rising PD parks both
-// branches at once through an asynchronously set flop, which is held until the clamps
-// have asserted three cycles later, so a short PD pulse still completes the whole entry. The
-// clock request falls one cycle after the clamps.
+// the sequencer releases the receivers, powers the driver chains two cycles later and releases
+// the gate clamps with the driver data path two cycles after that. A rising PD parks both
+// branches at once through an asynchronously set flop, which is held until the clamps have
+// asserted three cycles later, so a short PD pulse still completes the whole entry. The clock
+// request falls one cycle after the clamps.
 `timescale 1ns / 1ps
 
 module wake_seq (

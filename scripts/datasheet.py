@@ -208,8 +208,6 @@ def plot_angle(run, path):
 
 
 def plot_wake(run, path):
-    stimulus = json.loads((run.project / "build" / "stimuli" / "wake.json").read_text())
-    frequency = stimulus["frequency"]
     figure, axes = plt.subplots(figsize=(6, 3.2))
     curves = [("wake", corner, "-", corner) for corner in CORNERS]
     curves += [("wakesleep", corner, ":", f"{corner}, after a long sleep") for corner in ("slow_cold", "fast_hot")]
@@ -217,13 +215,9 @@ def plot_wake(run, path):
         data = run.spec / bench / corner / "wake.txt"
         if not data.is_file():
             raise DatasheetError(f"{data}: the {bench} bench left no waveform")
-        time, waves = measure.read_wrdata(data, ["out", "pd", "vdd", "ipa", "d1", "d2"])
-        vdd = float(np.median(waves["vdd"][-100:]))
-        released = measure.crossing(time, waves["pd"], vdd / 2, rising=False)
-        ends, amplitudes = measure.envelope(time, waves["out"], frequency, released, stimulus["stop"])
-        final = float(np.mean(amplitudes[-8:]))
-        level = 20 * np.log10(np.maximum(amplitudes / final, 1e-3))
-        axes.plot(1e9 * (ends - released), level, style, color=COLOURS[corner], label=label)
+        woken = measure.read_wake(data.parent)
+        level = 20 * np.log10(np.maximum(woken.amplitudes / woken.final, 1e-3))
+        axes.plot(1e9 * (woken.ends - woken.released), level, style, color=COLOURS[corner], label=label)
     axes.axhline(-1.0, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("time after PD falls (ns)")
     axes.set_ylabel("output amplitude to final (dB)")
@@ -416,14 +410,10 @@ def sheet(run):
     add(sample_table(run, [
         ("Null at 90°, whole circuit, extracted core", "null", "slow_cold", "null_db", "dB"),
         ("Null at 90°, model", "modelnull", "slow_cold", "null_db", "dB"),
-        ("Dead time, branch 1 rising edge", "branch", "fast_hot", "dead1_rise_ps", "ps"),
-        ("Dead time, branch 1 falling edge", "branch", "fast_hot", "dead1_fall_ps", "ps"),
-        ("Dead time, branch 2 rising edge", "branch", "fast_hot", "dead2_rise_ps", "ps"),
-        ("Dead time, branch 2 falling edge", "branch", "fast_hot", "dead2_fall_ps", "ps"),
-        ("Dead time, branch 1 rising edge", "branch", "slow_cold", "dead1_rise_ps", "ps"),
-        ("Dead time, branch 1 falling edge", "branch", "slow_cold", "dead1_fall_ps", "ps"),
-        ("Dead time, branch 2 rising edge", "branch", "slow_cold", "dead2_rise_ps", "ps"),
-        ("Dead time, branch 2 falling edge", "branch", "slow_cold", "dead2_fall_ps", "ps"),
+    ] + [
+        (f"Dead time, branch {branch} {label} edge", "branch", corner, f"dead{branch}_{edge}_ps", "ps")
+        for corner in ("fast_hot", "slow_cold") for branch in (1, 2)
+        for edge, label in (("rise", "rising"), ("fall", "falling"))
     ]))
     add(["", ".. image:: datasheet_null.png", "   :alt: null at 90 degrees over the mismatch samples", "",
          "Null at 90 degrees over the 40 samples at slow_cold, sorted, for the whole circuit and for the model.",
