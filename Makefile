@@ -1,9 +1,27 @@
-PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl seq stimuli layout test check typ tables plots clean
+# the project's Python environment, made from requirements.txt on first use
+# Its bin folder goes first on PATH, so the benches' own python3 commands run in it too.
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := $(CURDIR)/$(BUILD)/venv
+PYTHON := $(VENV)/bin/python3
+VENV_READY := $(VENV)/.requirements
+export PATH := $(VENV)/bin:$(PATH)
 
-all: rtl seq stimuli layout
+.PHONY: all venv rtl seq stimuli layout test check typ tables plots clean
+
+all: venv rtl seq stimuli layout
+
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	@test -n "$(SYSTEM_PYTHON)" || { echo "make: no python3 on PATH; install the package python3" >&2; exit 1; }
+	@$(SYSTEM_PYTHON) -c 'import venv, ensurepip' 2>/dev/null || { \
+		echo "make: $(SYSTEM_PYTHON) has no venv module; install the package python3-venv" >&2; exit 1; }
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 # sequencer for d_cosim, with the kit's cell models for its clock gate
 # Icarus warns about the models' timing paths, so its messages go to a log.
@@ -28,39 +46,39 @@ $(BUILD)/seq/wake_seq.v: rtl/wake_seq.sv flow/config.mk flow/wake_seq.sdc
 		WORK_HOME=$(CURDIR)/$(BUILD)/flow synth > $(@D)/synth.log 2>&1 || { tail -40 $(@D)/synth.log; exit 1; }
 	cp $(SEQ_RESULTS)/1_2_yosys.v $@
 
-$(BUILD)/seq/wake_seq.sp: $(BUILD)/seq/wake_seq.v scripts/seq_spice.py
+$(BUILD)/seq/wake_seq.sp: $(BUILD)/seq/wake_seq.v scripts/seq_spice.py | $(VENV_READY)
 	$(PYTHON) scripts/seq_spice.py $< $@
 
 # phase sources from the signal component separator
 STIMULI := outphase wake null pdentry model
 stimuli: $(STIMULI:%=$(BUILD)/stimuli/%.sp)
 
-$(BUILD)/stimuli/outphase.sp: placo/scs.py Makefile
-	$(PYTHON) -m placo.scs $@ --segments 0:0,90n:60 --stop 130n
+$(BUILD)/stimuli/outphase.sp: placo/scs.py Makefile | $(VENV_READY)
+	$(PYTHON) -m placo.scs $@ --segments 0:0,75n:60 --stop 105n --periods 8
 
-$(BUILD)/stimuli/wake.sp: placo/scs.py Makefile
-	$(PYTHON) -m placo.scs $@ --segments 0:0 --stop 110n
+$(BUILD)/stimuli/wake.sp: placo/scs.py Makefile | $(VENV_READY)
+	$(PYTHON) -m placo.scs $@ --segments 0:0 --stop 85n
 
-$(BUILD)/stimuli/null.sp: placo/scs.py Makefile
-	$(PYTHON) -m placo.scs $@ --segments 0:0,20n:90 --stop 40n --periods 8
+$(BUILD)/stimuli/null.sp: placo/scs.py Makefile | $(VENV_READY)
+	$(PYTHON) -m placo.scs $@ --segments 0:0,15n:90 --stop 30n --periods 5
 
-$(BUILD)/stimuli/pdentry.sp: placo/scs.py Makefile
-	$(PYTHON) -m placo.scs $@ --segments 0:0 --stop 110n
+$(BUILD)/stimuli/pdentry.sp: placo/scs.py Makefile | $(VENV_READY)
+	$(PYTHON) -m placo.scs $@ --segments 0:0 --stop 95n
 
-$(BUILD)/stimuli/model.sp: placo/scs.py Makefile
-	$(PYTHON) -m placo.scs $@ --segments 0:0,90n:30,115n:60,140n:75 --stop 165n --periods 12
+$(BUILD)/stimuli/model.sp: placo/scs.py Makefile | $(VENV_READY)
+	$(PYTHON) -m placo.scs $@ --segments 0:0,75n:30,95n:60,115n:75 --stop 135n --periods 8
 
 # the drawn core; the kit's PCells are made with its KLayout Python
 LAYOUT_SOURCES := layout/core.py layout/geometry.py layout/write.py layout/pcells.py \
 	circuits/core.sp circuits/drv.sp circuits/pa_stage.sp
 layout: $(BUILD)/layout/core.gds $(BUILD)/layout/core.spice
 
-$(BUILD)/layout/core.gds: $(LAYOUT_SOURCES)
+$(BUILD)/layout/core.gds: $(LAYOUT_SOURCES) | $(VENV_READY)
 	$(PYTHON) layout/core.py $@
 
 # Magic's extraction through the sign-off tool, with each device's fingers merged back into
 # one instance so the whole-circuit benches run at the schematic's speed
-$(BUILD)/layout/core.spice: $(BUILD)/layout/core.gds layout/merge.py layout/extract.toml
+$(BUILD)/layout/core.spice: $(BUILD)/layout/core.gds layout/merge.py layout/extract.toml | $(VENV_READY)
 	rm -f $@
 	signoff extract layout/extract.toml core
 	$(PYTHON) layout/merge.py $(BUILD)/extracted/core.spice $@
@@ -103,11 +121,11 @@ crossings: all
 # after tens of microseconds. The schematic is used because the balance fixture instantiates
 # drv and pa_stage, which the merged extraction of core does not keep.
 .PHONY: pd-settle
-pd-settle: seq
+pd-settle: venv seq
 	signoff sim benches/long/pd_settle.toml pd_settle --corner fast_hot --at precharge=0,1 \
 		--schematic -j 2 --out $(BUILD)/pd-settle
 
-tables:
+tables: venv
 	$(PYTHON) scripts/device_tables.py
 
 # committed plots

@@ -75,11 +75,20 @@ RCD2 dcd2 d2 1T
 .control
 set num_threads=1
 
+* In sleep only the off devices hold the drains and the switched rails, and at slow_cold the gmin
+* steps to that operating point need more Newton iterations each than ngspice's default. With the
+* default, some mismatch samples fell back to a transient operating point whose leakage had not
+* settled.
+option itl2=500
+
 * running, both branches in phase
 save v(vdd) v(in1) v(in2) v(d1) v(d2) v(xdut.gp1) v(xdut.gn1) v(xdut.gp2) v(xdut.gn2)
 save v(vddn1) v(vssp1) v(vddn2) v(vssp2) v(vddpa1) v(vsspa1) v(vddpa2) v(vsspa2)
 save i(VPA1) i(VGA1) i(VPA2) i(VGA2) i(VSH1) i(VSF1) i(VSH2) i(VSF2) i(VCD1) i(VCD2)
-tran 1p 12.7n
+* The step is capped at 3 ps. A 1 ps cap gave the same dead times within 0.03 ps in twice the time.
+* Measurements start at the first input edge after 7 ns, when the switched rails have settled and
+* the dead times are within 0.1 ps of their final values, and span two periods.
+tran 1p 10.3n 0 3p
 
 meas tran vddv find v(vdd) at=1n > /dev/null
 let half = vddv / 2
@@ -93,7 +102,11 @@ foreach b 1 2
   let t_rise = tin_r{$b}
   meas tran tin_f{$b} when v(in$b)=$&half fall=1 td=$&t_rise > /dev/null
   let t_fall = tin_f{$b}
-  let t_end = t_rise + 4 * period
+  let t_end = t_rise + 2 * period
+  if t_end > time[length(time) - 1]
+    echo "Error: the run ends before two periods after the input edge of branch $b"
+    quit 1
+  end
 
   * gate edges around one rising and one falling drain edge
   meas tran tgn_f{$b} when v(xdut.gn$b)=$&half fall=1 td=$&t_rise > /dev/null
@@ -164,9 +177,9 @@ foreach b 1 2
   let ip_pos{$b} = (ip_ch{$b} + abs(ip_ch{$b})) / 2
   let iovl{$b} = (in_pos{$b} + ip_pos{$b} - abs(in_pos{$b} - ip_pos{$b})) / 2
   meas tran qovl{$b} integ iovl{$b} from=$&t_rise to=$&t_end > /dev/null
-  let qovl{$b}_fc = qovl{$b} / 4 * 1e15
+  let qovl{$b}_fc = qovl{$b} / 2 * 1e15
 
-  * powers over four whole periods
+  * powers over two whole periods
   meas tran ipa{$b} avg i(VPA$b) from=$&t_rise to=$&t_end > /dev/null
   meas tran ihdr{$b} avg i(VSH$b) from=$&t_rise to=$&t_end > /dev/null
   meas tran iftr{$b} avg i(VSF$b) from=$&t_rise to=$&t_end > /dev/null

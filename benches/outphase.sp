@@ -19,7 +19,10 @@ RPD pdsrc pd 50
 XDUT s1 s2 pd clk out vdd_pin vddpa_pin 0 placo
 RL out 0 50
 
-.tran 2p 130n
+* The step is capped at 3 ps. With a 2 ps cap the figures moved by at most 0.005 dB, 0.02 points,
+* 0.02 ps and 0.2 mV in 15 to 30% more time, and a 5 ps cap cost more in rejected steps than it
+* saved.
+.tran 2p 105n 0 3p
 .control
 save v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(xdut.xcore.gp1) v(xdut.xcore.gn1) @r.xdut.rga1[i] @r.xdut.rpa1[i] v(xdut.xcore.gp2) v(xdut.xcore.gn2) @r.xdut.rga2[i] @r.xdut.rpa2[i]
 run

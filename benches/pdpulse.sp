@@ -11,17 +11,20 @@ RS1 s1src s1 50
 RS2 s2src s2 50
 VCLK clksrc 0 PULSE(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 RCLK clksrc clk 50
-VPD pdsrc 0 PWL(0 {vdd} 15n {vdd} 15.05n 0 80n 0 80.05n {vdd} 92n {vdd} 92.05n 0)
+VPD pdsrc 0 PWL(0 {vdd} 15n {vdd} 15.05n 0 65n 0 65.05n {vdd} 77n {vdd} 77.05n 0)
 RPD pdsrc pd 50
 
 XDUT s1 s2 pd clk out vdd_pin vddpa_pin 0 placo
 RL out 0 50
 
-.tran 2p 110n
-.meas tran d1max MAX v(xdut.d1) from=79n to=110n
-.meas tran d2max MAX v(xdut.d2) from=79n to=110n
-.meas tran d1min MIN v(xdut.d1) from=79n to=110n
-.meas tran d2min MIN v(xdut.d2) from=79n to=110n
+* The step is capped at 3 ps. With a 2 ps cap the figures moved by at most 0.005 dB, 0.02 points,
+* 0.02 ps and 0.2 mV in 15 to 30% more time, and a 5 ps cap cost more in rejected steps than it
+* saved.
+.tran 2p 95n 0 3p
+.meas tran d1max MAX v(xdut.d1) from=64n to=95n
+.meas tran d2max MAX v(xdut.d2) from=64n to=95n
+.meas tran d1min MIN v(xdut.d1) from=64n to=95n
+.meas tran d2min MIN v(xdut.d2) from=64n to=95n
 .meas tran dmax_v param='max(d1max,d2max)'
 .meas tran dmin_v param='min(d1min,d2min)'
 .end

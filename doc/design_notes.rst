@@ -143,7 +143,7 @@ Sleep current with the gate netlist
 
 With the sequencer's gate netlist in place of d_cosim, the ``pd`` bench first read 12.4 µA at fast_hot, 8.04 µA of it from VDD against 2.53 µA before (``signoff sim signoff/placo.toml pd --corner fast_hot``, 2026-12-21). The sequencer alone, in a scratch deck at fast_hot with PD high, drew 3.28 µA with the clock running and 0.53 µA with it stopped, so the kit's clock gate, whose clock pin sees every edge even with its output held low, took about 2.7 µA. The buffer in ``pd_ctl`` that drives it added about 1.3 µA. The architecture's budget of 3 µA for the sequencer had counted the flip-flops' clock pins but not the gate's own.
 
-The clock now stops at the pin. The sequencer drives ``clk_req``, which is high while PD is low or the awake flop is set, and the first clock buffer in ``pd_ctl`` is a NAND with it. The awake flop follows the state on the falling edge, so the request only falls while the clock is low and never shortens a pulse, and it rises with PD falling without a clock. The kit's gate stays in front of the flip-flops, so the enable they see still changes only while the clock is low. The ``pd`` bench now reads 5.83 µA at fast_hot (1.44 µA from VDD, 4.39 µA from VDDPA), and the two windows agree within 0.04 µA. Note that the locked row ``pd_current`` still describes its figure as the schematic's, while the bench runs the extracted core and the gate netlist; that description is the lead's to change.
+The clock now stops at the pin. The sequencer drives ``clk_req``, which is high while PD is low or the awake flop is set, and the first clock buffer in ``pd_ctl`` is a NAND with it. The awake flop follows the state on the falling edge, so the request only falls while the clock is low and never shortens a pulse, and it rises with PD falling without a clock. The kit's gate stays in front of the flip-flops, so the enable they see still changes only while the clock is low. The ``pd`` bench now reads 5.83 µA at fast_hot (1.44 µA from VDD, 4.39 µA from VDDPA), and the two windows agree within 0.04 µA.
 
 The gate netlist slows the ``pd`` bench, because its 596 transistors outnumber those of the rest of the circuit. At the former step limit of 10 ps the run did not finish in signoff's 30 minutes. With a 50 ps limit it takes about 16 minutes. On the sequencer's scratch deck the 50 ps limit moved the average current by 0.4% (3.282 to 3.295 µA).
 
@@ -354,7 +354,7 @@ The project rows ``rx_in_sleep_high`` and ``rx_in_sleep_low`` hold A within 0.1 
 Sleep current
 -------------
 
-The ``pd`` bench now runs to 500 ns and averages the supply current over 300 to 400 ns and over 400 to 500 ns. ``idd_ua`` is the larger of the two, which is the earlier window, because the current still falls: 6.94 µA on the extracted core in the CI run of 3af4ec7, with the sequencer in d_cosim. With the gate netlist and the clock stopped at the pin the two windows agree within 0.04 µA (see the sequencer section). The slow nodes are the drains. D1 carries about 20 pF and D2 about 33 pF through the combiner, with no DC path but the off output pair, and each settles at 1.19 V, where the pair's two off currents are equal (0.86 µA a stage), with time constants of about 12 and 20 µs. The switched ground VSSP drifts the same way, towards 1.18 V.
+The ``pd`` bench runs to 400 ns and averages the supply current over 300 to 350 ns and over 350 to 400 ns. ``idd_ua`` is the larger of the two, which is the earlier window, because the current still falls: 6.94 µA on the extracted core in the CI run of 3af4ec7, with the sequencer in d_cosim. With the gate netlist and the clock stopped at the pin the two windows agree within 0.04 µA (see the sequencer section). The slow nodes are the drains. D1 carries about 20 pF and D2 about 33 pF through the combiner, with no DC path but the off output pair, and each settles at 1.19 V, where the pair's two off currents are equal (0.86 µA a stage), with time constants of about 12 and 20 µs. The switched ground VSSP drifts the same way, towards 1.18 V.
 
 ``make pd-settle`` (outside CI, about 55 CPU-minutes a run, schematic) runs ``benches/long/pd_settle.sp`` twice at fast_hot: once from the rail ramp as the ``pd`` bench does, and once with D1, D2 and the switched rails precharged to the voltages where their leakage balances. Those voltages come from the operating point of a lone branch in its sleep state, which the deck holds beside the amplifier. Precharged, the total stays at 4.22 µA from 0.4 to 3 µs, moving by less than 0.1 nA/µs, while the run from the ramp falls from 7.00 to 6.37 µA over the same time (2026-12-21). The settled sleep current at fast_hot is therefore 4.22 µA, and today's row figure is on the safe side. That run had the sequencer in d_cosim, before its clock was stopped at the pin. The deck now runs the gate netlist with a 50 ps step limit, as the ``pd`` bench does, and has not been run again.
 
@@ -557,7 +557,7 @@ The estimate, root sum of the GP and GN chains, is 18.6 fs rms at typ, 32.8 fs a
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same command bench then runs the whole circuit on transistors (``benches/model/whole.sp``, receivers, sequencer, extracted core and combiner) at 0, 30, 60 and 75 degrees in one 165 ns transient, with 12 settled periods measured in each. ``err30_db`` to ``err75_db`` are the magnitudes of the model's output power at each angle, normalised to 0 degrees, less the transistors'. The signed differences are printed as ``diff30_db`` to ``diff75_db``.
+The same command bench then runs the whole circuit on transistors (``benches/model/whole.sp``, receivers, sequencer, extracted core and combiner) at 0, 30, 60 and 75 degrees in one 135 ns transient, with 8 settled periods measured in each. ``err30_db`` to ``err75_db`` are the magnitudes of the model's output power at each angle, normalised to 0 degrees, less the transistors'. The signed differences are printed as ``diff30_db`` to ``diff75_db``.
 
 .. list-table:: Model against transistors (CI run of commit 6accd66, 2026-12-21)
    :header-rows: 1
@@ -736,3 +736,9 @@ Sequencer core too small for the power grid
 
 Second transient in the long-sleep deck
    With ``.meas`` lines beside its control block, the ``wakesleep`` wake-up deck ran its transient a second time in ngspice's batch mode, and d_cosim could not start Icarus again. At fast_hot the second run failed its measures after the first had printed them, and at slow_cold it hung, in a sign-off run of 0686b4c that was then stopped. The measurements are now in the control block, and the deck runs one transient.
+
+Energy windows clamped at the end of the run
+   The model's branch deck averaged the supply and load power over four periods from a drain edge, but its runs ended 1.4 ns before the fourth period did, and ngspice's ``meas`` quietly clamps a window at the end of the run. The window then held 2.9 periods but only 2.5 edges' worth of supply charge, so E_sw at zero current read 13% low at typ (1792 against 2023 fJ on the same deck). The runs now measure two whole periods, and each deck stops with an error when a window reaches past the end of its run. The ``branch`` bench had the same slip, worth 0.7% of its supply power.
+
+Sleep operating point through the transient fallback
+   In the ``branch`` bench at slow_cold, 10 of the 40 mismatch samples reached the sleep operating point only through ngspice's transient fallback, after gmin and source stepping had failed, and that fallback left the leakage 3 to 4% high. Only the off devices hold the drains and the switched rails in sleep. A nodeset at the leakage balance did not help, nor did one at the converged voltage of every node, nor a DC path for the two rsil body nets that the extraction holds through 1e15 Ω. Each gmin step needed more Newton iterations than ngspice's default, and with ``itl2`` at 500 every sample converges as an operating point, to the same leakage in every case tried. The model's branch deck met the same at one on-resistance point of one sample at slow_cold, where the fallback gave the same resistance within 0.01%, and it now sets the same limit.

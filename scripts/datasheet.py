@@ -357,7 +357,7 @@ def sheet(run):
         ("Highest drain voltage, PD entered at full output", "pdentry", "dmax_v", "V"),
         ("Lowest drain voltage, PD entered at full output", "pdentry", "dmin_v", "V"),
     ]
-    add(["Whole circuit with the extracted core. The sleep current is read 300 to 500 ns after a rail ramp with "
+    add(["Whole circuit with the extracted core. The sleep current is read 300 to 400 ns after a rail ramp with "
          "PD high and the clock and both phases running, with the sequencer as its gate netlist from the flow's "
          "synthesis on the kit's standard-cell SPICE. The other benches run the sequencer's RTL through d_cosim, "
          "which draws no current. The long-sleep rows start from the drains and switched rails at their leakage "

@@ -73,6 +73,11 @@ RCD2 dcd2 d2 1T
 
 .control
 set num_threads=1
+
+* At slow_cold the gmin steps to some of the operating points below need more Newton iterations
+* each than ngspice's default. Without them a mismatch sample fell back to a transient operating
+* point.
+option itl2=500
 save v(vdd) v(vddpa1) v(vddpa2) v(vsspa1) v(vsspa2) v(in1) v(in2) v(d1) v(d2) v(xdut.gp1) v(xdut.gn1) v(xdut.gp2) v(xdut.gn2) i(VPA1) i(VPA2) i(VCD1) i(VCD2)
 
 * Every analysis starts a new plot, and a vector lives in its own plot, so the values that
@@ -96,7 +101,7 @@ foreach run 0 1 2
     alter @ILD1[sin] = [ 0 -$amplitude 800meg 0 0 $phase1 ]
     alter @ILD2[sin] = [ 0 -$amplitude 800meg 0 0 $phase2 ]
   end
-  tran 5p 10.2n
+  tran 5p 9.2n
 
   meas tran vddv find v(vdd) at=1n > /dev/null
   let half = vddv / 2
@@ -119,9 +124,14 @@ foreach run 0 1 2
     let delay{$b}_{$label}_ps = (rise{$b}_{$label}_ps + fall{$b}_{$label}_ps) / 2
     print delay{$b}_{$label}_ps rise{$b}_{$label}_ps fall{$b}_{$label}_ps
 
-    * energy per cycle taken from the pair's supply and given to the load, over four whole
+    * energy per cycle taken from the pair's supply and given to the load, over two whole
     * periods from a rising edge
-    let stop = td_r + 4 * period
+    * meas clamps a window at the end of the run, which would leave a part period in it.
+    let stop = td_r + 2 * period
+    if stop > time[length(time) - 1]
+      echo "Error: the run ends before two periods after the edge of branch $b in run $label"
+      quit 1
+    end
     meas tran ipa avg i(VPA$b) from=$&td_r to=$&stop > /dev/null
     let esupply{$b}_{$label}_fj = -ipa * vddv * period * 1e15
     let load = 0 * time

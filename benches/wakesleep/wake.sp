@@ -28,7 +28,10 @@ RL out 0 50
 .ic v(xdut.vssp1)={sleep_vssp1} v(xdut.vssp2)={sleep_vssp2}
 .ic v(xdut.xctl.pora)=0
 
-.tran 2p 110n
+* The step is capped at 3 ps. With a 2 ps cap the figures moved by at most 0.005 dB, 0.02 points,
+* 0.02 ps and 0.2 mV in 15 to 30% more time, and a 5 ps cap cost more in rejected steps than it
+* saved.
+.tran 2p 85n 0 3p
 
 * The measurements sit in the control block: with .meas lines as well, ngspice in batch mode
 * runs the transient a second time, and d_cosim cannot start Icarus again.
@@ -38,13 +41,13 @@ run
 wrdata wake.txt v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
 
 * starting state and the drains' extremes during the wake-up
-meas tran rail_v FIND v(vdd_pin) AT=100n
+meas tran rail_v FIND v(vdd_pin) AT=80n
 meas tran start_d1_v FIND v(xdut.d1) AT=1n
 meas tran start_d2_v FIND v(xdut.d2) AT=1n
-meas tran wake_d1_max_v MAX v(xdut.d1) from=20n to=110n
-meas tran wake_d2_max_v MAX v(xdut.d2) from=20n to=110n
-meas tran wake_d1_min_v MIN v(xdut.d1) from=20n to=110n
-meas tran wake_d2_min_v MIN v(xdut.d2) from=20n to=110n
+meas tran wake_d1_max_v MAX v(xdut.d1) from=20n to=85n
+meas tran wake_d2_max_v MAX v(xdut.d2) from=20n to=85n
+meas tran wake_d1_min_v MIN v(xdut.d1) from=20n to=85n
+meas tran wake_d2_min_v MIN v(xdut.d2) from=20n to=85n
 let wake_dmax_v = (wake_d1_max_v + wake_d2_max_v + abs(wake_d1_max_v - wake_d2_max_v)) / 2
 let wake_dmin_v = (wake_d1_min_v + wake_d2_min_v - abs(wake_d1_min_v - wake_d2_min_v)) / 2
 let wake_high_margin_v = rail_v + 0.3 - wake_dmax_v

@@ -214,7 +214,9 @@ Four faults are planted, each a patch applied to a copy, and all four are caught
 
 The sign-off tool `signoff` is needed; it comes with the machine image and is not part of this repository. Only a final line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which CI prints.
 
-Other tools: ngspice 45 with d_cosim, Icarus Verilog 13 or later (the kit's cell models need it), Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` and KLayout for the sequencer's flow, GNU make, Python 3 with the packages in `requirements.txt` (gdstk draws the core, matplotlib draws the datasheet's plots), and the kit's KLayout Python as `$PYTHON_EXE`, which makes the kit's device PCells. The IHP SG13G2 kit must be under `$PDK_ROOT`.
+Other tools: ngspice 45 with d_cosim, Icarus Verilog 13 or later (the kit's cell models need it), Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` and KLayout for the sequencer's flow, GNU make, Python 3 with its venv module, and the kit's KLayout Python as `$PYTHON_EXE`, which makes the kit's device PCells. The IHP SG13G2 kit must be under `$PDK_ROOT`.
+
+The first `make` creates the project's Python environment in `build/venv` from `requirements.txt` (gdstk draws the core, matplotlib draws the datasheet's plots) and puts it first on the path, so every Python step runs in it, the benches' own `python3` commands included. Where Python has no venv module, it stops and names the package to install (python3-venv). On a machine with the tools above, the two commands below are all the set-up.
 
 Main job, the whole amplifier at typical with its figures and rows:
 
@@ -224,7 +226,7 @@ Tests, the measurement code's pytest suite and then the whole sign-off, first of
 
     make check
 
-`make` alone builds the sequencer for d_cosim, its gate netlist from the flow's synthesis and that netlist's SPICE on the kit's cells (`make seq`, for the `pd` bench), the phase sources from the signal component separator (`placo/scs.py`), the core's layout (`build/layout/core.gds`) and its extracted netlist with each device's fingers merged (`build/layout/core.spice`), which every bench simulates. `make crossings` runs the block benches at the crossings of the specification's ranges, outside CI. `python3 scripts/datasheet.py PROJECT` writes `doc/datasheet.rst` and its plots from the sign-off run in the checkout PROJECT, and `make seq` and `bash flow/seqflow.sh` build and route the sequencer on their own. `.ci/run` installs what CI needs and runs `make check`.
+`make` alone builds the sequencer for d_cosim, its gate netlist from the flow's synthesis and that netlist's SPICE on the kit's cells (`make seq`, for the `pd` bench), the phase sources from the signal component separator (`placo/scs.py`), the core's layout (`build/layout/core.gds`) and its extracted netlist with each device's fingers merged (`build/layout/core.spice`), which every bench simulates. `make crossings` runs the block benches at the crossings of the specification's ranges, outside CI. `build/venv/bin/python3 scripts/datasheet.py PROJECT` writes `doc/datasheet.rst` and its plots from the sign-off run in the checkout PROJECT, and `make seq` and `bash flow/seqflow.sh` build and route the sequencer on their own. `.ci/run` installs what CI needs and runs `make all` and `make check`.
 
 ## Documents
 
