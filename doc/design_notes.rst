@@ -145,7 +145,7 @@ With the sequencer's gate netlist in place of d_cosim, the ``pd`` bench first re
 
 The clock now stops at the pin. The sequencer drives ``clk_req``, which is high while PD is low or the awake flop is set, and the first clock buffer in ``pd_ctl`` is a NAND with it. The awake flop follows the state on the falling edge, so the request only falls while the clock is low and never shortens a pulse, and it rises with PD falling without a clock. The kit's gate stays in front of the flip-flops, so the enable they see still changes only while the clock is low. The ``pd`` bench now reads 5.83 µA at fast_hot (1.44 µA from VDD, 4.39 µA from VDDPA), and the two windows agree within 0.04 µA.
 
-The gate netlist slows the ``pd`` bench, because its 596 transistors outnumber those of the rest of the circuit. At the former step limit of 10 ps the run did not finish in signoff's 30 minutes. With a 50 ps limit it takes about 16 minutes. On the sequencer's scratch deck the 50 ps limit moved the average current by 0.4% (3.282 to 3.295 µA).
+The gate netlist slows the ``pd`` bench, because its 596 transistors outnumber those of the rest of the circuit. At the former step limit of 10 ps the run did not finish in signoff's 30 minutes. With a 50 ps limit it took about 16 minutes over 500 ns, and over the present 400 ns it takes 8.5 minutes in CI (CI run of 5b0f84f). On the sequencer's scratch deck the 50 ps limit moved the average current by 0.4% (3.282 to 3.295 µA).
 
 Wake-up after a long sleep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -157,7 +157,7 @@ The drains sleep at 0.76 V at slow_cold and 1.19 V at fast_hot, the switched gro
 The 90-degree null
 ------------------
 
-The systematic null, with no mismatch, is the figure that limits this first cut. On the extracted core it is 27.5 dB at typ and 18.9 dB at slow_cold, and the 40 mismatch samples at slow_cold lie between 15.8 and 22.0 dB with a median of 19.1 dB (CI run of commit 3af4ec7). In the CI run of 8101620 the samples lie between 17.2 and 25.2 dB with a median of 19.3 dB, and one of them reaches 25 dB. The systematic figures are unchanged. The samples moved, most likely because ``pd_ctl`` gained two transistors for the clock request and ngspice draws the mismatch per instance in netlist order, so every later device got another draw. The paragraphs below were written on the schematic. The ``null`` bench runs both receivers, ``core`` and the combiner with the sequencer outputs held, at 0 and then 90 degrees. With the current drivers it gives 27.9 dB at typ and 19.7 dB at slow_cold (``signoff sim signoff/placo.toml null --corner typ,slow_cold --samples 0``), against the 25 dB that 38 of 40 mismatch samples must reach. The row ``null_90deg`` is therefore open.
+The systematic null, with no mismatch, is the figure that limits this first cut. On the extracted core it is 27.5 dB at typ and 18.9 dB at slow_cold, and the 40 mismatch samples at slow_cold lie between 15.8 and 22.0 dB with a median of 19.1 dB (CI run of commit 3af4ec7). In the CI run of 8101620 the samples lie between 17.2 and 25.2 dB with a median of 19.3 dB, and one of them reaches 25 dB. In the CI run of 5b0f84f, with the shorter ``null`` bench, they lie between 17.2 and 25.1 dB with a median of 19.3 dB, and again one reaches 25 dB. The systematic figures are unchanged. The samples moved, most likely because ``pd_ctl`` gained two transistors for the clock request and ngspice draws the mismatch per instance in netlist order, so every later device got another draw. The paragraphs below were written on the schematic. The ``null`` bench runs both receivers, ``core`` and the combiner with the sequencer outputs held, at 0 and then 90 degrees. With the current drivers it gives 27.9 dB at typ and 19.7 dB at slow_cold (``signoff sim signoff/placo.toml null --corner typ,slow_cold --samples 0``), against the 25 dB that 38 of 40 mismatch samples must reach. The row ``null_90deg`` is therefore open.
 
 At 90 degrees the leading branch drives a capacitive load and the lagging branch an inductive one, each of 10.8 mS. Their currents tilt the drain plateaus in opposite directions through the switch resistance, and they also shift the drain edges, because the turning-on device must first overcome the load current. Both effects rotate the two drain fundamentals away from opposite phase, by 10.4 degrees at slow_cold. The architecture's floor of about −27.4 dB counts only the resistive part, with ideal edges.
 
@@ -496,7 +496,7 @@ Every parameter comes from the ``model`` command bench's own block runs at the c
 
 In the branch deck each drain carries C_drain as measured on the combiner at the same corner, and a sine current source stands for the combiner's spirals, whose current hardly changes while the drain swings. Each run gives the delay from the core's input to the drain (the mean of the rising and falling edges), the current at the rising edge, and the energy per cycle that the pair's supply gives less the energy that the load takes. Less the conduction loss of the sine current, that is E_sw. With no load current it is the drain charge and the overlap charge times the supply, so the overlap charge is E_sw(0)/VDD less (C_d + C_drain)·VDD, read without the displacement currents that spoil the branch bench's port-current figure.
 
-.. list-table:: Branch parameters on the extracted core (CI run of commit 6accd66, 2026-12-21)
+.. list-table:: Branch parameters on the extracted core (CI run of commit 5b0f84f, 2026-12-21)
    :header-rows: 1
 
    * - Corner
@@ -509,31 +509,31 @@ In the branch deck each drain carries C_drain as measured on the combiner at the
      - Overlap, 1 / 2 (fC)
      - Skew (ps)
    * - typ
-     - 2.56
+     - 2.55
      - 0.0064
      - 0.798
      - 0.41 / 0.50
-     - 0.35
-     - 1792 / 1882
-     - 47 / 14
+     - 0.36
+     - 2023 / 2148
+     - 240 / 236
      - −1.04
    * - slow_cold
-     - 4.20
+     - 4.12
      - 0.0557
      - 0.812
      - 0.41 / 0.50
-     - 1.95
-     - 1528 / 1596
-     - 305 / 286
+     - 1.92
+     - 1468 / 1504
+     - 245 / 194
      - −2.45
    * - slow_hot
-     - 4.61
+     - 4.52
      - 0.0588
      - 0.818
      - 0.41 / 0.50
-     - 1.94
-     - 1445 / 1544
-     - 217 / 229
+     - 1.92
+     - 1425 / 1564
+     - 196 / 249
      - −2.36
    * - fast_hot
      - 2.16
@@ -541,25 +541,25 @@ In the branch deck each drain carries C_drain as measured on the combiner at the
      - 0.795
      - 0.40 / 0.50
      - 0.16
-     - 2183 / 2337
-     - 72 / 66
+     - 2523 / 2678
+     - 330 / 324
      - −0.74
 
-The overlap charge is what a driver slip moves first. With the planted fault ``driver_stage2_pullup`` applied to a copy (the GP chain's stage-2 pull-up at 2.95 µm, so GP falls before GN at the rising edge) the model's overlap charge rises from 47 and 14 fC to 136 and 152 fC at typ and from 305 and 286 fC to 326 and 360 fC at slow_cold, and E_sw at zero current by up to 9% (``signoff sim signoff/placo.toml modelnull --corner typ,slow_cold --samples 0`` in the patched copy after ``make layout``, 2026-12-21). The row that catches the fault is ``branch_dead_rise``.
+The overlap charge is what a driver slip moves first. With the planted fault ``driver_stage2_pullup`` applied to a copy (the GP chain's stage-2 pull-up at 2.95 µm, so GP falls before GN at the rising edge) the model's overlap charge rises from 240 and 236 fC to 368 and 382 fC at typ and from 245 and 194 fC to 266 and 331 fC at slow_cold, and E_sw at zero current by up to 9% (without the fault from the ``model`` bench of the CI run of 5b0f84f, with it from ``signoff sim signoff/placo.toml modelnull --corner typ,slow_cold --samples 0`` in the patched copy after ``make layout``, 2026-12-21). The row that catches the fault is ``branch_dead_rise``.
 
 Driver jitter
 ~~~~~~~~~~~~~
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the driver jitter is an estimate from ``.noise``. The deck holds branch 1's input where GP1 (then GN1) sits at mid-swing, with the switched rails held at their running averages, and integrates the output noise from 100 kHz to 10 GHz. Held at mid-swing the five stages have 118 to 133 dB of static gain, and the raw output noise integrates to tens of volts, which no edge sees. So at each frequency the deck takes the smaller of the output noise and the input-referred noise times the ratio of the gate's slope to the input's slope, and divides the result by the gate's slope at mid-swing. Later stages count only through the static gain in front of them, so their share is understated. The kit's rsil makes noise in ``.noise`` (within 1 ppm of √(4kTR) at each corner, checked in the deck as ``rsil_noise_ratio``), and the GN chain's rsil adds about 1 fs.
 
-The estimate, root sum of the GP and GN chains, is 18.6 fs rms at typ, 32.8 fs at slow_cold, 42.2 fs at slow_hot and 14.5 fs at fast_hot (CI run of 6accd66). It is printed as ``jitter_estimate_fs`` and does not enter the output power.
+The estimate, root sum of the GP and GN chains, is 18.6 fs rms at typ, 32.8 fs at slow_cold, 42.2 fs at slow_hot and 14.5 fs at fast_hot (CI run of 5b0f84f). It is printed as ``jitter_estimate_fs`` and does not enter the output power.
 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The same command bench then runs the whole circuit on transistors (``benches/model/whole.sp``, receivers, sequencer, extracted core and combiner) at 0, 30, 60 and 75 degrees in one 135 ns transient, with 8 settled periods measured in each. ``err30_db`` to ``err75_db`` are the magnitudes of the model's output power at each angle, normalised to 0 degrees, less the transistors'. The signed differences are printed as ``diff30_db`` to ``diff75_db``.
 
-.. list-table:: Model against transistors (CI run of commit 6accd66, 2026-12-21)
+.. list-table:: Model against transistors (CI run of commit 5b0f84f, 2026-12-21)
    :header-rows: 1
 
    * - Corner
@@ -574,51 +574,101 @@ The same command bench then runs the whole circuit on transistors (``benches/mod
      - 1.10 / 5.60 / 10.70
      - 0.01 / 0.02 / 0.07
      - 10.26 / 10.25
-     - 65.2 / 42.1
-     - 66.0 / 42.6
+     - 63.8 / 40.0
+     - 66.0 / 42.5
    * - slow_cold
-     - 0.94 / 5.28 / 9.76
-     - 0.92 / 5.21 / 9.48
-     - 0.02 / 0.08 / 0.27
+     - 0.94 / 5.29 / 9.78
+     - 0.92 / 5.20 / 9.48
+     - 0.02 / 0.09 / 0.29
      - 8.65 / 8.59
-     - 59.2 / 39.4
-     - 64.6 / 47.1
+     - 59.7 / 40.5
+     - 64.6 / 47.2
    * - slow_hot
-     - 0.92 / 5.22 / 9.64
+     - 0.92 / 5.22 / 9.66
      - 0.90 / 5.15 / 9.42
-     - 0.02 / 0.07 / 0.22
+     - 0.02 / 0.07 / 0.24
      - 8.56 / 8.50
-     - 58.8 / 39.9
+     - 59.0 / 40.2
      - 63.6 / 46.7
    * - fast_hot
      - 1.14 / 5.69 / 10.98
      - 1.13 / 5.68 / 10.96
      - 0.00 / 0.01 / 0.02
      - 10.67 / 10.67
-     - 65.0 / 39.6
+     - 63.1 / 37.2
      - 64.1 / 38.3
 
 The model meets the 0.5 dB of the three rows at every corner. It is worst at 75 degrees at the slow corners, where it puts out 0.2 to 0.3 dB too little against 0 degrees, so the transistors' AM-PM is somewhat stronger there than the sine-current bench shows.
 
-The model's drain efficiency is within about one point of the transistors' at typ and fast_hot, but 5 to 8 points low at slow_cold and slow_hot. At the slow corners E_sw rises steeply with the current at the edge (about 150 fJ/mA against 50 to 80 fJ/mA at typ and fast_hot), and the sine current of the bench is a poorer stand-in for the combiner there, where the edges are slow enough for the current to change during them. The efficiency figures of the model are printed for the datasheet and no row holds them.
+The model's drain efficiency is 1 to 2.5 points low at typ and fast_hot, and 4.5 to 7 points low at slow_cold and slow_hot. Before the branch deck's energy windows were mended (see the design failures) it read 1.4 points higher at typ and 1.9 points higher at fast_hot at 0 degrees, because the windows then missed part of an edge's supply charge. At the slow corners E_sw rises steeply with the current at the edge (about 160 fJ/mA against 55 to 90 fJ/mA at typ and fast_hot), and the sine current of the bench is a poorer stand-in for the combiner there, where the edges are slow enough for the current to change during them. The efficiency figures of the model are printed for the datasheet and no row holds them.
 
 The null on the model
 ~~~~~~~~~~~~~~~~~~~~~
 
-With no mismatch the model's null at 90 degrees is 28.3 dB at typ and 20.4 dB at slow_cold (CI run of 6accd66), against 27.5 dB and 18.9 dB on the transistors (``null`` bench, CI run of 3af4ec7). The resistive part alone, 20·log10(1/(R·Bc)), would be about 26 dB at slow_cold. The rest comes from the edge shift, because at 90 degrees the two branches carry opposite quadrature currents and their edges move apart.
+With no mismatch the model's null at 90 degrees is 28.3 dB at typ and 20.5 dB at slow_cold, against 27.5 dB and 18.9 dB on the transistors (``null`` bench, both from the CI run of 5b0f84f). The resistive part alone, 20·log10(1/(R·Bc)), would be about 26 dB at slow_cold. The rest comes from the edge shift, because at 90 degrees the two branches carry opposite quadrature currents and their edges move apart.
 
-The stretch row ``null_model_stretch`` runs ``modelnull``, the branch and combiner decks and the model alone, for each of the 40 mismatch samples at slow_cold. The model's null then lies between 17.9 and 24.5 dB, with the skew between the branches from −18.4 to +10.2 ps and the two switch resistances within 2.3% (CI run of 6accd66, and the same figures from ``signoff sim signoff/placo.toml modelnull --corner slow_cold`` before it, which took 19 CPU-minutes), against 15.8 to 22.0 dB on the transistors. No sample reaches the 30 dB of the stretch row. Its samples are not device for device the ``null`` bench's, because the decks differ and ngspice draws the mismatch per instance in netlist order.
+The stretch row ``null_model_stretch`` runs ``modelnull``, the branch and combiner decks and the model alone, for each of the 40 mismatch samples at slow_cold. The model's null then lies between 18.0 and 24.6 dB, with the skew between the branches from −18.4 to +10.2 ps and the two switch resistances within 2.3% (CI run of 5b0f84f), against 17.2 to 25.1 dB on the transistors in the same run. No sample reaches the 30 dB of the stretch row. Its samples are not device for device the ``null`` bench's, because the decks differ and ngspice draws the mismatch per instance in netlist order.
 
 Simulation time
 ---------------
 
-One whole-circuit transient of 130 ns (``outphase`` at typ, one ngspice thread) took about 210 s of CPU time on the schematic of the first cut (``time signoff sim signoff/placo.toml outphase --corner typ`` on an idle machine), against the 60 s budgeted in the architecture. About 70,000 time steps of about 3 ms each are spent, and the cost is in evaluating the PSP models of about 180 transistors, not in d_cosim (the same deck with the sequencer replaced by sources took as long) or the tolerance (reltol 1e-3 saved 15%).
+A whole-circuit run spends its time evaluating the PSP models of its transistors at each time step, about 3 ms a step on the extracted core. Neither d_cosim nor the matrix solver matters (the same deck with the sequencer replaced by sources took as long, and KLU made the ``null`` bench no faster). So the time of a bench is its number of steps. ngspice takes the print step of ``.tran`` as the largest time step when no other is given, so the former decks, with print steps of 1 and 2 ps, stepped no further than that even where nothing moved. A 5 ps cap halved the ``null`` bench, which has no sequencer. In the whole-circuit benches, where the drains switch all the time, larger steps are rejected often enough that 5 ps cost more than 2 ps, and 3 ps was the fastest.
 
-On the extracted core with merged fingers the same run takes 7.1 CPU-minutes at typ, because the coupling capacitors add nodes and shorten the steps (2026-12-20, machine shared with other runs). Single runs on the extracted core took, in CPU time: ``outphase`` 7 minutes, ``wake`` 3.7 minutes, ``null`` 75 s, ``branch`` 40 s (all ``signoff sim`` at one corner, 2026-12-20 and 21). The sign-off run of ``signoff/placo.toml`` holds four corners of ``outphase`` and ``wake``, 40 ``null`` samples and 84 ``branch`` runs (four corners and the 80 mismatch samples of its stretch rows), which adds up to about 3 CPU-hours. The CI run of commit 3af4ec7 in a fresh clone took 28 minutes of wall time and 180 CPU-minutes on 8 cores (``bash .ci/run``, 2026-12-21, with two other simulations sharing the machine), of which 27 minutes were the sign-off of ``signoff/placo.toml``. The null and branch samples take about half of it, so the branch bench's transient (12.7 ns, of which 7 ns settle the switched rails) is the one to shorten if CI runs long. In that run signoff noted that one of the branch bench's operating points converged only through ngspice's transient fallback, so its static figures (Ron, leakage) may hold a node that has not settled.
+The windows now hold whole periods and start where their figures have settled. At 0 degrees the output amplitude is within 10⁻⁵ and the supply power within 0.02% of their final values 65 ns into the run, and at 60 degrees the supply power needs 20 ns after the phase step. In the ``null`` bench the 90-degree output needs 8.75 ns after the step, and 5 periods from there give the null within 0.005 dB of the former 8 periods. In the ``branch`` bench the dead times settle with a time constant of about 1.1 ns from the first edge, whatever the switched rails start at. Starting the rails and the DC blocks at their loaded voltages did not shorten it, because the rails relax before the first edge. So the measurements still start after 7 ns, where the dead times are within 0.1 ps of their final values, and now span two periods instead of four.
 
-The model adds a whole-circuit transient of 165 ns at each corner, about 8.5 CPU-minutes on an idle machine with 1.5 minutes of block runs (branch deck about 50 s, driver deck about 30 s, combiner deck under a second), and ``modelnull`` adds 40 block runs of about 28 s at slow_cold (19 CPU-minutes), and the two planted circuit faults add the ``branch`` bench and ``rxstart`` at four corners each, with one redraw and extraction of the core (about 5 s, measured in a patched copy). The CI run of commit 6accd66 in a fresh clone took 39 minutes of wall time and 256 CPU-minutes on 8 cores (``bash .ci/run``, 2026-12-21, nothing else running), of which the sign-off of ``signoff/placo.toml`` took 37 minutes. Summed over the runs of each bench under that load, ``null`` took about 84 run-minutes, ``branch`` 59 (80 of its 84 runs are the mismatch samples of its stretch rows), ``model`` 44, ``outphase`` 31, ``wake`` 25 and ``modelnull`` 22. Even packed perfectly the run needs about 32 minutes on 8 cores, so it misses the 30-minute aim. The model ran from 18 to 30 minutes into the sign-off and the branch bench's mismatch samples from 25 to 37 minutes, last. The candidates for a shorter run are the 7 ns of rail settling in the ``branch`` bench's transient, which every one of its 84 runs pays, and the null bench's 40-ns transient.
+The table gives each change with its bench's run-minutes in the two CI runs (each run's duration, summed) and its figures in the two runs at one corner.
 
-The sequencer's benches and the long-sleep wake-up add to that. The CI run of commit 8101620 in a fresh clone took 39 minutes of wall time and 284 CPU-minutes on 8 cores (``bash .ci/run``, 2026-12-21, nothing else running), with the spec of ``signoff/placo.toml`` taking 36 minutes and its three faults 108 s. Summed over each bench's runs, ``null`` took about 72 run-minutes, ``branch`` 58, ``model`` 34, ``outphase`` 33, ``wake`` 25, ``pd`` 19 (one run, with the gate netlist), ``modelnull`` 17 and ``wakesleep`` 10, and the flow ``seqflow`` 1.7 minutes, the testbench and the reset test a few seconds each. The ``pd`` run started with the first benches and ended 19 minutes in, so it stays off the end of the run, which the branch bench's mismatch samples set at 35 minutes. The run misses the 30-minute aim by about as much as before.
+.. list-table:: Benches before and after (CI runs of commits 8101620 and 5b0f84f, 2026-12-21)
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Run-minutes
+     - Figures at one corner, before → after
+   * - ``null``
+     - 40 → 30 ns, windows of 5 periods instead of 8, step cap 5 ps
+     - 72 → 15.6
+     - slow_cold: null 18.93 → 18.92 dB, samples 17.2 to 25.2 → 17.2 to 25.1 dB (1 of 40 at 25 dB in both)
+   * - ``branch``
+     - 12.7 → 10.3 ns, step cap 1 → 3 ps, two whole periods measured instead of four, ``itl2`` 500
+     - 58 → 11.7
+     - slow_cold: dead time at the rising edge 10.38 → 10.41 ps, ``branch_dead_rise`` 8.478 → 8.495 ps, Ron 4.263 → 4.263 Ω, σ of branch 1's rising dead time 9.457 → 9.459 ps
+   * - ``model``
+     - whole circuit 165 → 135 ns with windows of 8 periods instead of 12, step cap 3 ps; branch deck 10.2 → 9.2 ns over two whole periods
+     - 34 → 15.1
+     - slow_cold: err30, err60 and err75 0.023, 0.079 and 0.273 → 0.025, 0.085 and 0.293 dB
+   * - ``outphase``
+     - 130 → 105 ns, windows of 8 periods instead of 16, step cap 3 ps
+     - 33 → 8.8
+     - typ: Pout 10.25 → 10.25 dBm, DE 66.00 → 65.98% and 42.57 → 42.56%, back-off 5.597 → 5.600 dB, dead time 9.628 → 9.611 ps
+   * - ``wake``
+     - 110 → 85 ns, step cap 3 ps
+     - 25 → 6.4
+     - typ: wake-up 32.5 → 32.5 ns, first edge 31.42 → 31.42 ns, current before it 0.966 → 0.964 mA
+   * - ``pd``
+     - 500 → 400 ns, two windows of 50 ns instead of 100 ns
+     - 19 → 8.5
+     - fast_hot: sleep current 5.826 → 5.836 µA, input margins 0.234 and 0.162 V in both
+   * - ``modelnull``
+     - branch deck as in ``model``
+     - 17 → 11.2
+     - slow_cold: model null over 40 samples 17.9 to 24.5 → 18.0 to 24.6 dB
+   * - ``wakesleep``
+     - wake-up deck 110 → 85 ns, step cap 3 ps
+     - 10 → 2.6
+     - slow_cold: wake-up 33.75 → 33.75 ns, drain margins 0.208 and 0.186 V in both
+   * - ``pdentry``, ``pdpulse``
+     - 110 → 95 ns, PD rises at 65 ns instead of 80 ns (12 carrier and 3 clock periods earlier), step cap 3 ps
+     - not recorded → 1.4 each
+     - fast_hot: drain extremes 1.403 → 1.402 V and −0.1401 → −0.1405 V
+
+The sleep current moved up by 0.01 µA because its earlier window now ends at 350 ns, while the current still falls. The model's rows moved by up to 0.02 dB (err75 at slow_cold), from the branch deck's energy windows (see the design failures) and the shorter whole-circuit run together. The energy windows also raised the model's switching energy by 13% at typ and lowered its drain efficiency at 0 degrees from 65.2% to 63.8% there. No row holds the model's efficiency.
+
+The CI run of commit 5b0f84f in a fresh clone took 12 minutes 55 s of wall time and 90 CPU-minutes (5340 s user and 72 s system) on 8 cores (``/usr/bin/time -v bash .ci/run`` with an empty HOME, 2026-12-21, nothing else running), against 39 minutes and 284 CPU-minutes for the CI run of 8101620. The sign-off of ``signoff/core.toml`` took under a minute, and that of ``signoff/placo.toml`` 650 s for its rows and 70 s for its three faults. Summed over each bench's runs, ``null`` took 15.6 run-minutes, ``model`` 15.1, ``branch`` 11.7, ``modelnull`` 11.2, ``outphase`` 8.8, ``pd`` 8.5, ``wake`` 6.4, ``wakesleep`` 2.6, ``rxstart`` 1.9, ``pdentry`` and ``pdpulse`` 1.4 each and the flow ``seqflow`` 1.1, and the rest under a minute. The ``pd`` run starts with the first benches and ends 8.7 minutes in, and the branch bench's mismatch samples run last, from 8.8 to 11.1 minutes.
+
+Measured one run at a time on this machine, the new decks take about half the CPU time of the former ones (``null`` 19.5 against 40.6 s at slow_cold, ``branch`` 9.8 against 19.5 s, ``outphase`` 148 against about 210 s at typ). In the former CI run the runs took about 1.8 times as long as alone, and in the new one within 15% of their time alone. Eight whole-circuit runs side by side took about 1.15 times as long as one, so contention explains only part of the former figure, and the rest was not found.
+
+On two cores, ``make check`` in a fresh clone of 5b0f84f, pinned with ``taskset -c 0,1``, took 45 minutes 46 s of wall time and 90 CPU-minutes (5312 s user and 69 s system, 2026-12-21), with the same verdicts. It holds everything that ``.ci/run`` does but the package install, so CI on a 2-core machine lands in well under its 120 minutes.
 
 Design failures
 ---------------
@@ -741,4 +791,4 @@ Energy windows clamped at the end of the run
    The model's branch deck averaged the supply and load power over four periods from a drain edge, but its runs ended 1.4 ns before the fourth period did, and ngspice's ``meas`` quietly clamps a window at the end of the run. The window then held 2.9 periods but only 2.5 edges' worth of supply charge, so E_sw at zero current read 13% low at typ (1792 against 2023 fJ on the same deck). The runs now measure two whole periods, and each deck stops with an error when a window reaches past the end of its run. The ``branch`` bench had the same slip, worth 0.7% of its supply power.
 
 Sleep operating point through the transient fallback
-   In the ``branch`` bench at slow_cold, 10 of the 40 mismatch samples reached the sleep operating point only through ngspice's transient fallback, after gmin and source stepping had failed, and that fallback left the leakage 3 to 4% high. Only the off devices hold the drains and the switched rails in sleep. A nodeset at the leakage balance did not help, nor did one at the converged voltage of every node, nor a DC path for the two rsil body nets that the extraction holds through 1e15 Ω. Each gmin step needed more Newton iterations than ngspice's default, and with ``itl2`` at 500 every sample converges as an operating point, to the same leakage in every case tried. The model's branch deck met the same at one on-resistance point of one sample at slow_cold, where the fallback gave the same resistance within 0.01%, and it now sets the same limit.
+   In the ``branch`` bench at slow_cold, 10 of the 40 mismatch samples reached the sleep operating point only through ngspice's transient fallback, after gmin and source stepping had failed, and that fallback left the leakage 3 to 4% high. Only the off devices hold the drains and the switched rails in sleep. A nodeset at the leakage balance did not help, nor did one at the converged voltage of every node, nor a DC path for the two rsil body nets that the extraction holds through 1e15 Ω. Each gmin step needed more Newton iterations than ngspice's default, and with ``itl2`` at 500 every sample converges as an operating point, to the same leakage in every case tried. The model's branch deck met the same at one on-resistance point of one sample at slow_cold, where the fallback gave the same resistance within 0.01%, and it now sets the same limit. In the CI run of 5b0f84f no run of either deck fell back, and signoff printed no note of it.

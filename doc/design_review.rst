@@ -142,20 +142,20 @@ The first cut on transistors was then read as a design review of its own (findin
    * - 24
      - The drivers draw 41% of the supply at typical, and no row binds total efficiency.
      - minor
-     - The datasheet gives total efficiency beside drain efficiency (34.0 to 37.9% at 0 degrees over the corners, CI run of 8101620), and the study of finding 19 counts driver power as a cost of every pair width.
+     - The datasheet gives total efficiency beside drain efficiency (34.0 to 37.9% at 0 degrees over the corners, CI run of 5b0f84f), and the study of finding 19 counts driver power as a cost of every pair width.
      - ``ptot0_mw`` and ``pdd0_mw`` of the ``outphase`` bench.
    * - 25
      - A driver resize that loses the stage-2 skew (for example the GP chain's stage-2 pull-up left at 2.95 µm, its width before the extracted core was tuned) lets GP fall before GN at every rising drain edge, so both devices of each pair conduct together and the overlap charge that the model reads grows (47 and 14 fC to 136 and 152 fC at typ).
      - serious
      - Project rows ``branch_dead_rise`` and ``branch_dead_fall`` hold the shorter of the two branches' dead times at each drain edge at zero or more at every corner, without mismatch. The spread under mismatch stays a finding (23).
-     - Planted fault ``driver_stage2_pullup`` (``tests/faults/driver_stage2_pullup.patch``, redraws and re-extracts the core), caught by ``branch_dead_rise`` at every corner (−12 to −48 ps, CI run of 6accd66); the model's ``qovl1_fc`` and ``qovl2_fc``.
+     - Planted fault ``driver_stage2_pullup`` (``tests/faults/driver_stage2_pullup.patch``, redraws and re-extracts the core), caught by ``branch_dead_rise`` at every corner (−12 to −48 ps, CI run of 5b0f84f); the model's ``qovl1_fc`` and ``qovl2_fc``.
    * - 26
      - The receiver's feedback switch wired with EN on both gates leaves its PMOS off while the receiver runs, so a high B reaches the bias resistor only a threshold below VDD, A settles below the trip point and the output duty falls to about 39% at slow_cold.
      - serious
      - None needed in the design, which has ENB on the PMOS gate; the start-up row catches the slip.
-     - Planted fault ``rx_feedback_node`` (``tests/faults/rx_feedback_node.patch``), caught by ``rx_startup`` at slow_cold (39.9 ns against 30 ns, CI run of 6accd66).
+     - Planted fault ``rx_feedback_node`` (``tests/faults/rx_feedback_node.patch``), caught by ``rx_startup`` at slow_cold (39.9 ns against 30 ns, CI run of 5b0f84f).
    * - 27
-     - The model's drain efficiency reads 5 to 8 points below the transistors' at slow_cold and slow_hot, because the sine current of its branch deck overstates the switching loss when the edges are slow.
+     - The model's drain efficiency reads 4.5 to 7 points below the transistors' at slow_cold and slow_hot (CI run of 5b0f84f), because the sine current of its branch deck overstates the switching loss when the edges are slow.
      - minor
      - Printed beside the transistors' figures and labelled as the model's, and held by no row. The back-off that the model's rows judge agrees within 0.3 dB.
      - ``model`` bench (``model_de*_pct`` against ``de*_pct``), see the design notes.
