@@ -1,9 +1,10 @@
 BUILD := build
 
 # the project's Python environment, made from requirements.txt on first use
-# Its bin folder goes first on PATH, so the benches' own python3 commands run in it too.
-SYSTEM_PYTHON := $(shell command -v python3)
+# Its bin folder goes first on PATH, so the benches' own python3 commands run in it too. The
+# Python that makes it is looked up without that folder, because the rule deletes it first.
 VENV := $(CURDIR)/$(BUILD)/venv
+SYSTEM_PYTHON := $(shell PATH='$(subst $(VENV)/bin:,,$(PATH))' command -v python3)
 PYTHON := $(VENV)/bin/python3
 VENV_READY := $(VENV)/.requirements
 export PATH := $(VENV)/bin:$(PATH)
