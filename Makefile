@@ -126,6 +126,14 @@ pd-settle: venv seq
 	signoff sim benches/long/pd_settle.toml pd_settle --corner fast_hot --at precharge=0,1 \
 		--schematic -j 2 --out $(BUILD)/pd-settle
 
+# the 90-degree null study, outside CI: each candidate of the file is redrawn, extracted and run
+# in its own copy of the project under build/null-study, and the table goes into the design
+# notes. ONLY=a,b reruns those candidates and keeps the others' stored figures.
+.PHONY: null-study
+JOBS ?= 8
+null-study: all
+	$(PYTHON) scripts/null_study.py study/null_candidates.toml $(if $(ONLY),--only $(ONLY)) -j $(JOBS)
+
 tables: venv
 	$(PYTHON) scripts/device_tables.py
 

@@ -32,8 +32,8 @@ RL out 0 50
 * 0.001 dB in 20% more time.
 .tran 2p 30n 0 5p
 .control
-save v(out)
+save v(out) v(d1) v(d2) v(in1) v(in2)
 run
-wrdata null.txt v(out)
+wrdata null.txt v(out) v(d1) v(d2) v(in1) v(in2)
 .endc
 .end

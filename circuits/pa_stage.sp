@@ -6,7 +6,8 @@
 * Source: two outer z1 stripes and ng/2-1 inner z2 stripes, so as = (W/ng)*(2*z1 + (ng-2)/2*z2)
 * and ps = 2*((W/ng)*(ng/2+1) + 2*z1 + (ng-2)/2*z2).
 
-* Wp/Wn near 1.94 gives the least Ron*Cd, widths set Ron = (Rn+Rp)/2 to 3.6 ohm at slow_cold
-XMN D GN VSSPA VSS sg13_lv_nmos w=352u l=0.13u ng=88 as=68.08p ad=66.88p ps=394u pd=385.4u
-XMP D GP VDDPA VDDPA sg13_lv_pmos w=680u l=0.13u ng=170 as=130.4p ad=129.2p ps=753.2u pd=744.6u
+* Wp/Wn near 1.94 gives the least Ron*Cd. The first cut set Ron = (Rn+Rp)/2 to 3.6 ohm at
+* slow_cold, and the pair is 1.25 times that for the 90-degree null, in 5u fingers.
+XMN D GN VSSPA VSS sg13_lv_nmos w=440u l=0.13u ng=88 as=85.1p ad=83.6p ps=484.04u pd=473.44u
+XMP D GP VDDPA VDDPA sg13_lv_pmos w=850u l=0.13u ng=170 as=163p ad=161.5p ps=925.2u pd=914.6u
 .ends pa_stage

@@ -181,6 +181,304 @@ Three attempts are recorded so far:
 
 The third attempt was run as a copy of the null deck outside sign-off (``build/work-scale``, not committed). It was not adopted, because it still misses the row and it costs about 50% more sleep leakage in the output stages, which puts ``pd_current`` near its 10 µA limit, and more switching loss at 60 degrees. With ideal gate drive (20 ps edges, no dead time) the null at slow_cold is 25.3 dB with the present pair and 29.6 dB with the pair doubled, so the output pair's resistance and the drain edge rate together set the floor at 1.0 V, slow and cold. A way out that keeps the sleep current is the next step for this row: a lower-resistance pair whose leakage is cut in sleep, or a correction of the angle-dependent edge shift.
 
+The null study
+~~~~~~~~~~~~~~
+
+The fourth attempt is a study of the trade on the extracted core, run outside CI by ``make null-study``. Each candidate in ``study/null_candidates.toml`` is a set of width factors for groups of devices and a Zm. ``scripts/null_study.py`` copies the project into ``build/null-study/NAME``, scales the devices, solves the combiner for the new Zm and drain capacitance with ``placo/combiner_design.py``, and sets the GP chain's two stage-2 widths on the extracted core so that each edge's shorter dead time over slow_cold and fast_hot is 1.0 ± 0.4 ps (every candidate but ``built``). It then redraws and extracts the core and runs ``null`` at slow_cold with 40 mismatch samples, ``outphase`` at typ, fast_hot and slow_hot, the model's block decks (``modelnull``) and ``branch`` at slow_cold and fast_hot, ``wakesleep`` at slow_cold and fast_hot, and for the finalists ``pd`` at fast_hot. Stages 1 to 3 grow in finger count. The last two stages and the pair grow in finger width instead, because wider rows put their far PMOS fingers beyond the kit's latch-up rule (LU.a, a well tie within 20 µm).
+
+The columns are worked out as follows. R and k are the mean of both branches from the model's branch deck at slow_cold, and the expression is r = Bc·(R + ω·k·Vf) with Bc = sin60·cos60/Zm. σΔt is the spread over the 40 samples of the delay between the two drains' rising edges at 0 degrees, and the receivers' own share is the same figure at their outputs (``skew_ps`` and ``rx_skew_ps`` of the ``null`` bench). A sample fails when the systematic residual plus ω·Δt/2 leaves the 25 dB circle, so the failure per sample is Q((0.0562 − r)/σ) + Q((0.0562 + r)/σ) with σ = ω·σΔt/2 and r from the transistors' systematic null, and P(38 of 40) follows from the binomial law. The overlap charge is the model's, from the supply energy at zero load current at fast_hot. The sleep current is the ``wakesleep`` balance of ``core`` and ``pd_ctl`` for every candidate and the ``pd`` bench for the finalists.
+
+The candidates were run on 2026-12-21 by ``make null-study`` with ``ONLY`` set to a few of them at a time, two or three candidates at once on 8 cores, and the table was then written from their stored figures. A candidate takes about half an hour of CPU, most of it in the 41 ``null`` runs, so the whole file takes about an hour and a half on 8 cores.
+
+.. null-study table, written by scripts/null_study.py
+
+Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --table-only``, from the figures that ``make null-study`` stored, each candidate on its own extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Zm (Ω)
+     - R (Ω)
+     - k (ps/mA)
+     - Null, expression / model / transistors (dB)
+     - 40 samples (dB)
+     - σΔt, drains / receivers (ps)
+     - Fail per sample
+     - P(38 of 40)
+     - Ptot typ (mW)
+     - Sleep, balance / pd (µA)
+     - DE 0° / 60° fast_hot (%)
+     - Pout slow_hot (dBm)
+     - Back-off 60° (dB)
+     - Dead time slow_cold / fast_hot (ps)
+     - Stage-2 pull-up / pull-down (µm)
+     - Qovl fast_hot (fC)
+     - Wake (ns)
+     - Failed runs
+   * - built
+     - 40
+     - 4.20
+     - 1.94
+     - 19.0 / 20.5 / 18.9
+     - 17.2 to 25.1, median 19.2, 1 pass
+     - 8.7 / 2.3
+     - 0.995
+     - 1.2e-86
+     - 28.3
+     - 2.39 / not run
+     - 64.1 / 38.2
+     - 8.50
+     - 5.15 to 5.68
+     - 8.5 / 2.4
+     - not tuned
+     - 327
+     - 33.8
+     - none
+   * - built-dead
+     - 40
+     - 4.20
+     - 1.85
+     - 19.2 / 20.7 / 19.4
+     - 17.2 to 24.8, median 19.6, 0 pass
+     - 10.8 / 2.3
+     - 0.969
+     - 6.1e-55
+     - 28.3
+     - 2.39 / not run
+     - 63.7 / 37.7
+     - 8.51
+     - 5.17 to 5.68
+     - 1.2 / 1.2
+     - 2.46 / 2.46
+     - 347
+     - 33.8
+     - none
+   * - early
+     - 40
+     - 4.34
+     - 2.06
+     - 18.5 / 20.1 / 18.8
+     - 16.9 to 20.8, median 18.8, 0 pass
+     - 7.9 / 3.1
+     - 0.998
+     - 6.3e-104
+     - 30.8
+     - 2.39 / not run
+     - 63.4 / 37.3
+     - 8.44
+     - 5.10 to 5.68
+     - 5.8 / 0.7
+     - 12.5 / 9.66
+     - 367
+     - 33.8
+     - none
+   * - all1.25-z40
+     - 40
+     - 3.28
+     - 1.31
+     - 21.8 / 23.1 / 21.9
+     - 18.5 to 26.8, median 22.4, 5 pass
+     - 10.7 / 2.5
+     - 0.815
+     - 7.7e-26
+     - 31.9
+     - 3.00 / 6.84
+     - 62.1 / 34.8
+     - 8.79
+     - 5.38 to 5.74
+     - 0.7 / 0.9
+     - 3.33 / 3.33
+     - 441
+     - 33.8
+     - none
+   * - all1.25-z45
+     - 45
+     - 3.28
+     - 1.32
+     - 22.8 / 24.2 / 22.9
+     - 19.2 to 28.9, median 23.4, 10 pass
+     - 10.9 / 2.5
+     - 0.717
+     - 6.1e-19
+     - 30.6
+     - 3.00 / 6.84
+     - 60.8 / 32.7
+     - 8.44
+     - 5.46 to 5.77
+     - 0.7 / 0.9
+     - 3.33 / 3.33
+     - 441
+     - 33.8
+     - none
+   * - all1.25-z47.5
+     - 48
+     - 3.28
+     - 1.32
+     - 23.3 / 24.7 / 23.3
+     - 19.5 to 30.0, median 23.9, 11 pass
+     - 11.0 / 2.5
+     - 0.67
+     - 1.8e-16
+     - 30.0
+     - 3.00 / not run
+     - 60.1 / 31.8
+     - 8.27
+     - 5.50 to 5.79
+     - 0.7 / 0.9
+     - 3.33 / 3.33
+     - 441
+     - 33.8
+     - none
+   * - all1.25-z50
+     - 50
+     - 3.28
+     - 1.32
+     - 23.7 / 25.2 / 23.7
+     - 19.8 to 31.1, median 24.3, 12 pass
+     - 11.0 / 2.5
+     - 0.625
+     - 2e-14
+     - 29.5
+     - 3.00 / not run
+     - 59.5 / 30.9
+     - 8.11
+     - 5.53 to 5.80
+     - 0.7 / 0.9
+     - 3.33 / 3.33
+     - 443
+     - 33.8
+     - none
+   * - all1.5-z45
+     - 45
+     - 2.68
+     - 1.05
+     - 24.7 / 25.9 / 24.4
+     - 21.2 to 35.4, median 24.5, 17 pass
+     - 9.8 / 2.6
+     - 0.562
+     - 6e-12
+     - 34.0
+     - 3.69 / not run
+     - 59.1 / 30.5
+     - 8.59
+     - 5.57 to 5.81
+     - 0.9 / 0.9
+     - 3.94 / 3.92
+     - 528
+     - 33.8
+     - none
+   * - all1.5-z50
+     - 50
+     - 2.68
+     - 1.06
+     - 25.6 / 26.9 / 25.3
+     - 21.7 to 39.1, median 25.4, 23 pass
+     - 9.9 / 2.6
+     - 0.469
+     - 6.5e-09
+     - 32.9
+     - 3.69 / not run
+     - 57.7 / 28.7
+     - 8.24
+     - 5.62 to 5.83
+     - 0.9 / 0.9
+     - 3.94 / 3.92
+     - 528
+     - 33.8
+     - none
+   * - all1.25-sw4-z45
+     - 45
+     - 2.91
+     - 1.01
+     - 24.5 / 25.6 / 24.0
+     - 20.2 to 31.4, median 24.0, 10 pass
+     - 9.2 / 2.5
+     - 0.615
+     - 5.4e-14
+     - 31.1
+     - 3.92 / 8.12
+     - 60.5 / 32.3
+     - 8.54
+     - 5.53 to 5.79
+     - 2.8 / 0.8
+     - 3.54 / 3.47
+     - 452
+     - 33.8
+     - none
+   * - all1.25-sw6-z45
+     - 45
+     - 2.87
+     - 0.99
+     - 24.7 / 25.7 / 24.0
+     - 19.3 to 29.0, median 23.4, 8 pass
+     - 7.6 / 2.4
+     - 0.645
+     - 2.6e-15
+     - 31.1
+     - 4.46 / not run
+     - 60.5 / 32.3
+     - 8.55
+     - 5.54 to 5.79
+     - 2.6 / 0.8
+     - 3.55 / 3.5
+     - 448
+     - 33.8
+     - none
+   * - early-all1.5-sw4-z45
+     - 45
+     - 2.42
+     - 0.91
+     - 25.8 / 26.8 / 24.8
+     - 21.3 to 27.9, median 24.7, 17 pass
+     - 7.0 / 2.9
+     - 0.525
+     - 1.1e-10
+     - 36.8
+     - 4.55 / not run
+     - 58.6 / 29.9
+     - 8.62
+     - 5.60 to 5.82
+     - 5.9 / 1.0
+     - 12.7 / 10.4
+     - 524
+     - 33.8
+     - none
+   * - all2-sw4-z50
+     - 50
+     - 1.79
+     - 0.65
+     - 29.5 / 30.7 / 28.3
+     - 22.1 to 44.1, median 28.4, 34 pass
+     - 8.8 / 2.8
+     - 0.21
+     - 0.0054
+     - 40.1
+     - 5.77 / not run
+     - 53.2 / 24.4
+     - 8.44
+     - 5.75 to 5.88
+     - 1.0 / 0.7
+     - 5.36 / 5
+     - 729
+     - 33.8
+     - none
+
+.. end of the null-study table
+
+Each lever did the following.
+
+* Dead time alone (``built-dead``). Shortening the slow_cold dead times from 8.5 to 1.2 ps lowers k from 1.94 to 1.85 ps/mA and gains 0.5 dB. It also widens σΔt from 8.7 to 10.8 ps, because with the two gate edges close together each drain edge depends on both chains' mismatch.
+* Gate area in driver stages 1 to 3 (``early``, 5.2 times). σΔt falls only from 8.7 to 7.9 ps, against the 3.5 ps that a 1/√area law predicts, and the null drops 0.1 dB, because the wider early stages draw more current through the driver switches and lower the output gates' levels (R 4.20 to 4.34 Ω). The kit's mismatch model explains the skew. Besides its threshold and mobility terms, which shrink with area, it varies each device's length by 2 nm and its width by 4 nm with no area scaling (``sg13g2_moslv_mismatch.lib``), and 2 nm is 1.5% of the minimum length. A scratch rerun of the ``branch`` bench's 40 slow_cold samples from the CI run of 5b0f84f, with the kit's threshold and mobility terms set to zero, still spread the two branches' delay difference by 5.6 ps, against 7.0 ps with every term (edited copies of the sample decks in ``/tmp``, not committed). No width brings the drivers' skew to 4 ps. The receivers' share is 2.3 to 3.1 ps in every candidate.
+* The whole branch wider with Zm (``all1.25`` at 40 to 50 Ω, ``all1.5`` at 45 and 50 Ω, ``all2`` at 50 Ω). This is the lever that works, about 2.5 dB for 1.25 times and 4 dB for 1.5 times against the built design with the same dead time, with Zm adding about 0.9 dB for each 5 Ω. Its end is the drain efficiency at 60 degrees at fast_hot, which loses about 2 points for each 5 Ω and 2 to 4 points for each quarter of width. The 31.5% bound of the study allows 1.25 times up to Zm 47.5 Ω (31.8%), and no 1.5-times candidate (30.5% at 45 Ω).
+* Driver switches four times wider (``all1.25-sw4-z45``). The output gates reach nearer their rails at slow_cold, so R falls from 3.28 to 2.91 Ω and k from 1.32 to 1.01 ps/mA, for 1.2 dB. The switches' off current adds 0.9 µA to the sleep balance. Six times gains nothing further and adds another 0.5 µA.
+* Everything together (``early-all1.5-sw4-z45``) reaches 24.8 dB with the smallest σΔt of the study, 7.0 ps, but 29.9% at 60 degrees and 36.8 mW.
+* Less drain wiring capacitance was not tried. It would only buy back efficiency at 60 degrees, and no candidate redrew the pair's straps.
+
+The trade ends here. With the best σΔt of the study (7.0 ps) a sample fails with at most 2.1% probability only if the systematic null is 33.8 dB or deeper, and with the adopted design's 9.2 ps it must be 40.8 dB. The deepest systematic null found is 28.3 dB, by the pair, the drivers and the switches two to four times wider at Zm 50 Ω. 34 of its 40 samples reach 25 dB, but it gives 24.4% at 60 degrees at fast_hot, below the specification's 30%, and 40.1 mW at typ. Within the study's bounds the deepest null is 24.0 dB, with a failure per sample of about 60%. So 38 of 40 is out of reach with this architecture. It would need a systematic null near 34 dB with drivers whose skew is not set by the length mismatch of minimum-length devices, and no candidate came within 4 dB of that at an acceptable efficiency.
+
+The adopted design is ``all1.25-sw4-z45``: every driver stage and the pair 1.25 times the first cut's, the driver switches four times, Zm = 45 Ω with the combiner solved for it, and the stage-2 widths set for 1 ps. It has the lowest failure per sample among the candidates that keep every bound of the study (``all1.25-z40`` to ``all1.25-z47.5`` and ``all1.25-sw6-z45``). P(38 of 40) is below 1e-13 for each of them, so they are ranked by the failure per sample. The design as built does not keep the study's bounds either, because its back-off at slow_hot is 5.15 dB against 5.2 dB. The adopted design's figures in sign-off are in the README.
+
 The drawn core
 --------------
 

@@ -179,3 +179,23 @@ The first cut on transistors was then read as a design review of its own (findin
      - minor
      - A bench that finds that state and wakes from it.
      - Rows ``wake_after_sleep``, ``wake_after_sleep_high`` and ``wake_after_sleep_low`` (``wakesleep`` bench at slow_cold and fast_hot).
+   * - 32
+     - Faster gate edges on a wider pair break the total supply power. A pair two times wider with edges twice as fast needs at least 42 mW of drivers, about 59 mW in all against the 50 mW row.
+     - serious
+     - Every candidate of the null study prints its total supply power at typ, and the drivers grow with the pair instead of being made faster. The widest candidate (pair and drivers two times, switches four times, Zm 50 Ω) took 40.1 mW and was dropped for its efficiency at 60 degrees. The adopted design, with the drivers and the pair 1.25 times, took 31.1 mW in the study.
+     - The study's table in the design notes (``make null-study``) and row ``supply_power_0deg`` on the adopted design.
+   * - 33
+     - The model reads the null and the efficiency high, so candidates ranked on the model, or simulated on the old extraction, would be ranked wrongly.
+     - serious
+     - Every candidate is redrawn and extracted, and the table gives the expression's, the model's and the transistors' systematic null side by side. The expression agrees with the transistors within 0.3 dB except where the switches are four or six times wider (0.5 to 1.0 dB) or the pair two times (1.2 dB), and the model reads 1.2 to 2.3 dB high. Candidates are ranked on the transistors' figures.
+     - The study's table in the design notes (``make null-study``).
+   * - 34
+     - The 38-of-40 target was set at a coin flip. A design at the one-sided 5% point passes 38 of 40 with probability 0.68, and 95% needs a failure per sample of at most 2.1% (z = 2.04).
+     - serious
+     - The study prints each candidate's failure per sample and its P(38 of 40), with σΔt measured with the receivers. Five times the gate area in driver stages 1 to 3 cut σΔt from 8.7 to 7.9 ps only, because the kit's mismatch model varies every device's length by 2 nm whatever its area. The receivers were left alone, as their share is 2.3 to 3.1 ps. No candidate within the other rows comes near 2.1%, so ``null_90deg`` stays open as out of reach.
+     - The study's table in the design notes and row ``null_90deg``.
+   * - 35
+     - The sleep current limits the wider pair and the full-rail gates. The pairs' off current scales with their width, and switches wide enough to bring the gates to the rail leak in sleep.
+     - serious
+     - Every candidate prints the sleep balance of ``core`` and ``pd_ctl``, and the finalists the ``pd`` bench. The pair grew 1.25 times and the switches four times, which gave 8.12 µA in the study's ``pd`` run against 5.84 µA before.
+     - The study's table in the design notes and row ``pd_current``.

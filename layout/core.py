@@ -323,6 +323,7 @@ def last_stage(frame, kind, y_start=0.0, split=None):
     pitch_other = pitch_same if gp else max(n_finger, p_finger) + 2.45
     y = y_start
     row_y = []
+    drain_top = y_start
     for index, branch in enumerate(rows):
         if index:
             y += pitch_same if rows[index - 1] == branch else pitch_other
@@ -342,6 +343,7 @@ def last_stage(frame, kind, y_start=0.0, split=None):
         d_n, d_p = pin(n_pins, out, "high"), pin(p_pins, out, "high")
         d_bottom, d_top = max(d_n[3], d_p[3]), min(d_n[5], d_p[5])
         frame.box("m2", d_n[4] - 0.1, d_bottom, d_p[2] + 0.1, d_top, out)
+        drain_top = max(drain_top, d_n[5], d_p[5])
         s_n, s_p = pin(n_pins, source_n, "low"), pin(p_pins, source_p, "low")
 
         # sources out to their rails
@@ -403,7 +405,7 @@ def last_stage(frame, kind, y_start=0.0, split=None):
         rails[net] = rail
     return {"rails": rails, "bottom": bottom, "top": upper, "row_y": row_y,
             "out": {1: left_out, 2: right_out}, "in": {1: left_in, 2: right_in},
-            "width": (left_in[0], right_in[1])}
+            "width": (left_in[0], right_in[1]), "drain_top": drain_top}
 
 
 # Output pair of branch 1
@@ -602,7 +604,7 @@ def build():
             f.box("m3", x0, d_bottom, x1, block["row_y"][-1], f"{prefix}{b}")
             f.cuts("via2", x0 + 0.15, d_bottom + 0.05, x1 - 0.15, d_top - 0.05, f"{prefix}{b}")
             o0, o1 = block["out"][b]
-            f.box("m3", o0, route - 0.6, o1, block["row_y"][-1] + 4.0, f"{name}{b}")
+            f.box("m3", o0, route - 0.6, o1, max(block["row_y"][-1] + 4.0, block["drain_top"]), f"{name}{b}")
             f.stack("m3", "m5", o0, route - 0.5, o1, route + 0.5, f"{name}{b}")
             c0, c1 = output["collector"]
             if side > 0:

@@ -17,12 +17,20 @@ DROPPED = {(8, 2), (5, 2), (31, 2), (1, 2), (63, 0), (32, 0)}
 def pcells(drawing, specs, folder):
     """Makes each PCell GDS that the drawing places and is not built yet, one at a time."""
     folder = Path(folder)
-    wanted = [f"{name}:{spec}" for name, spec in sorted(specs.items()) if not (folder / f"{name}.gds").is_file()]
+
+    # a PCell is made again when its parameters change, so each GDS keeps its spec beside it
+    def current(name, spec):
+        return (folder / f"{name}.gds").is_file() and (folder / f"{name}.spec").is_file() \
+            and (folder / f"{name}.spec").read_text() == spec
+    wanted = [f"{name}:{spec}" for name, spec in sorted(specs.items()) if not current(name, spec)]
     if wanted:
         python = os.environ.get("PYTHON_EXE")
         if not python:
             raise SystemExit("layout: PYTHON_EXE must name the Python with the klayout module")
         subprocess.run([python, str(Path(__file__).with_name("pcells.py")), str(folder)] + wanted, check=True)
+        for item in wanted:
+            name, spec = item.split(":", 1)
+            (folder / f"{name}.spec").write_text(spec)
     library = {}
     for name in specs:
         cell = gdstk.read_gds(str(folder / f"{name}.gds")).top_level()[0]

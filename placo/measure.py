@@ -238,11 +238,32 @@ def wake(folder):
 def null(folder):
     stimulus = _stimulus("null")
     frequency = stimulus["frequency"]
-    time, waves = read_wrdata(folder / "null.txt", ["out"])
-    powers = {theta: load_power(time, waves["out"], frequency, start, stop)
-              for (start, stop), (_, theta) in zip(stimulus["windows"], stimulus["segments"])}
+    time, waves = read_wrdata(folder / "null.txt", ["out", "d1", "d2", "in1", "in2"])
+    windows = {theta: window for window, (_, theta) in zip(stimulus["windows"], stimulus["segments"])}
+    powers = {theta: load_power(time, waves["out"], frequency, start, stop) for theta, (start, stop) in windows.items()}
     depth = ratio_db(powers[0.0], powers[90.0])
-    return {"null_db": depth, "null_pass": float(depth >= 25.0)}
+    return {"null_db": depth, "null_pass": float(depth >= 25.0),
+            "skew_ps": 1e12 * skew(time, waves, ("d1", "d2"), *windows[0.0]),
+            "rx_skew_ps": 1e12 * skew(time, waves, ("in1", "in2"), *windows[0.0])}
+
+
+def skew(time, waves, names, start, stop):
+    """Mean lead of the first node's rising mid-swing crossings over the second's (s).
+
+    At 0 degrees both branches switch in phase, so this is the skew of the path up to the nodes.
+    """
+    inside = (time >= start) & (time <= stop)
+    edges = []
+    for name in names:
+        level = 0.5 * (waves[name][inside].max() + waves[name][inside].min())
+        edges.append(crossings(time, waves[name], level, True, start, stop))
+    if len(edges[0]) < 2 or len(edges[1]) == 0:
+        raise MeasureError(f"{names[0]} and {names[1]} do not switch in the 0-degree window")
+    nearest = edges[1][np.abs(edges[1][None, :] - edges[0][:, None]).argmin(axis=1)]
+    # an edge at either end of the window may have lost its partner to the other side
+    lead = nearest - edges[0]
+    paired = np.abs(lead) < 0.5 * np.median(np.diff(edges[0]))
+    return float(np.mean(lead[paired]))
 
 
 POST = {"outphase": outphase, "wake": wake, "null": null}

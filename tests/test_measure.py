@@ -176,12 +176,17 @@ def test_null_depth(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     stimulus_file(tmp_path, "null", [[0, 0], [20e-9, 90]], 40e-9, [[5e-9, 20e-9], [25e-9, 40e-9]])
     time = uneven_time(40e-9, steps=40000)
+    # drain 2 trails drain 1 by 3 ps and receiver 2 leads receiver 1 by 1 ps
+    def node(delay):
+        return 0.6 + 0.6 * np.sin(2 * math.pi * F0 * (time - delay))
     for deep, expected_pass in ((0.01, 1.0), (0.1, 0.0)):
         out = sine(time, np.where(time < 20e-9, 1.0, deep))
-        write_wrdata(tmp_path / "null.txt", time, [out])
+        write_wrdata(tmp_path / "null.txt", time, [out, node(0.0), node(3e-12), node(1e-12), node(0.0)])
         figures = measure.null(tmp_path)
         assert figures["null_db"] == pytest.approx(-20 * math.log10(deep), abs=0.05)
         assert figures["null_pass"] == expected_pass
+        assert figures["skew_ps"] == pytest.approx(3.0, abs=0.05)
+        assert figures["rx_skew_ps"] == pytest.approx(-1.0, abs=0.05)
 
 
 def test_wake_time_and_current_before_first_edge(tmp_path, monkeypatch):

@@ -16,11 +16,13 @@ let vddn1 = v(vddn1)
 let vddn2 = v(vddn2)
 let vssp1 = v(vssp1)
 let vssp2 = v(vssp2)
+let idd = -1e6 * i(vdd)
 echo "sleep_d1_v = $&d1"
 echo "sleep_d2_v = $&d2"
 echo "sleep_vddn1_v = $&vddn1"
 echo "sleep_vddn2_v = $&vddn2"
 echo "sleep_vssp1_v = $&vssp1"
 echo "sleep_vssp2_v = $&vssp2"
+echo "sleep_idd_ua = $&idd"
 .endc
 .end
