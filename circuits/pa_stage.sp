@@ -7,7 +7,7 @@
 * and ps = 2*((W/ng)*(ng/2+1) + 2*z1 + (ng-2)/2*z2).
 
 * Wp/Wn near 1.94 gives the least Ron*Cd. The first cut set Ron = (Rn+Rp)/2 to 3.6 ohm at
-* slow_cold, and the pair is 1.25 times that for the 90-degree null, in 5u fingers.
-XMN D GN VSSPA VSS sg13_lv_nmos w=440u l=0.13u ng=88 as=85.1p ad=83.6p ps=484.04u pd=473.44u
-XMP D GP VDDPA VDDPA sg13_lv_pmos w=850u l=0.13u ng=170 as=163p ad=161.5p ps=925.2u pd=914.6u
+* slow_cold, and the pair is 1.15 times that for the 90-degree null, in 4.6u fingers.
+XMN D GN VSSPA VSS sg13_lv_nmos w=404.8u l=0.13u ng=88 as=78.292p ad=76.912p ps=448.04u pd=438.24u
+XMP D GP VDDPA VDDPA sg13_lv_pmos w=782u l=0.13u ng=170 as=149.96p ad=148.58p ps=856.4u pd=846.6u
 .ends pa_stage

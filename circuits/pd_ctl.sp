@@ -62,14 +62,11 @@ XDEN3 DRVENH DRVENP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps
 XDEP4 DRVENF DRVENH VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ both footer gates
 XDEN4 DRVENF DRVENH VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * One switch pair and its decoupling for each branch, so one branch's rail ripple never moves
-* the other's dead time. The chains' average current drops across the switches and lowers the
-* output gates' levels at slow_cold, so the switches are four times the first cut's, at the cost
-* of their off current in sleep. Their gate buffers were kept, because a slower enable edge only
-* softens the rails' inrush.
-XHEAD1 VDDN1 DRVENH VDD VDD sg13_lv_pmos w=480u l=0.2u ng=40 as=94.8p ad=91.2p ps=519.8u pd=495.2u $ 0.2u leaks 4.4 times less for 1.4 times the Ron
-XHEAD2 VDDN2 DRVENH VDD VDD sg13_lv_pmos w=480u l=0.2u ng=40 as=94.8p ad=91.2p ps=519.8u pd=495.2u
-XFOOT1 VSSP1 DRVENF VSS VSS sg13_lv_nmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u $ longer NMOS leaks more here, so minimum length
-XFOOT2 VSSP2 DRVENF VSS VSS sg13_lv_nmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
+* the other's dead time. The switches grew with the chains they feed, 1.15 times the first cut's.
+XHEAD1 VDDN1 DRVENH VDD VDD sg13_lv_pmos w=138u l=0.2u ng=12 as=29.67p ad=26.22p ps=166.16u pd=142.56u $ 0.2u leaks 4.4 times less for 1.4 times the Ron
+XHEAD2 VDDN2 DRVENH VDD VDD sg13_lv_pmos w=138u l=0.2u ng=12 as=29.67p ad=26.22p ps=166.16u pd=142.56u
+XFOOT1 VSSP1 DRVENF VSS VSS sg13_lv_nmos w=45.99u l=0.13u ng=6 as=11.0376p ad=8.7381p ps=64.2u pd=48.27u $ longer NMOS leaks more here, so minimum length
+XFOOT2 VSSP2 DRVENF VSS VSS sg13_lv_nmos w=45.99u l=0.13u ng=6 as=11.0376p ad=8.7381p ps=64.2u pd=48.27u
 
 * switched-rail decoupling
 * The chains draw their edge current from these, so the switches only carry the average.

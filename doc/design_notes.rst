@@ -32,7 +32,7 @@ The output pair is sized from device tables that ``scripts/device_tables.py`` sw
      - 1.43 / 1.35
      - 49
 
-A PMOS to NMOS width ratio of 1.94 gives the least Ron·Cd. The pair is 352 µm of NMOS and 680 µm of PMOS, which puts the mean of the two on-resistances at 3.6 Ω at slow_cold, the value the 90-degree null budget was written for. At slow_hot it is 4.0 Ω against the 5.5 Ω limit set in the architecture's budgets (``branch`` bench).
+A PMOS to NMOS width ratio of 1.94 gives the least Ron·Cd. The first cut's pair is 352 µm of NMOS and 680 µm of PMOS (404.8 µm and 782 µm since the null study below), which puts the mean of the two on-resistances at 3.6 Ω at slow_cold, the value the 90-degree null budget was written for. At slow_hot it is 4.0 Ω against the 5.5 Ω limit set in the architecture's budgets (``branch`` bench).
 
 k and the efficiency budget at 60 degrees
 -----------------------------------------
@@ -66,7 +66,7 @@ Drivers and switches
 
 Each branch has two five-stage chains. The GP chain runs between VDD and its switched footer rail and the GN chain between its switched header rail and VSS, and the EN and PARK gating sits at each chain's first gate. Every stage switches in the same direction in both chains, and the GN chain is the GP chain scaled by 0.75 to its lighter gate load, so the two chains' delays track over the corners.
 
-The last stages are strong both ways (GP chain 280 µm PMOS and 180 µm NMOS, GN chain 252 µm and 135 µm), so each output gate turns on as fast as it turns off. The dead time is made in the second stage instead. For the drain's rising edge the GP chain's second-stage pull-up is slightly weaker than its pull-down, and for the falling edge the GN chain's second-stage pull-down goes through 127 Ω of rsil. An RC delay shrinks less at the fast corner than the gate delays around it, which keeps that dead time positive at fast_hot.
+The last stages are strong both ways (GP chain 280 µm PMOS and 180 µm NMOS, GN chain 252 µm and 135 µm in the first cut, every stage 1.15 times that since the null study), so each output gate turns on as fast as it turns off. The dead time is made in the second stage instead. For the drain's rising edge the GP chain's second-stage pull-up is slightly weaker than its pull-down, and for the falling edge the GN chain's second-stage pull-down goes through 127 Ω of rsil. An RC delay shrinks less at the fast corner than the gate delays around it, which keeps that dead time positive at fast_hot.
 
 .. list-table:: Branch bench (``branch``), one branch with its switches and a 40 Ω DC-blocked load
    :header-rows: 1
@@ -102,7 +102,7 @@ The last stages are strong both ways (GP chain 280 µm PMOS and 180 µm NMOS, GN
      - 3.4
      - 7.1
 
-Each branch has its own header (PMOS, 120 µm at L = 0.2 µm) and footer (NMOS, 40 µm at minimum length) and 19.7 pF of cmim on each switched rail, so one branch's rail ripple does not move the other's dead time. The longer header leaks 4.4 times less for 1.4 times the resistance, whereas a longer NMOS leaks more in this kit, so the footer stays at minimum length. One driver leaks 0.23 µA at fast_hot behind its switches.
+Each branch has its own header (PMOS, 120 µm at L = 0.2 µm in the first cut, 138 µm since the null study) and footer (NMOS, 40 µm at minimum length, now 46 µm) and 19.7 pF of cmim on each switched rail, so one branch's rail ripple does not move the other's dead time. The longer header leaks 4.4 times less for 1.4 times the resistance, whereas a longer NMOS leaks more in this kit, so the footer stays at minimum length. One driver leaks 0.23 µA at fast_hot behind its switches.
 
 Combiner
 --------
@@ -110,6 +110,8 @@ Combiner
 Each branch's quarter-wave line is a T section solved as an exact lossless quarter-wave of 63.2 Ω at 800 MHz, including the spiral capacitance and the branch's own 16.45 pF DC block, which is absorbed into the output-side inductor. That gives 11.20 nH, 3.20 pF at the middle node (2.68 pF of cmim) and 14.72 nH.
 
 The lagging drain has a 16.45 pF block and a 14.12 nH spiral to VSS, which tunes out the drain capacitance and adds the −10.8 mS compensation. The leading drain gets only about 0.8 pF of its 2.15 pF compensation from the device and the first spiral, so the rest is a 0.93 pF cmim in series with an 11.7 nH spiral to VSS. That network is capacitive at 800 MHz and resonates at 1.36 GHz, so it is inductive at the second and third harmonics. Both drain networks put the cmim at the drain and the spiral at VSS, so no spiral capacitance is switched at the drain beyond the first T inductor's.
+
+The values above are the first cut's, for Zm = 40 Ω and a drain capacitance of 0.60 pF. Since the null study the combiner is written by ``python3 -m placo.combiner_design --zm 50 --cd 0.6825 --netlist``, which solves the same equations: Z0 = 70.7 Ω, 12.21 nH, 2.87 pF at the middle node (2.30 pF of cmim) and 16.16 nH for each line, a 15.29 nH spiral at the lagging drain, and 0.590 pF in series with 15.28 nH at the leading drain for Bc = 8.66 mS.
 
 The inductor model has R = ωL/15 at 800 MHz in series with L and 20 fF/nH to substrate at each end. The capacitance comes from the metal area and outline of a TopMetal2 octagon that reaches Q = 15, over the kit's oxide stack. The source figures are written in ``circuits/lq15.sp``.
 
@@ -215,6 +217,7 @@ Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --ta
      - Stage-2 pull-up / pull-down (µm)
      - Qovl fast_hot (fC)
      - Wake (ns)
+     - Drains within 0.3 V of the rails after sleep (V)
      - Failed runs
    * - built
      - 40
@@ -234,6 +237,7 @@ Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --ta
      - not tuned
      - 327
      - 33.8
+     - +0.132
      - none
    * - built-dead
      - 40
@@ -253,6 +257,7 @@ Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --ta
      - 2.46 / 2.46
      - 347
      - 33.8
+     - +0.131
      - none
    * - early
      - 40
@@ -272,6 +277,47 @@ Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --ta
      - 12.5 / 9.66
      - 367
      - 33.8
+     - -0.198
+     - none
+   * - all1.15-z45
+     - 45
+     - 3.60
+     - 1.47
+     - 21.9 / 23.4 / 22.1
+     - 19.0 to 29.5, median 22.0, 2 pass
+     - 10.0 / 2.4
+     - 0.812
+     - 1.3e-25
+     - 29.2
+     - 2.74 / not run
+     - 61.5 / 33.7
+     - 8.36
+     - 5.40 to 5.76
+     - 0.9 / 0.9
+     - 3.08 / 3.07
+     - 408
+     - 33.8
+     - +0.001
+     - none
+   * - all1.15-z50
+     - 50
+     - 3.60
+     - 1.48
+     - 22.8 / 24.3 / 23.0
+     - 19.6 to 31.7, median 22.8, 5 pass
+     - 10.1 / 2.4
+     - 0.721
+     - 3.7e-19
+     - 28.2
+     - 2.74 / 6.42
+     - 60.2 / 31.9
+     - 8.03
+     - 5.48 to 5.78
+     - 0.9 / 0.9
+     - 3.08 / 3.07
+     - 411
+     - 33.8
+     - +0.010
      - none
    * - all1.25-z40
      - 40
@@ -291,6 +337,7 @@ Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --ta
      - 3.33 / 3.33
      - 441
      - 33.8
+     - -0.042
      - none
    * - all1.25-z45
      - 45
@@ -310,6 +357,7 @@ Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --ta
      - 3.33 / 3.33
      - 441
      - 33.8
+     - -0.034
      - none
    * - all1.25-z47.5
      - 48
@@ -329,6 +377,7 @@ Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --ta
      - 3.33 / 3.33
      - 441
      - 33.8
+     - -0.031
      - none
    * - all1.25-z50
      - 50
@@ -348,6 +397,7 @@ Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --ta
      - 3.33 / 3.33
      - 443
      - 33.8
+     - -0.027
      - none
    * - all1.5-z45
      - 45
@@ -367,6 +417,7 @@ Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --ta
      - 3.94 / 3.92
      - 528
      - 33.8
+     - -0.066
      - none
    * - all1.5-z50
      - 50
@@ -386,6 +437,7 @@ Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --ta
      - 3.94 / 3.92
      - 528
      - 33.8
+     - -0.060
      - none
    * - all1.25-sw4-z45
      - 45
@@ -405,6 +457,7 @@ Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --ta
      - 3.54 / 3.47
      - 452
      - 33.8
+     - -0.076
      - none
    * - all1.25-sw6-z45
      - 45
@@ -424,6 +477,7 @@ Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --ta
      - 3.55 / 3.5
      - 448
      - 33.8
+     - -0.103
      - none
    * - early-all1.5-sw4-z45
      - 45
@@ -443,6 +497,7 @@ Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --ta
      - 12.7 / 10.4
      - 524
      - 33.8
+     - -0.229
      - none
    * - all2-sw4-z50
      - 50
@@ -462,6 +517,7 @@ Written on 2026-12-21 by ``scripts/null_study.py study/null_candidates.toml --ta
      - 5.36 / 5
      - 729
      - 33.8
+     - -0.046
      - none
 
 .. end of the null-study table
@@ -470,14 +526,14 @@ Each lever did the following.
 
 * Dead time alone (``built-dead``). Shortening the slow_cold dead times from 8.5 to 1.2 ps lowers k from 1.94 to 1.85 ps/mA and gains 0.5 dB. It also widens σΔt from 8.7 to 10.8 ps, because with the two gate edges close together each drain edge depends on both chains' mismatch.
 * Gate area in driver stages 1 to 3 (``early``, 5.2 times). σΔt falls only from 8.7 to 7.9 ps, against the 3.5 ps that a 1/√area law predicts, and the null drops 0.1 dB, because the wider early stages draw more current through the driver switches and lower the output gates' levels (R 4.20 to 4.34 Ω). The kit's mismatch model explains the skew. Besides its threshold and mobility terms, which shrink with area, it varies each device's length by 2 nm and its width by 4 nm with no area scaling (``sg13g2_moslv_mismatch.lib``), and 2 nm is 1.5% of the minimum length. A scratch rerun of the ``branch`` bench's 40 slow_cold samples from the CI run of 5b0f84f, with the kit's threshold and mobility terms set to zero, still spread the two branches' delay difference by 5.6 ps, against 7.0 ps with every term (edited copies of the sample decks in ``/tmp``, not committed). No width brings the drivers' skew to 4 ps. The receivers' share is 2.3 to 3.1 ps in every candidate.
-* The whole branch wider with Zm (``all1.25`` at 40 to 50 Ω, ``all1.5`` at 45 and 50 Ω, ``all2`` at 50 Ω). This is the lever that works, about 2.5 dB for 1.25 times and 4 dB for 1.5 times against the built design with the same dead time, with Zm adding about 0.9 dB for each 5 Ω. Its end is the drain efficiency at 60 degrees at fast_hot, which loses about 2 points for each 5 Ω and 2 to 4 points for each quarter of width. The 31.5% bound of the study allows 1.25 times up to Zm 47.5 Ω (31.8%), and no 1.5-times candidate (30.5% at 45 Ω).
-* Driver switches four times wider (``all1.25-sw4-z45``). The output gates reach nearer their rails at slow_cold, so R falls from 3.28 to 2.91 Ω and k from 1.32 to 1.01 ps/mA, for 1.2 dB. The switches' off current adds 0.9 µA to the sleep balance. Six times gains nothing further and adds another 0.5 µA.
+* The whole branch wider with Zm (``all1.25`` at 40 to 50 Ω, ``all1.5`` at 45 and 50 Ω, ``all2`` at 50 Ω). This is the lever that works, about 2.5 dB for 1.25 times and 4 dB for 1.5 times against the built design with the same dead time, with Zm adding about 0.9 dB for each 5 Ω. Its end is the drain efficiency at 60 degrees at fast_hot, which loses about 2 points for each 5 Ω and 2 to 4 points for each quarter of width. The 31.5% bound of the study allows 1.15 times up to Zm 50 Ω (31.9%), 1.25 times up to Zm 47.5 Ω (31.8%), and no 1.5-times candidate (30.5% at 45 Ω). The drains' margin when waking from a long sleep ends it sooner. It is 0.13 V as built, 1 and 10 mV at 1.15 times (Zm 45 and 50 Ω), and below zero for every 1.25-times and 1.5-times candidate.
+* Driver switches four times wider (``all1.25-sw4-z45``). The output gates reach nearer their rails at slow_cold, so R falls from 3.28 to 2.91 Ω and k from 1.32 to 1.01 ps/mA, for 1.2 dB. The switches' off current adds 0.9 µA to the sleep balance, and the drains' overshoot when waking from a long sleep grows by 0.04 V. Six times gains nothing further and adds another 0.5 µA.
 * Everything together (``early-all1.5-sw4-z45``) reaches 24.8 dB with the smallest σΔt of the study, 7.0 ps, but 29.9% at 60 degrees and 36.8 mW.
 * Less drain wiring capacitance was not tried. It would only buy back efficiency at 60 degrees, and no candidate redrew the pair's straps.
 
-The trade ends here. With the best σΔt of the study (7.0 ps) a sample fails with at most 2.1% probability only if the systematic null is 33.8 dB or deeper, and with the adopted design's 9.2 ps it must be 40.8 dB. The deepest systematic null found is 28.3 dB, by the pair, the drivers and the switches two to four times wider at Zm 50 Ω. 34 of its 40 samples reach 25 dB, but it gives 24.4% at 60 degrees at fast_hot, below the specification's 30%, and 40.1 mW at typ. Within the study's bounds the deepest null is 24.0 dB, with a failure per sample of about 60%. So 38 of 40 is out of reach with this architecture. It would need a systematic null near 34 dB with drivers whose skew is not set by the length mismatch of minimum-length devices, and no candidate came within 4 dB of that at an acceptable efficiency.
+The trade ends here. With the best σΔt of the study (7.0 ps) a sample fails with at most 2.1% probability only if the systematic null is 33.8 dB or deeper, and with the adopted design's 10.1 ps it must be 47 dB. The deepest systematic null found is 28.3 dB, by the pair, the drivers and the switches two to four times wider at Zm 50 Ω. 34 of its 40 samples reach 25 dB, but it gives 24.4% at 60 degrees at fast_hot, below the specification's 30%, and 40.1 mW at typ. Within the study's bounds the deepest null is 23.0 dB, with a failure per sample of about 70%. So 38 of 40 is out of reach with this architecture. It would need a systematic null near 34 dB with drivers whose skew is not set by the length mismatch of minimum-length devices, and no candidate came within 5 dB of that at an acceptable efficiency.
 
-The adopted design is ``all1.25-sw4-z45``: every driver stage and the pair 1.25 times the first cut's, the driver switches four times, Zm = 45 Ω with the combiner solved for it, and the stage-2 widths set for 1 ps. It has the lowest failure per sample among the candidates that keep every bound of the study (``all1.25-z40`` to ``all1.25-z47.5`` and ``all1.25-sw6-z45``). P(38 of 40) is below 1e-13 for each of them, so they are ranked by the failure per sample. The design as built does not keep the study's bounds either, because its back-off at slow_hot is 5.15 dB against 5.2 dB. The adopted design's figures in sign-off are in the README.
+The study holds each candidate to these bounds at their worst corner: Pout at 0 degrees at least 7 dBm, drain efficiency at least 45% at 0 degrees and 31.5% at 60 degrees, total supply power at typ at most 46 mW, sleep current at most 9 µA, wake-up at most 50 ns and back-off at 60 degrees within 5.2 to 6.8 dB, and every row that the design as built meets. The first adopted candidate, ``all1.25-sw4-z45``, met those the study printed then, but failed ``wake_after_sleep_high`` in its CI run (see the design failures), and with that margin in the table every 1.25-times and 1.5-times candidate is out. The adopted design is ``all1.15-z50``: every driver stage, the pair and the driver switches 1.15 times the first cut's, Zm = 50 Ω with the combiner solved for it and the wider pair's drain, and the stage-2 widths set for 1 ps. It keeps every bound, the drains' margin after sleep by 10 mV, and has the lowest failure per sample of the candidates that do (``all1.15-z45`` is the other one). P(38 of 40) is below 1e-18 for both, so they are ranked by the failure per sample. The design as built does not keep the study's back-off bound, with 5.15 dB at slow_hot. The adopted design's figures in sign-off are in the README.
 
 The drawn core
 --------------
@@ -1090,3 +1146,15 @@ Energy windows clamped at the end of the run
 
 Sleep operating point through the transient fallback
    In the ``branch`` bench at slow_cold, 10 of the 40 mismatch samples reached the sleep operating point only through ngspice's transient fallback, after gmin and source stepping had failed, and that fallback left the leakage 3 to 4% high. Only the off devices hold the drains and the switched rails in sleep. A nodeset at the leakage balance did not help, nor did one at the converged voltage of every node, nor a DC path for the two rsil body nets that the extraction holds through 1e15 Ω. Each gmin step needed more Newton iterations than ngspice's default, and with ``itl2`` at 500 every sample converges as an operating point, to the same leakage in every case tried. The model's branch deck met the same at one on-resistance point of one sample at slow_cold, where the fallback gave the same resistance within 0.01%, and it now sets the same limit. In the CI run of 5b0f84f no run of either deck fell back, and signoff printed no note of it.
+
+Drains above the rail when waking from a long sleep
+   The null study's first adopted candidate (drivers and pair 1.25 times, switches four times, Zm 45 Ω) passed every bound of the study, but its CI run (commit f473b2b) missed ``wake_after_sleep_high`` at fast_hot. Drain 2 rose to 1.70 V, 0.08 V above VDD + 0.3 V, in the first period after the clamps released, against 1.49 V before. The drains sleep at 1.14 V with their blocks charged, and the wider pair and stronger switches damp the first edges of the drain networks less. The study had printed only the wake-up time, so the drains' margin was added to its table, where every candidate from 1.25 to 1.5 times misses it by 0.03 to 0.10 V and the two-times candidate keeps it by 2 mV.
+
+Stage-2 resistor drawn at its old length
+   After the GN chain's stage-2 rsil was shortened, LVS found its far head on a net of its own. The PCell GDS files were made only when missing, so the rsil kept its first length while the script placed its contact at the new one. Each PCell now keeps its parameters beside its GDS and is made again when they change.
+
+Two layouts at once
+   Two study candidates drawn at the same time failed in the kit's PCell library, which writes its preprocessed modules under fixed names in the temporary folder, so one process deleted what the other read. The PCells are now made with a temporary folder of their own.
+
+Latch-up reach and via enclosure in the wider last stages
+   Last stages widened by adding fingers put their far PMOS fingers more than 20 µm from the well ties (LU.a). They grow in finger width instead, and the taller drain bands then reached beyond the output collector's metal 3 (M3.c1), which now runs to the top of the band.

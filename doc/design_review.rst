@@ -182,7 +182,7 @@ The first cut on transistors was then read as a design review of its own (findin
    * - 32
      - Faster gate edges on a wider pair break the total supply power. A pair two times wider with edges twice as fast needs at least 42 mW of drivers, about 59 mW in all against the 50 mW row.
      - serious
-     - Every candidate of the null study prints its total supply power at typ, and the drivers grow with the pair instead of being made faster. The widest candidate (pair and drivers two times, switches four times, Zm 50 Ω) took 40.1 mW and was dropped for its efficiency at 60 degrees. The adopted design, with the drivers and the pair 1.25 times, took 31.1 mW in the study.
+     - Every candidate of the null study prints its total supply power at typ, and the drivers grow with the pair instead of being made faster. The widest candidate (pair and drivers two times, switches four times, Zm 50 Ω) took 40.1 mW and was dropped for its efficiency at 60 degrees. The adopted design, with the drivers and the pair 1.15 times, took 28.2 mW in the study.
      - The study's table in the design notes (``make null-study``) and row ``supply_power_0deg`` on the adopted design.
    * - 33
      - The model reads the null and the efficiency high, so candidates ranked on the model, or simulated on the old extraction, would be ranked wrongly.
@@ -197,5 +197,5 @@ The first cut on transistors was then read as a design review of its own (findin
    * - 35
      - The sleep current limits the wider pair and the full-rail gates. The pairs' off current scales with their width, and switches wide enough to bring the gates to the rail leak in sleep.
      - serious
-     - Every candidate prints the sleep balance of ``core`` and ``pd_ctl``, and the finalists the ``pd`` bench. The pair grew 1.25 times and the switches four times, which gave 8.12 µA in the study's ``pd`` run against 5.84 µA before.
+     - Every candidate prints the sleep balance of ``core`` and ``pd_ctl``, and the finalists the ``pd`` bench. In the study's ``pd`` runs the pair 1.25 times wider drew 6.84 µA, and 8.12 µA with the switches four times, against 5.84 µA as built. The adopted design grows the pair and the switches 1.15 times.
      - The study's table in the design notes and row ``pd_current``.

@@ -2,6 +2,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -27,7 +28,11 @@ def pcells(drawing, specs, folder):
         python = os.environ.get("PYTHON_EXE")
         if not python:
             raise SystemExit("layout: PYTHON_EXE must name the Python with the klayout module")
-        subprocess.run([python, str(Path(__file__).with_name("pcells.py")), str(folder)] + wanted, check=True)
+        # The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+        # folder, so two layouts made at once would read each other's, or find them deleted.
+        with tempfile.TemporaryDirectory() as private:
+            subprocess.run([python, str(Path(__file__).with_name("pcells.py")), str(folder)] + wanted, check=True,
+                           env={**os.environ, "TMPDIR": private})
         for item in wanted:
             name, spec = item.split(":", 1)
             (folder / f"{name}.spec").write_text(spec)

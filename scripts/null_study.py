@@ -182,7 +182,7 @@ def dead_times(tree, folder, step):
     return tuple(dead)
 
 
-def tune(candidate, tree, folder, steps=8, tolerance=0.4):
+def tune(candidate, tree, folder, steps=12, tolerance=0.4):
     """Stage-2 widths of the GP chain set for the candidate's dead time, both edges.
 
     The pull-up sets the rising edge's dead time and the pull-down the falling edge's, nearly
@@ -366,6 +366,9 @@ def summarise(candidate, raw):
     row["sleep_balance_ua"] = take("wakesleep/fast_hot", "sleep_idd_ua")
     wakes = [take(f"wakesleep/{corner}", "wake_ns") for corner in ("slow_cold", "fast_hot")]
     row["wake_ns"] = max(wakes) if all(value is not None for value in wakes) else None
+    margins = [take(f"wakesleep/{corner}", name) for corner in ("slow_cold", "fast_hot")
+               for name in ("wake_high_margin_v", "wake_low_margin_v")]
+    row["wake_margin_v"] = min(margins) if all(value is not None for value in margins) else None
     row["sleep_pd_ua"] = take("pd/fast_hot", "idd_early_ua")
     return row
 
@@ -379,7 +382,7 @@ COLUMNS = [
     ("Ptot typ (mW)", "ptot_typ_mw", "{:.1f}"), ("Sleep, balance / pd (µA)", None, None),
     ("DE 0° / 60° fast_hot (%)", None, None), ("Pout slow_hot (dBm)", "pout_slow_hot_dbm", "{:.2f}"),
     ("Back-off 60° (dB)", None, None), ("Dead time slow_cold / fast_hot (ps)", None, None),
-    ("Stage-2 pull-up / pull-down (µm)", "stage2", "{}"), ("Qovl fast_hot (fC)", "qovl_fast_fc", "{:.0f}"), ("Wake (ns)", "wake_ns", "{:.1f}"), ("Failed runs", "failed", "{}"),
+    ("Stage-2 pull-up / pull-down (µm)", "stage2", "{}"), ("Qovl fast_hot (fC)", "qovl_fast_fc", "{:.0f}"), ("Wake (ns)", "wake_ns", "{:.1f}"), ("Drains within 0.3 V of the rails after sleep (V)", "wake_margin_v", "{:+.3f}"), ("Failed runs", "failed", "{}"),
 ]
 
 

@@ -109,5 +109,5 @@ def test_netlist_keeps_the_instances_of_the_first_cut():
 
 
 def test_combiner_sp_is_the_generated_netlist():
-    # circuits/combiner.sp is written by the module for Zm = 45 ohm and the wider pair's 0.7375 pF
-    assert COMBINER.read_text() == design.netlist(45, 0.7375)
+    # circuits/combiner.sp is written by the module for Zm = 50 ohm and the wider pair's 0.6825 pF
+    assert COMBINER.read_text() == design.netlist(50, 0.6825)

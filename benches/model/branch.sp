@@ -27,9 +27,9 @@ XRXP2 in2 sin2 vrx vrx sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36
 
 * driver switches and decoupling as in pd_ctl
 VSH1 vdd hsrc1 0
-XHDR1 vddn1 hon hsrc1 hsrc1 sg13_lv_pmos w=480u l=0.2u ng=40 as=94.8p ad=91.2p ps=519.8u pd=495.2u
+XHDR1 vddn1 hon hsrc1 hsrc1 sg13_lv_pmos w=138u l=0.2u ng=12 as=29.67p ad=26.22p ps=166.16u pd=142.56u
 VSF1 fsrc1 0 0
-XFTR1 vssp1 fon fsrc1 0 sg13_lv_nmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
+XFTR1 vssp1 fon fsrc1 0 sg13_lv_nmos w=45.99u l=0.13u ng=6 as=11.0376p ad=8.7381p ps=64.2u pd=48.27u
 XCDN1A vddn1 0 cap_cmim w=66u l=66u
 XCDN1B vddn1 0 cap_cmim w=66u l=66u
 XCDN1C vddn1 0 cap_cmim w=66u l=66u
@@ -38,9 +38,9 @@ XCDP1B vdd vssp1 cap_cmim w=66u l=66u
 XCDP1C vdd vssp1 cap_cmim w=66u l=66u
 
 VSH2 vdd hsrc2 0
-XHDR2 vddn2 hon hsrc2 hsrc2 sg13_lv_pmos w=480u l=0.2u ng=40 as=94.8p ad=91.2p ps=519.8u pd=495.2u
+XHDR2 vddn2 hon hsrc2 hsrc2 sg13_lv_pmos w=138u l=0.2u ng=12 as=29.67p ad=26.22p ps=166.16u pd=142.56u
 VSF2 fsrc2 0 0
-XFTR2 vssp2 fon fsrc2 0 sg13_lv_nmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
+XFTR2 vssp2 fon fsrc2 0 sg13_lv_nmos w=45.99u l=0.13u ng=6 as=11.0376p ad=8.7381p ps=64.2u pd=48.27u
 XCDN2A vddn2 0 cap_cmim w=66u l=66u
 XCDN2B vddn2 0 cap_cmim w=66u l=66u
 XCDN2C vddn2 0 cap_cmim w=66u l=66u

@@ -34,8 +34,8 @@ VTRIM trim bias 0
 RBIAS trim in1 1T noisy=0
 
 * driver switches and decoupling as in pd_ctl
-XHDR1 vddn1 hon vdd vdd sg13_lv_pmos w=480u l=0.2u ng=40 as=94.8p ad=91.2p ps=519.8u pd=495.2u
-XFTR1 vssp1 fon 0 0 sg13_lv_nmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
+XHDR1 vddn1 hon vdd vdd sg13_lv_pmos w=138u l=0.2u ng=12 as=29.67p ad=26.22p ps=166.16u pd=142.56u
+XFTR1 vssp1 fon 0 0 sg13_lv_nmos w=45.99u l=0.13u ng=6 as=11.0376p ad=8.7381p ps=64.2u pd=48.27u
 XCDN1A vddn1 0 cap_cmim w=66u l=66u
 XCDN1B vddn1 0 cap_cmim w=66u l=66u
 XCDN1C vddn1 0 cap_cmim w=66u l=66u
@@ -55,8 +55,8 @@ RHOLDN holdn vddn1 1T noisy=0
 VHOLDP holdp 0 0
 RHOLDP holdp vssp1 1T noisy=0
 
-XHDR2 vddn2 hon vdd vdd sg13_lv_pmos w=480u l=0.2u ng=40 as=94.8p ad=91.2p ps=519.8u pd=495.2u
-XFTR2 vssp2 fon 0 0 sg13_lv_nmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
+XHDR2 vddn2 hon vdd vdd sg13_lv_pmos w=138u l=0.2u ng=12 as=29.67p ad=26.22p ps=166.16u pd=142.56u
+XFTR2 vssp2 fon 0 0 sg13_lv_nmos w=45.99u l=0.13u ng=6 as=11.0376p ad=8.7381p ps=64.2u pd=48.27u
 XCDN2A vddn2 0 cap_cmim w=66u l=66u
 XCDN2B vddn2 0 cap_cmim w=66u l=66u
 XCDN2C vddn2 0 cap_cmim w=66u l=66u

@@ -20,7 +20,7 @@ Placo is an 800 MHz Chireix outphasing transmit amplifier macro on IHP SG13G2, f
 | `drv` | `circuits/drv.sp` | two tapered chains per branch with strong last stages, dead time from second-stage timing, EN and PARK gating |
 | `pa_stage` | `circuits/pa_stage.sp` | class-D inverter pair in sg13_lv at minimum length, shared-drain fingers |
 | `pd_ctl` | `circuits/pd_ctl.sp` | power-on reset, clock input NAND with the sequencer's clock request, sequencer buffers, driver header and footer with their decoupling |
-| `combiner` | `circuits/combiner.sp`, `placo/combiner_design.py` | two T-section quarter-wave lines, drain tuning with the Chireix compensation, a DC block in each branch; the netlist is written by the module for Zm = 45 Ω and the pair's drain capacitance |
+| `combiner` | `circuits/combiner.sp`, `placo/combiner_design.py` | two T-section quarter-wave lines, drain tuning with the Chireix compensation, a DC block in each branch; the netlist is written by the module for Zm = 50 Ω and the pair's drain capacitance |
 | inductor model | `circuits/lq15.sp` | Q = 15 at 800 MHz with the substrate capacitance of a TopMetal2 spiral |
 | `core` | `circuits/core.sp`, `layout/core.py` | the drawn cell: both branches' `drv` and `pa_stage` with the four gate clamps, each pair on its own supply and ground ports |
 | `placo` | `circuits/placo.sp` | the top level, with estimated wiring between the blocks and the sequencer |
@@ -208,7 +208,7 @@ Figures the design review asks for, from the same run. Dead times are at mid-swi
 
 The row `null_90deg` is not met. On the extracted core 1 of the 40 samples at slow_cold reaches 25 dB; they lie between 17.2 and 25.1 dB (median 19.3 dB), and the systematic null is 18.9 dB there, against the 25 dB that 38 of 40 samples must reach. The model puts the systematic null at 20.5 dB and its 40 samples between 18.0 and 24.6 dB. The design notes give the analysis and the three attempts so far.
 
-Four faults are planted, each a patch applied to a copy, and all four are caught. In `signoff/placo.toml`: `driver_stage2_pullup` (the GP chain's stage-2 pull-up at its width before the extracted core was tuned, caught by `branch_dead_rise`), `rx_feedback_node` (the receiver's feedback switch with EN on both gates, caught by `rx_startup` at slow_cold) and the logic fault `seq_clamp_early` (the clamps and the drivers' data path released one edge after drv_en instead of two, caught by `seq_bench`). In `signoff/core.toml`: `strap_vias_short`, caught by LVS.
+Four faults are planted, each a patch applied to a copy, and all four are caught. In `signoff/placo.toml`: `driver_stage2_pullup` (the GP chain's stage-2 pull-up at the first schematic's width scaled with the chains, as if the stage-2 widths had not been set on the extracted core, caught by `branch_dead_rise`), `rx_feedback_node` (the receiver's feedback switch with EN on both gates, caught by `rx_startup` at slow_cold) and the logic fault `seq_clamp_early` (the clamps and the drivers' data path released one edge after drv_en instead of two, caught by `seq_bench`). In `signoff/core.toml`: `strap_vias_short`, caught by LVS.
 
 ## Using it
 
