@@ -154,7 +154,7 @@ Wake-up after a long sleep
 
 After a long sleep each drain sits where its pair's two off currents balance, with the DC blocks charged to it, and each switched ground rail sits near the drain (1.19 V and 1.18 V at fast_hot, see the sleep current section). The ``wakesleep`` command bench finds that state at each corner from the operating point of a copy of ``core`` and ``pd_ctl`` held in sleep by its inputs (``benches/wakesleep/balance.sp``), and then wakes the whole circuit from it (``benches/wakesleep/wake.sp``), with the rails up from the start and the power-on reset node discharged, so that the sequencer is reset into sleep at the first step. It is two decks because d_cosim's Icarus process cannot be started again after ngspice's ``reset``, which a single deck would need to take the balance into its initial conditions. Three project rows hold the wake-up time to the 60 ns of ``wake_time`` and the drains within 0.3 V of the rails during the wake-up, at slow_cold and fast_hot.
 
-The drains sleep at 0.76 V at slow_cold and 1.19 V at fast_hot, the switched grounds at 0.88 V and 1.18 V. They hold there until the clamps release, apart from a dip to 1.01 V and a rise to 1.36 V at fast_hot when drv_en powers the chains, and the first low phase of each branch then discharges the DC blocks through the NMOS. The output is within 1 dB after 33.75 ns at slow_cold and 32.5 ns at fast_hot, as from the rail ramp, and the drains stay 0.13 V below VDD + 0.3 V and 0.19 V above −0.3 V or better (``signoff sim signoff/placo.toml wakesleep --corner slow_cold,fast_hot``, 2026-12-21). The wake bench's figure of VDDPA current before the first drain edge is not printed here, because the charged drains' first event is a discharge and not that edge.
+The drains sleep at 0.76 V at slow_cold and 1.19 V at fast_hot, the switched grounds at 0.88 V and 1.18 V. They hold there until the clamps release, apart from a dip to 1.01 V and a rise to 1.36 V at fast_hot when drv_en powers the chains, and the first low phase of each branch then discharges the DC blocks through the NMOS. The output is within 1 dB after 33.75 ns at slow_cold and 32.5 ns at fast_hot, as from the rail ramp, and the drains stay 0.13 V below VDD + 0.3 V and 0.19 V above −0.3 V or better (``signoff sim signoff/placo.toml wakesleep --corner slow_cold,fast_hot``, 2026-12-21). The wake bench's figure of VDDPA current before the first drain edge is not printed here, because the charged drains' first event is a discharge and not that edge. With the null study's design (CI run of 14bfee9) the drains sleep at 1.16 V at fast_hot and peak at 1.610 V while waking, 10 mV below VDD + 0.3 V, which is the margin that bounded the study (see the design failures).
 
 The 90-degree null
 ------------------
@@ -163,7 +163,7 @@ The systematic null, with no mismatch, is the figure that limits this first cut.
 
 At 90 degrees the leading branch drives a capacitive load and the lagging branch an inductive one, each of 10.8 mS. Their currents tilt the drain plateaus in opposite directions through the switch resistance, and they also shift the drain edges, because the turning-on device must first overcome the load current. Both effects rotate the two drain fundamentals away from opposite phase, by 10.4 degrees at slow_cold. The architecture's floor of about −27.4 dB counts only the resistive part, with ideal edges.
 
-Three attempts are recorded so far:
+Four attempts are recorded:
 
 .. list-table::
    :header-rows: 1
@@ -174,14 +174,19 @@ Three attempts are recorded so far:
    * - First drivers, dead time from weak turn-on stages (about 200 ps gate edges at slow_cold)
      - 15.6 dB
      - 25.0 dB
-   * - Drivers reworked for strong turn-on edges (50 to 60 ps), dead time from stage-2 timing (adopted)
+   * - Drivers reworked for strong turn-on edges (50 to 60 ps), dead time from stage-2 timing (the first cut)
      - 19.7 dB
      - 27.9 dB
    * - Output pair, drivers and switches 1.5 times wider (Ron 2.4 Ω at slow_cold), combiner retuned for Cd = 0.9 pF (not adopted)
      - 22.8 dB
      - 31.2 dB
+   * - Null study of 15 candidates, each redrawn and extracted; adopted: drivers, pair and switches 1.15 times, combiner for Zm = 50 Ω, dead times set for 1 ps (CI run of 14bfee9)
+     - 23.0 dB
+     - 31.0 dB
 
 The third attempt was run as a copy of the null deck outside sign-off (``build/work-scale``, not committed). It was not adopted, because it still misses the row and it costs about 50% more sleep leakage in the output stages, which puts ``pd_current`` near its 10 µA limit, and more switching loss at 60 degrees. With ideal gate drive (20 ps edges, no dead time) the null at slow_cold is 25.3 dB with the present pair and 29.6 dB with the pair doubled, so the output pair's resistance and the drain edge rate together set the floor at 1.0 V, slow and cold. A way out that keeps the sleep current is the next step for this row: a lower-resistance pair whose leakage is cut in sleep, or a correction of the angle-dependent edge shift.
+
+The fourth attempt, the null study below, found the trade's end within every other row. In the CI run of 14bfee9 its adopted design reaches 25 dB in 5 of the 40 samples at slow_cold (19.6 to 31.7 dB, median 22.8 dB), with systematic nulls of 23.0 dB at slow_cold and 31.0 dB at typ. The row stays open as out of reach.
 
 The null study
 ~~~~~~~~~~~~~~
@@ -190,7 +195,7 @@ The fourth attempt is a study of the trade on the extracted core, run outside CI
 
 The columns are worked out as follows. R and k are the mean of both branches from the model's branch deck at slow_cold, and the expression is r = Bc·(R + ω·k·Vf) with Bc = sin60·cos60/Zm. σΔt is the spread over the 40 samples of the delay between the two drains' rising edges at 0 degrees, and the receivers' own share is the same figure at their outputs (``skew_ps`` and ``rx_skew_ps`` of the ``null`` bench). A sample fails when the systematic residual plus ω·Δt/2 leaves the 25 dB circle, so the failure per sample is Q((0.0562 − r)/σ) + Q((0.0562 + r)/σ) with σ = ω·σΔt/2 and r from the transistors' systematic null, and P(38 of 40) follows from the binomial law. The overlap charge is the model's, from the supply energy at zero load current at fast_hot. The sleep current is the ``wakesleep`` balance of ``core`` and ``pd_ctl`` for every candidate and the ``pd`` bench for the finalists.
 
-The candidates were run on 2026-12-21 by ``make null-study`` with ``ONLY`` set to a few of them at a time, two or three candidates at once on 8 cores, and the table was then written from their stored figures. A candidate takes about half an hour of CPU, most of it in the 41 ``null`` runs, so the whole file takes about an hour and a half on 8 cores.
+The candidates were run on 2026-12-21 by ``make null-study`` with ``ONLY`` set to a few of them at a time, two or three candidates at once on 8 cores, and the table was then written from their stored figures. A candidate takes about half an hour of CPU, most of it in the 41 ``null`` runs, so the whole file takes about two hours on 8 cores.
 
 .. null-study table, written by scripts/null_study.py
 
@@ -850,6 +855,8 @@ Every parameter comes from the ``model`` command bench's own block runs at the c
 
 In the branch deck each drain carries C_drain as measured on the combiner at the same corner, and a sine current source stands for the combiner's spirals, whose current hardly changes while the drain swings. Each run gives the delay from the core's input to the drain (the mean of the rising and falling edges), the current at the rising edge, and the energy per cycle that the pair's supply gives less the energy that the load takes. Less the conduction loss of the sine current, that is E_sw. With no load current it is the drain charge and the overlap charge times the supply, so the overlap charge is E_sw(0)/VDD less (C_d + C_drain)·VDD, read without the displacement currents that spoil the branch bench's port-current figure.
 
+The two tables below are of the first cut. The null study's design changes every figure in them, and its model rows and figures are in the README (CI run of 14bfee9).
+
 .. list-table:: Branch parameters on the extracted core (CI run of commit 5b0f84f, 2026-12-21)
    :header-rows: 1
 
@@ -899,7 +906,7 @@ In the branch deck each drain carries C_drain as measured on the combiner at the
      - 330 / 324
      - −0.74
 
-The overlap charge is what a driver slip moves first. With the planted fault ``driver_stage2_pullup`` applied to a copy (the GP chain's stage-2 pull-up at 2.95 µm, so GP falls before GN at the rising edge) the model's overlap charge rises from 240 and 236 fC to 368 and 382 fC at typ and from 245 and 194 fC to 266 and 331 fC at slow_cold, and E_sw at zero current by up to 9% (without the fault from the ``model`` bench of the CI run of 5b0f84f, with it from ``signoff sim signoff/placo.toml modelnull --corner typ,slow_cold --samples 0`` in the patched copy after ``make layout``, 2026-12-21). The row that catches the fault is ``branch_dead_rise``.
+The overlap charge is what a driver slip moves first. With the first cut's planted fault ``driver_stage2_pullup`` applied to a copy (the GP chain's stage-2 pull-up at 2.95 µm, so GP falls before GN at the rising edge) the model's overlap charge rises from 240 and 236 fC to 368 and 382 fC at typ and from 245 and 194 fC to 266 and 331 fC at slow_cold, and E_sw at zero current by up to 9% (without the fault from the ``model`` bench of the CI run of 5b0f84f, with it from ``signoff sim signoff/placo.toml modelnull --corner typ,slow_cold --samples 0`` in the patched copy after ``make layout``, 2026-12-21). The row that catches the fault is ``branch_dead_rise``.
 
 Driver jitter
 ~~~~~~~~~~~~~
@@ -1023,6 +1030,8 @@ The CI run of commit 5b0f84f in a fresh clone took 12 minutes 55 s of wall time 
 Measured one run at a time on this machine, the new decks take about half the CPU time of the former ones (``null`` 19.5 against 40.6 s at slow_cold, ``branch`` 9.8 against 19.5 s, ``outphase`` 148 against about 210 s at typ). In the former CI run the runs took about 1.8 times as long as alone, and in the new one within 15% of their time alone. Eight whole-circuit runs side by side took about 1.15 times as long as one, so contention explains only part of the former figure, and the rest was not found.
 
 On two cores, ``make check`` in a fresh clone of 5b0f84f, pinned with ``taskset -c 0,1``, took 45 minutes 46 s of wall time and 90 CPU-minutes (5312 s user and 69 s system, 2026-12-21), with the same verdicts. It holds everything that ``.ci/run`` does but the package install, so CI on a 2-core machine lands in well under its 120 minutes.
+
+The CI run of commit 14bfee9, with the null study's design, took 16 minutes 27 s of wall time and 117 CPU-minutes (6923 s user and 88 s system) on 8 cores, the same way. That is 30% more than the first cut's run, but the run of f473b2b, the first adopted candidate with wider devices still, took 13 minutes 16 s and 94 CPU-minutes, so the device sizes alone do not explain the rise. Which benches took longer was not analysed.
 
 Design failures
 ---------------

@@ -148,7 +148,7 @@ The first cut on transistors was then read as a design review of its own (findin
      - A driver resize that loses the stage-2 skew (for example the GP chain's stage-2 pull-up left at 2.95 µm, its width before the extracted core was tuned) lets GP fall before GN at every rising drain edge, so both devices of each pair conduct together and the overlap charge that the model reads grows (47 and 14 fC to 136 and 152 fC at typ).
      - serious
      - Project rows ``branch_dead_rise`` and ``branch_dead_fall`` hold the shorter of the two branches' dead times at each drain edge at zero or more at every corner, without mismatch. The spread under mismatch stays a finding (23).
-     - Planted fault ``driver_stage2_pullup`` (``tests/faults/driver_stage2_pullup.patch``, redraws and re-extracts the core), caught by ``branch_dead_rise`` at every corner (−12 to −48 ps, CI run of 5b0f84f); the model's ``qovl1_fc`` and ``qovl2_fc``.
+     - Planted fault ``driver_stage2_pullup`` (``tests/faults/driver_stage2_pullup.patch``, redraws and re-extracts the core), caught by ``branch_dead_rise`` at every corner (−4.3 to −22.9 ps, CI run of 14bfee9, with the patch written for the null study's sizes); the model's ``qovl1_fc`` and ``qovl2_fc``.
    * - 26
      - The receiver's feedback switch wired with EN on both gates leaves its PMOS off while the receiver runs, so a high B reaches the bias resistor only a threshold below VDD, A settles below the trip point and the output duty falls to about 39% at slow_cold.
      - serious
@@ -182,7 +182,7 @@ The first cut on transistors was then read as a design review of its own (findin
    * - 32
      - Faster gate edges on a wider pair break the total supply power. A pair two times wider with edges twice as fast needs at least 42 mW of drivers, about 59 mW in all against the 50 mW row.
      - serious
-     - Every candidate of the null study prints its total supply power at typ, and the drivers grow with the pair instead of being made faster. The widest candidate (pair and drivers two times, switches four times, Zm 50 Ω) took 40.1 mW and was dropped for its efficiency at 60 degrees. The adopted design, with the drivers and the pair 1.15 times, took 28.2 mW in the study.
+     - Every candidate of the null study prints its total supply power at typ, and the drivers grow with the pair instead of being made faster. The widest candidate (pair and drivers two times, switches four times, Zm 50 Ω) took 40.1 mW and was dropped for its efficiency at 60 degrees. The adopted design, with the drivers and the pair 1.15 times, takes 28.15 mW at typ (CI run of 14bfee9).
      - The study's table in the design notes (``make null-study``) and row ``supply_power_0deg`` on the adopted design.
    * - 33
      - The model reads the null and the efficiency high, so candidates ranked on the model, or simulated on the old extraction, would be ranked wrongly.
@@ -197,5 +197,5 @@ The first cut on transistors was then read as a design review of its own (findin
    * - 35
      - The sleep current limits the wider pair and the full-rail gates. The pairs' off current scales with their width, and switches wide enough to bring the gates to the rail leak in sleep.
      - serious
-     - Every candidate prints the sleep balance of ``core`` and ``pd_ctl``, and the finalists the ``pd`` bench. In the study's ``pd`` runs the pair 1.25 times wider drew 6.84 µA, and 8.12 µA with the switches four times, against 5.84 µA as built. The adopted design grows the pair and the switches 1.15 times.
+     - Every candidate prints the sleep balance of ``core`` and ``pd_ctl``, and the finalists the ``pd`` bench. In the study's ``pd`` runs the pair 1.25 times wider drew 6.84 µA, and 8.12 µA with the switches four times, against 5.84 µA as built. The adopted design grows the pair and the switches 1.15 times and draws 6.42 µA (CI run of 14bfee9).
      - The study's table in the design notes and row ``pd_current``.
