@@ -191,7 +191,7 @@ The fourth attempt, the null study below, found the trade's end within every oth
 The null study
 ~~~~~~~~~~~~~~
 
-The fourth attempt is a study of the trade on the extracted core, run outside CI by ``make null-study``. Each candidate in ``study/null_candidates.toml`` is a set of width factors for groups of devices and a Zm. ``scripts/null_study.py`` copies the project into ``build/null-study/NAME``, scales the devices, solves the combiner for the new Zm and drain capacitance with ``placo/combiner_design.py``, and sets the GP chain's two stage-2 widths on the extracted core so that each edge's shorter dead time over slow_cold and fast_hot is 1.0 ± 0.4 ps (every candidate but ``built``). It then redraws and extracts the core and runs ``null`` at slow_cold with 40 mismatch samples, ``outphase`` at typ, fast_hot and slow_hot, the model's block decks (``modelnull``) and ``branch`` at slow_cold and fast_hot, ``wakesleep`` at slow_cold and fast_hot, and for the finalists ``pd`` at fast_hot. Stages 1 to 3 grow in finger count. The last two stages and the pair grow in finger width instead, because wider rows put their far PMOS fingers beyond the kit's latch-up rule (LU.a, a well tie within 20 µm).
+The fourth attempt is a study of the trade on the extracted core, run outside CI by ``make null-study``. Each candidate in ``study/null_candidates.toml`` is a set of width factors for groups of devices and a Zm. ``scripts/null_study.py`` copies the project into ``build/null-study/NAME``, scales the devices, solves the combiner for the new Zm and drain capacitance with ``placo/combiner_design.py``, and sets the GP chain's two stage-2 widths on the extracted core so that each edge's shorter dead time over slow_cold and fast_hot is 1.0 ± 0.4 ps (every candidate but ``built``). It then redraws and extracts the core and runs ``null`` at slow_cold with 40 mismatch samples, ``outphase`` at typ, fast_hot and slow_hot, the model's block decks (``modelnull``) and ``branch`` at slow_cold and fast_hot, ``wakesleep`` at slow_cold and fast_hot, and for the finalists ``pd`` at fast_hot. The scaled files are taken from the first cut's commit (``base`` in the file), so the study starts from the same design after one of its candidates has been adopted. Stages 2 and 3 grow in finger count and stage 1, whose stacks are drawn by hand, in finger height. The last two stages and the pair grow in finger width, because wider rows put their far PMOS fingers beyond the kit's latch-up rule (LU.a, a well tie within 20 µm).
 
 The columns are worked out as follows. R and k are the mean of both branches from the model's branch deck at slow_cold, and the expression is r = Bc·(R + ω·k·Vf) with Bc = sin60·cos60/Zm. σΔt is the spread over the 40 samples of the delay between the two drains' rising edges at 0 degrees, and the receivers' own share is the same figure at their outputs (``skew_ps`` and ``rx_skew_ps`` of the ``null`` bench). A sample fails when the systematic residual plus ω·Δt/2 leaves the 25 dB circle, so the failure per sample is Q((0.0562 − r)/σ) + Q((0.0562 + r)/σ) with σ = ω·σΔt/2 and r from the transistors' systematic null, and P(38 of 40) follows from the binomial law. The overlap charge is the model's, from the supply energy at zero load current at fast_hot. The sleep current is the ``wakesleep`` balance of ``core`` and ``pd_ctl`` for every candidate and the ``pd`` bench for the finalists.
 
