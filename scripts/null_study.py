@@ -15,13 +15,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 from placo.combiner_design import netlist as combiner_netlist  # noqa: E402
+from placo.modelbench import FIGURE  # noqa: E402
+from device_tables import Z1, diffusion as shared_drains  # noqa: E402
 
 F0 = 800e6
 OMEGA = 2 * math.pi * F0
 LIMIT = 10 ** (-25 / 20)
 SAMPLES = 40
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 NOTES = ROOT / "doc" / "design_notes.rst"
 START, END = ".. null-study table, written by scripts/null_study.py", ".. end of the null-study table"
 
@@ -47,7 +49,6 @@ GROUPS = {
 ONE_FINGER = {"XP1N1", "XP1N2", "XP1P1", "XP1P2", "XN1N1", "XN1N2", "XN1P1", "XN1P2"}
 KEEP_FINGERS = {"XN1P3", "XP4N", "XP4P", "XP5N", "XP5P", "XN4N", "XN4P", "XN5N", "XN5P", "XMN", "XMP"}
 MAX_FINGER = 4.5
-OUTER, INNER = 0.34, 0.38
 
 # Runs of each candidate: bench, corners, samples, cores
 RUNS = [
@@ -74,11 +75,8 @@ class StudyError(Exception):
 def diffusion(width, fingers):
     """as, ad, ps, pd (um, um^2) for one finger or an even number with shared drains."""
     if fingers == 1:
-        return width * OUTER, width * OUTER, 2 * (width + OUTER), 2 * (width + OUTER)
-    finger = width / fingers
-    inner = (fingers - 2) / 2 * INNER
-    return (finger * (2 * OUTER + inner), width * INNER / 2,
-            2 * (finger * (fingers / 2 + 1) + 2 * OUTER + inner), width + fingers * INNER)
+        return width * Z1, width * Z1, 2 * (width + Z1), 2 * (width + Z1)
+    return shared_drains(width, fingers)
 
 
 def scaled_mos(line, factor):
