@@ -1,19 +1,23 @@
 // Wake-up and sleep-entry sequencer of the Placo amplifier.
 // A falling PD requests the clock and opens the clock gate, and after a two-flop synchroniser
 // the sequencer releases the receivers, powers the driver chains two cycles later and releases
-// the gate clamps with the driver data path two cycles after that. A rising PD parks both
-// branches at once through an asynchronously set flop, which is held until the clamps have
-// asserted three cycles later, so a short PD pulse still completes the whole entry. The clock
-// request falls one cycle after the clamps.
+// the gate clamps with the driver data path two cycles after that. MODE passes a synchroniser of
+// its own and is taken at the first step of the wake-up: in single-branch mode (MODE high)
+// branch 2 keeps its receiver off and stays parked until the next sleep. A rising PD parks both
+// branches at once through asynchronously set flops, held until the clamps have asserted three
+// cycles later, so a short PD pulse still completes the whole entry.
 `timescale 1ns / 1ps
 
 module wake_seq (
     input  logic clk,
     input  logic pd,
     input  logic por_n,
-    output logic rx_en,
+    input  logic mode,
+    output logic rx_en1,
+    output logic rx_en2,
     output logic drv_en,
-    output logic park,
+    output logic park1,
+    output logic park2,
     output logic clamp,
     output logic clk_req
 );
@@ -31,6 +35,7 @@ module wake_seq (
   state_t state;
   logic   awake, gated_clk;
   logic   pd_meta, pd_sync;
+  logic   mode_meta, mode_sync;
   logic   park_set, park_meta, park_sync;
   logic   wake_start, entry_start;
 
@@ -63,13 +68,33 @@ module wake_seq (
     end
   end
 
-  // Park latch
-  always_ff @(posedge gated_clk or posedge park_set) begin
-    if (park_set) park <= 1'b1;
-    else if (wake_start) park <= 1'b0;
+  // MODE synchroniser
+  // It is not preset like PD's, because the wake-up reads it only after PD has been low for
+  // two edges of the running clock, which flush whatever it held through the sleep.
+  always_ff @(posedge gated_clk or negedge por_n) begin
+    if (!por_n) begin
+      mode_meta <= 1'b0;
+      mode_sync <= 1'b0;
+    end else begin
+      mode_meta <= mode;
+      mode_sync <= mode_meta;
+    end
   end
 
-  // The synchroniser is cleared with the latch, so a stale copy never starts an entry.
+  // Park latches
+  // Branch 2 is released only when the wake-up starts in outphasing mode.
+  always_ff @(posedge gated_clk or posedge park_set) begin
+    if (park_set) begin
+      park1 <= 1'b1;
+      park2 <= 1'b1;
+    end else if (wake_start) begin
+      park1 <= 1'b0;
+      park2 <= mode_sync;
+    end
+  end
+
+  // This synchroniser follows branch 1's latch and is cleared with it, so a stale copy never
+  // starts an entry.
   always_ff @(posedge gated_clk or negedge por_n) begin
     if (!por_n) begin
       park_meta <= 1'b1;
@@ -78,7 +103,7 @@ module wake_seq (
       park_meta <= 1'b0;
       park_sync <= 1'b0;
     end else begin
-      park_meta <= park;
+      park_meta <= park1;
       park_sync <= park_meta;
     end
   end
@@ -94,10 +119,13 @@ module wake_seq (
   end
 
   // Sequence
+  // Every output but clk_req is a flop of its own, so no decode in the gate netlist can glitch
+  // a branch's PARK or RXEN. scripts/seq_spice.py refuses a netlist where one is not.
   always_ff @(posedge gated_clk or negedge por_n) begin
     if (!por_n) begin
       state  <= SLEEP;
-      rx_en  <= 1'b0;
+      rx_en1 <= 1'b0;
+      rx_en2 <= 1'b0;
       drv_en <= 1'b0;
       clamp  <= 1'b1;
     end else if (entry_start) begin
@@ -107,8 +135,9 @@ module wake_seq (
       case (state)
         SLEEP: begin
           if (wake_start) begin
-            state <= RX_ON;
-            rx_en <= 1'b1;
+            state  <= RX_ON;
+            rx_en1 <= 1'b1;
+            rx_en2 <= !mode_sync;
           end
         end
         RX_ON:   state <= RX_WAIT;
@@ -124,12 +153,14 @@ module wake_seq (
         RUN: ;
         CLAMPED: begin
           state  <= SLEEP;
-          rx_en  <= 1'b0;
+          rx_en1 <= 1'b0;
+          rx_en2 <= 1'b0;
           drv_en <= 1'b0;
         end
         default: begin
           state  <= SLEEP;
-          rx_en  <= 1'b0;
+          rx_en1 <= 1'b0;
+          rx_en2 <= 1'b0;
           drv_en <= 1'b0;
           clamp  <= 1'b1;
         end

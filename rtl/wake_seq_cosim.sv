@@ -3,19 +3,22 @@
 `timescale 1ns / 1ps
 
 module wake_seq_cosim (
-    input  logic [0:2] inputs,  // clk, pd, por_n
-    output logic [0:4] outputs  // rx_en, drv_en, park, clamp, clk_req
+    input  logic [0:3] inputs,  // clk, pd, por_n, mode
+    output logic [0:6] outputs  // rx_en1, rx_en2, drv_en, park1, park2, clamp, clk_req
 );
 
   wake_seq sequencer (
-      .clk   (inputs[0]),
-      .pd    (inputs[1]),
-      .por_n (inputs[2]),
-      .rx_en (outputs[0]),
-      .drv_en(outputs[1]),
-      .park  (outputs[2]),
-      .clamp (outputs[3]),
-      .clk_req(outputs[4])
+      .clk    (inputs[0]),
+      .pd     (inputs[1]),
+      .por_n  (inputs[2]),
+      .mode   (inputs[3]),
+      .rx_en1 (outputs[0]),
+      .rx_en2 (outputs[1]),
+      .drv_en (outputs[2]),
+      .park1  (outputs[3]),
+      .park2  (outputs[4]),
+      .clamp  (outputs[5]),
+      .clk_req(outputs[6])
   );
 
 endmodule

@@ -18,6 +18,9 @@ LIBERTY = STDCELL / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 WIRE_FF = 1.0
 WIRE_FF_PER_LOAD = 0.5
 
+# The subcircuit is connected by position, so its pins are held to the sequencer's interface.
+WAKE_SEQ_PINS = "clk pd por_n mode rx_en1 rx_en2 drv_en park1 park2 clamp clk_req"
+
 
 class NetlistError(Exception):
     pass
@@ -42,6 +45,44 @@ def read_design(verilog, top):
 
 def node_name(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\"))
+
+
+def check_ports(module, expected):
+    ports = list(module["ports"])
+    if ports != expected:
+        raise NetlistError(f"ports are {' '.join(ports)}, expected {' '.join(expected)}")
+
+
+def check_registered_outputs(module, combinational):
+    """Every output port but those named must come from a flip-flop, through single-input cells at most."""
+    drivers = {}
+    for instance, cell in module["cells"].items():
+        for pin, direction in cell.get("port_directions", {}).items():
+            if direction == "output":
+                for bit in cell["connections"].get(pin, []):
+                    drivers[bit] = (instance, cell, pin)
+
+    faults = []
+    for port, data in module["ports"].items():
+        if data["direction"] != "output" or port in combinational:
+            continue
+        bit = data["bits"][0]
+        for _ in range(len(module["cells"]) + 1):
+            if bit not in drivers:
+                faults.append(f"{port} is not driven by a cell")
+                break
+            instance, cell, pin = drivers[bit]
+            inputs = [name for name, direction in cell.get("port_directions", {}).items() if direction == "input"]
+            if "CLK" in inputs and pin in ("Q", "Q_N"):
+                break
+            if len(inputs) != 1:
+                faults.append(f"{port} comes from {cell['type']} ({instance}), not from a flip-flop")
+                break
+            bit = cell["connections"][inputs[0]][0]
+        else:
+            faults.append(f"{port} is driven through a loop")
+    if faults:
+        raise NetlistError("; ".join(faults))
 
 
 def to_spice(module, top, pins):
@@ -108,6 +149,9 @@ def main(argv=None):
     parser.add_argument("verilog", type=Path)
     parser.add_argument("spice", type=Path)
     parser.add_argument("--top", default="wake_seq")
+    parser.add_argument("--pins", default=WAKE_SEQ_PINS, help="the ports in subcircuit order, before VDD and VSS")
+    parser.add_argument("--combinational", default="clk_req",
+                        help="outputs that may come from logic rather than straight from a flip-flop")
     args = parser.parse_args(argv)
 
     try:
@@ -115,6 +159,8 @@ def main(argv=None):
             raise NetlistError(f"no cell SPICE at {CELL_SPICE}; is PDK_ROOT set?")
         pins = cell_pins(CELL_SPICE.read_text())
         module = read_design(args.verilog, args.top)
+        check_ports(module, args.pins.split())
+        check_registered_outputs(module, args.combinational.split())
         text = to_spice(module, args.top, pins)
     except NetlistError as error:
         print(f"seq_spice: {error}", file=sys.stderr)

@@ -5,12 +5,24 @@ set -euo pipefail
 bench=seqreset
 source "$(dirname "$0")/icarus.sh"
 
-# case name, supply ramp, PD level
+# case name, supply ramp, PD level, MODE in the first and second half of the reset (x for
+# never driven), woken in single-branch mode before the reset
 cases=(
-  "por_pd_high 0 1"
-  "por_pd_low 0 0"
-  "ramp_pd_high 1 1"
-  "ramp_pd_low 1 0"
+  "por_pd_high 0 1 0 0 0"
+  "por_pd_low 0 0 0 0 0"
+  "ramp_pd_high 1 1 0 0 0"
+  "ramp_pd_low 1 0 0 0 0"
+  "por_pd_high_mode_high 0 1 1 1 0"
+  "por_pd_low_mode_high 0 0 1 1 0"
+  "ramp_pd_high_mode_high 1 1 1 1 0"
+  "ramp_pd_low_mode_high 1 0 1 1 0"
+  "por_pd_low_mode_rises 0 0 0 1 0"
+  "por_pd_low_mode_falls 0 0 1 0 0"
+  "ramp_pd_high_mode_unknown 1 1 x x 0"
+  "awake_pd_low_mode_high 0 0 1 1 1"
+  "awake_pd_low_mode_falls 0 0 1 0 1"
+  "awake_pd_low_mode_low 0 0 0 0 1"
+  "awake_pd_high_mode_rises 0 1 0 1 1"
 )
 
 total=0
@@ -21,9 +33,10 @@ for label in rtl gates; do
   compile "$label" "$design"
 
   for entry in "${cases[@]}"; do
-    read -r name ramp pd <<< "$entry"
+    read -r name ramp pd mode_first mode_second awake <<< "$entry"
     log=$work/$label.$name.log
-    if ! vvp -n "$work/$label.vvp" +ramp="$ramp" +pd="$pd" > "$log" 2>&1 \
+    if ! vvp -n "$work/$label.vvp" +ramp="$ramp" +pd="$pd" +mode_first="$mode_first" \
+        +mode_second="$mode_second" +awake="$awake" > "$log" 2>&1 \
         || grep -q 'ERROR' "$log"; then
       cat "$log" >&2
       echo "seqreset: the $label run of $name failed" >&2
