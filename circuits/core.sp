@@ -5,15 +5,15 @@
 
 * Each pair has its own supply and ground ports, joined at the top level, so a bench can read
 * each channel's current on the extracted cell. The NMOS bodies stay on VSS with the substrate.
-.subckt core IN1 IN2 EN PARK CLAMPP D1 D2 VDDPA1 VSSPA1 VDDPA2 VSSPA2
+.subckt core IN1 IN2 EN PARK1 PARK2 CLAMPP D1 D2 VDDPA1 VSSPA1 VDDPA2 VSSPA2
 + VDD VDDN1 VSSP1 VDDN2 VSSP2 VSS
 
 * leading branch
-Xdrv1 IN1 EN PARK GP1 GN1 VDD VDDN1 VSSP1 VSS drv
+Xdrv1 IN1 EN PARK1 GP1 GN1 VDD VDDN1 VSSP1 VSS drv
 Xpa1 GP1 GN1 D1 VDDPA1 VSSPA1 VSS pa_stage
 
 * lagging branch
-Xdrv2 IN2 EN PARK GP2 GN2 VDD VDDN2 VSSP2 VSS drv
+Xdrv2 IN2 EN PARK2 GP2 GN2 VDD VDDN2 VSSP2 VSS drv
 Xpa2 GP2 GN2 D2 VDDPA2 VSSPA2 VSS pa_stage
 
 * gate clamps

@@ -16,6 +16,7 @@ ROW_GAP = 1.3       # active top to the next row's active bottom, less its finge
 D_STRAP = 0.8       # drain straps of the output pair, about 1.2 mA/um rms at typical
 SPLIT = 1.2         # half the gap between the N and the P column
 LOGIC_GAP = 1.7     # between logic devices, for two gate stubs
+PARK_GAP = 0.3      # between the two branches' PARK tracks on the centre line
 
 
 def finger(name, parts=1):
@@ -66,12 +67,12 @@ def logic_gp():
     n = [
         ("PENBN", mos("XPENBN", "n", ["EN"], ["VSSP1", "enbp1"], "VSSP1")),
         ("PENN1", mos("XPENN1", "n", ["enbp1"], ["VSSP1", "enp1"], "VSSP1")),
-        ("PENN2", mos("XPENN2", "n", ["PARK"], ["VSSP1", "enp1"], "VSSP1")),
+        ("PENN2", mos("XPENN2", "n", ["PARK1"], ["VSSP1", "enp1"], "VSSP1")),
         ("P1N", mos("XP1N1", "n", ["IN1", "enp1"], ["p1_1", "pstack1", "VSSP1"], "VSSP1")),
     ]
     p = [
         ("P1P", mos("XP1P1", "p", ["enp1", "IN1"], ["VDD", "p1_1", "VDD"], "VDD")),
-        ("PENP", mos("XPENP1", "p", ["PARK", "enbp1"], ["enp1", "pmid1", "VDD"], "VDD")),
+        ("PENP", mos("XPENP1", "p", ["PARK1", "enbp1"], ["enp1", "pmid1", "VDD"], "VDD")),
         ("PENBP", mos("XPENBP", "p", ["EN"], ["enbp1", "VDD"], "VDD")),
     ]
     return n, p, ["enbp1", "enp1", "p1_1"], "p1_1"
@@ -80,7 +81,7 @@ def logic_gp():
 def logic_gn():
     n = [
         ("NENBN", mos("XNENBN", "n", ["EN"], ["VSS", "enbn1"], "VSS")),
-        ("NPKN", mos("XNPKN", "n", ["PARK"], ["VSS", "parkbn1"], "VSS")),
+        ("NPKN", mos("XNPKN", "n", ["PARK1"], ["VSS", "parkbn1"], "VSS")),
         ("N1N3", mos("XN1N3", "n", ["enbn1"], ["VSS", "n1_1"], "VSS")),
         ("N1N", mos("XN1N1", "n", ["parkbn1", "IN1"], ["VSS", "nstack1", "n1_1"], "VSS")),
     ]
@@ -89,7 +90,7 @@ def logic_gn():
         ("N1P2", mos("XN1P2", "p", ["parkbn1"], ["n1_1", "nmid1"], "nmid1")),
         ("N1P3", mos("XN1P3", "p", ["enbn1", "enbn1"], ["VDDN1", "nmid1", "VDDN1"], "VDDN1")),
         ("NENBP", mos("XNENBP", "p", ["EN"], ["enbn1", "VDDN1"], "VDDN1")),
-        ("NPKP", mos("XNPKP", "p", ["PARK"], ["parkbn1", "VDDN1"], "VDDN1")),
+        ("NPKP", mos("XNPKP", "p", ["PARK1"], ["parkbn1", "VDDN1"], "VDDN1")),
     ]
     return n, p, ["enbn1", "parkbn1", "nmid1", "n1_1"], "n1_1"
 
@@ -109,7 +110,7 @@ def chain(frame, split, kind):
     route = Router(frame)
 
     # middle band: this chain's own copies of the input tracks
-    inputs = ["EN", "PARK", "IN1"]
+    inputs = ["EN", "PARK1", "IN1"]
     middle_y = {net: 0.7 + TRACK_PITCH * index for index, net in enumerate(inputs)}
     logic_y = middle_y["IN1"] + 0.2 + 1.0
 
@@ -575,16 +576,16 @@ def build():
         ys = result["middle_y"]
         start = pair_right - 3.2 if frame is up else chain_left
         frame.box("m4", start, ys["EN"] - TRACK / 2, 0.0, ys["EN"] + TRACK / 2, "EN")
-        frame.box("m4", chain_left, ys["PARK"] - TRACK / 2, 0.0, ys["PARK"] + TRACK / 2, "PARK")
+        frame.box("m4", chain_left, ys["PARK1"] - TRACK / 2, -PARK_GAP / 2, ys["PARK1"] + TRACK / 2, "PARK1")
         frame.box("m4", chain_left, ys["IN1"] - TRACK / 2, result["logic_right"] + 0.8, ys["IN1"] + TRACK / 2, "IN1")
     up.box("m4", pair_right - 2.3, -TRACK / 2, 0.0, TRACK / 2, "CLAMPP")
-    for net, x in (("EN", -1.2), ("PARK", -0.4), ("IN1", chain_left + 0.4)):
+    for net, x in (("EN", -1.2), ("PARK1", -0.4), ("IN1", chain_left + 0.4)):
         y = gp["middle_y"][net]
         up.box("m3", x - 0.15, -y - 0.2, x + 0.15, y + 0.2, net)
         for sign in (1, -1):
             up.cuts("via3", x - 0.095, sign * y - 0.095, x + 0.095, sign * y + 0.095, net)
     up.label("m4", chain_left + 0.5, gp["middle_y"]["IN1"], "IN1")
-    up.label("m4", chain_left + 0.5, -gp["middle_y"]["PARK"], "PARK")
+    up.label("m4", chain_left + 0.5, -gp["middle_y"]["PARK1"], "PARK1")
     up.label("m4", pair_right - 1.0, 0.0, "CLAMPP")
 
     # both branches

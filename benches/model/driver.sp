@@ -64,7 +64,7 @@ XCDP2A vdd vssp2 cap_cmim w=66u l=66u
 XCDP2B vdd vssp2 cap_cmim w=66u l=66u
 XCDP2C vdd vssp2 cap_cmim w=66u l=66u
 
-XDUT in1 in2 en park clampp d1 d2 vddpa1 vsspa1 vddpa2 vsspa2 vdd vddn1 vssp1 vddn2 vssp2 0 core
+XDUT in1 in2 en park park clampp d1 d2 vddpa1 vsspa1 vddpa2 vsspa2 vdd vddn1 vssp1 vddn2 vssp2 0 core
 
 * combiner stand-ins: DC-blocked 40 ohm
 XCBLK1 d1 dblk1 cap_cmim w=57.7u l=57.7u
