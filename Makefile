@@ -51,7 +51,7 @@ $(BUILD)/seq/wake_seq.sp: $(BUILD)/seq/wake_seq.v scripts/seq_spice.py | $(VENV_
 	$(PYTHON) scripts/seq_spice.py $< $@
 
 # phase sources from the signal component separator
-STIMULI := outphase wake null pdentry model
+STIMULI := outphase wake null pdentry model single modes
 stimuli: $(STIMULI:%=$(BUILD)/stimuli/%.sp)
 
 $(BUILD)/stimuli/outphase.sp: placo/scs.py Makefile | $(VENV_READY)
@@ -65,6 +65,12 @@ $(BUILD)/stimuli/null.sp: placo/scs.py Makefile | $(VENV_READY)
 
 $(BUILD)/stimuli/pdentry.sp: placo/scs.py Makefile | $(VENV_READY)
 	$(PYTHON) -m placo.scs $@ --segments 0:0 --stop 95n
+
+$(BUILD)/stimuli/single.sp: placo/scs.py Makefile | $(VENV_READY)
+	$(PYTHON) -m placo.scs $@ --segments 0:0 --stop 110n --periods 8
+
+$(BUILD)/stimuli/modes.sp: placo/scs.py Makefile | $(VENV_READY)
+	$(PYTHON) -m placo.scs $@ --segments 0:60 --stop 140n --periods 8
 
 $(BUILD)/stimuli/model.sp: placo/scs.py Makefile | $(VENV_READY)
 	$(PYTHON) -m placo.scs $@ --segments 0:0,75n:30,95n:60,115n:75 --stop 135n --periods 8

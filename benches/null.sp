@@ -14,10 +14,11 @@ VDRVEN drven_d 0 {vdd}
 VPARK park_d 0 0
 VCLAMP clamp_d 0 PWL(0 {vdd} 2n {vdd} 2.05n 0)
 
-Xrx1 s1 in1 rxen vdd_pin 0 rx
-Xrx2 s2 in2 rxen vdd_pin 0 rx
-Xctl 0 0 0 clk pd porn rxen_d drven_d park_d clamp_d rxen park en clampp vddn1 vssp1 vddn2 vssp2 vdd_pin 0 pd_ctl
-Xcore in1 in2 en park park clampp d1 d2 vddpa1 vsspa1 vddpa2 vsspa2 vdd_pin vddn1 vssp1 vddn2 vssp2 0 core
+Xrx1 s1 in1 rxen1 vdd_pin 0 rx
+Xrx2 s2 in2 rxen2 vdd_pin 0 rx
+Xctl 0 0 0 0 clk pd mode porn rxen_d rxen_d drven_d park_d park_d clamp_d rxen1 rxen2 park1 park2 en clampp d1 d2
++ vddn1 vssp1 vddn2 vssp2 vdd_pin 0 pd_ctl
+Xcore in1 in2 en park1 park2 clampp d1 d2 vddpa1 vsspa1 vddpa2 vsspa2 vdd_pin vddn1 vssp1 vddn2 vssp2 0 core
 
 * pair straps as estimated in placo
 RPA1 vddpa_pin vddpa1 20m

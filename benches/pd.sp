@@ -15,8 +15,10 @@ VCLK clksrc 0 PULSE(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 RCLK clksrc clk 50
 VPD pdsrc 0 {vdd}
 RPD pdsrc pd 50
+VMODE modesrc 0 0
+RMODE modesrc mode 50
 
-XDUT s1 s2 pd clk out vdd_pin vddpa_pin 0 placo
+XDUT s1 s2 pd clk mode out vdd_pin vddpa_pin 0 placo
 RL out 0 50
 
 .tran 50p 400n

@@ -13,8 +13,10 @@ VCLK clksrc 0 PULSE(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 RCLK clksrc clk 50
 VPD pdsrc 0 PWL(0 {vdd} 15n {vdd} 15.05n 0 65n 0 65.05n {vdd} 77n {vdd} 77.05n 0)
 RPD pdsrc pd 50
+VMODE modesrc 0 0
+RMODE modesrc mode 50
 
-XDUT s1 s2 pd clk out vdd_pin vddpa_pin 0 placo
+XDUT s1 s2 pd clk mode out vdd_pin vddpa_pin 0 placo
 RL out 0 50
 
 * The step is capped at 3 ps. With a 2 ps cap the figures moved by at most 0.005 dB, 0.02 points,

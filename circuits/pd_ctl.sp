@@ -1,7 +1,7 @@
-* pd_ctl: power-on reset, sequencer buffers and driver power switches
+* pd_ctl: power-on reset, sequencer buffers, driver power switches and the drains' sleep keeper
 
-.subckt pd_ctl CLK_IN CLKREQ PD_IN CLK PD PORN RXEN_D DRVEN_D PARK_D CLAMP_D RXEN PARK EN CLAMPP
-+ VDDN1 VSSP1 VDDN2 VSSP2 VDD VSS
+.subckt pd_ctl CLK_IN CLKREQ PD_IN MODE_IN CLK PD MODE PORN RXEN1_D RXEN2_D DRVEN_D PARK1_D PARK2_D
++ CLAMP_D RXEN1 RXEN2 PARK1 PARK2 EN CLAMPP D1 D2 VDDN1 VSSP1 VDDN2 VSSP2 VDD VSS
 
 * clock and PD input buffers
 * The clock passes only while the sequencer requests it, so in sleep the running bench clock
@@ -17,6 +17,10 @@ XPDP1 PDB PD_IN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XPDN1 PDB PD_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPDP2 PD PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPDN2 PD PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDP1 MODEB MODE_IN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDN1 MODEB MODE_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDP2 MODE MODEB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDN2 MODE MODEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * power-on reset
 * PORA follows the rail through 60 kohm into 150 fF (9 ns), so PORN stays low for several
@@ -28,17 +32,25 @@ XPORN1 PORB PORA VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.
 XPORP2 PORN PORB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPORN2 PORN PORB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* receiver enable
-XRXP1 RXENB RXEN_D VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRXN1 RXENB RXEN_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRXP2 RXEN RXENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two receivers' footers
-XRXN2 RXEN RXENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* receiver enables, one for each branch
+XRX1P1 RXEN1B RXEN1_D VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRX1N1 RXEN1B RXEN1_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRX1P2 RXEN1 RXEN1B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one receiver's footer
+XRX1N2 RXEN1 RXEN1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRX2P1 RXEN2B RXEN2_D VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRX2N1 RXEN2B RXEN2_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRX2P2 RXEN2 RXEN2B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRX2N2 RXEN2 RXEN2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* park
-XPKP1 PARKB PARK_D VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPKN1 PARKB PARK_D VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPKP2 PARK PARKB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ gating inputs of both drivers
-XPKN2 PARK PARKB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* parks, one for each branch
+XPK1P1 PARK1B PARK1_D VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPK1N1 PARK1B PARK1_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPK1P2 PARK1 PARK1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one driver's gating inputs
+XPK1N2 PARK1 PARK1B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPK2P1 PARK2B PARK2_D VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPK2N1 PARK2B PARK2_D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPK2P2 PARK2 PARK2B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPK2N2 PARK2 PARK2B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * clamp and data enable
 * CLAMPP turns the GN clamps on, EN is its inverse and turns the GP clamps on, so the clamps
@@ -83,5 +95,18 @@ XCDN2C VDDN2 VSS cap_cmim w=66u l=66u
 XCDP2A VDD VSSP2 cap_cmim w=66u l=66u
 XCDP2B VDD VSSP2 cap_cmim w=66u l=66u
 XCDP2C VDD VSSP2 cap_cmim w=66u l=66u
+
+* drains' sleep keeper
+* A clamped pair leaks more through its PMOS than through its NMOS at every corner, so a
+* floating drain and its DC blocks creep up to 0.74 to 1.16 V in a long sleep and ring past the
+* rail when the blocks are pulled back to VDD/2 on waking. Each drain gets a sink that takes
+* about a third of a PMOS replica's off current scaled to the pair, which holds it near mid-rail
+* at every corner. A fixed current would drag the drains to ground at the slow corners, where
+* the pairs leak a hundred times less. EN turns the keeper off once the clamps release.
+XKREF KBIAS VDD VDD VDD sg13_lv_pmos w=18.4u l=0.13u ng=4 as=3.68p ad=3.5p ps=24.4u pd=22.2u $ off like the pair's PMOS, 4.6u fingers
+XKDIO KBIAS KBIAS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long mirror devices, little DIBL between them
+XKS1 D1 KBIAS VSS VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=3.22p ad=1.82p ps=20.2u pd=7.26u $ 0.33 of the replica scaled to 782u of PMOS
+XKS2 D2 KBIAS VSS VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=3.22p ad=1.82p ps=20.2u pd=7.26u
+XKOFF KBIAS EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends pd_ctl

@@ -266,7 +266,102 @@ def skew(time, waves, names, start, stop):
     return float(np.mean(lead[paired]))
 
 
-POST = {"outphase": outphase, "wake": wake, "null": null}
+def _window_before(time, frequency, stop, periods=8):
+    start = stop - periods / frequency
+    if start < time[0]:
+        raise MeasureError(f"the window of {periods} periods before {stop:g} s starts before the run")
+    return start, stop
+
+
+def _powers(time, waves, frequency, start, stop):
+    """Output power, drain efficiency and supply power over a window, from the usual columns."""
+    pout = load_power(time, waves["out"], frequency, start, stop)
+    ppa = supply_power(time, waves["vddpa"], waves["ipa"], frequency, start, stop)
+    pdd = supply_power(time, waves["vdd"], waves["idd"], frequency, start, stop)
+    if ppa <= 0 or pdd <= 0:
+        raise MeasureError(f"supply power over {start:g} to {stop:g} s is not positive")
+    return pout, ppa, pdd
+
+
+def _extremes(time, waves, names, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no sample between {start:g} and {stop:g} s")
+    return max(float(waves[name][inside].max()) for name in names), min(float(waves[name][inside].min()) for name in names)
+
+
+SINGLE_COLUMNS = ["out", "pd", "mode", "vdd", "idd", "vddpa", "ipa", "d1", "d2"]
+
+
+def single(folder, stimulus=None):
+    """Single-branch mode: wake-up, the running figures, the parked drain, MODE toggled while
+    awake and the sleep entry, with every event found from PD and MODE in the waveforms."""
+    stimulus = stimulus or _stimulus("single")
+    frequency = stimulus["frequency"]
+    time, waves = read_wrdata(folder / "single.txt", SINGLE_COLUMNS)
+    vdd = float(np.median(waves["vdd"]))
+    released = crossing(time, waves["pd"], vdd / 2, rising=False)
+    toggled = crossing(time, waves["mode"], vdd / 2, rising=False, after=released)
+    entered = crossing(time, waves["pd"], vdd / 2, rising=True, after=toggled)
+
+    start, stop = _window_before(time, frequency, toggled)
+    if start < released:
+        raise MeasureError("MODE toggles before a whole window of running")
+    pout, ppa, pdd = _powers(time, waves, frequency, start, stop)
+    figures = {"pout_dbm": dbm(pout), "de_pct": 100.0 * pout / ppa, "ptot_mw": 1e3 * (ppa + pdd),
+               "ppa_mw": 1e3 * ppa, "pdd_mw": 1e3 * pdd, "te_pct": 100.0 * pout / (ppa + pdd)}
+
+    # wake-up to the running level, then each period from the toggle to the sleep entry
+    ends, amplitudes = envelope(time, waves["out"], frequency, released, entered)
+    final = abs(fundamental(time, waves["out"], frequency, start, stop))
+    awake = ends <= stop
+    figures["wake_ns"] = 1e9 * (settling_time(ends[awake], amplitudes[awake], final) - released)
+    after = ends > toggled + 1 / frequency
+    if not np.any(after):
+        raise MeasureError("no whole period between the MODE toggle and the sleep entry")
+    figures["toggle_db"] = float(np.max(np.abs(20.0 * np.log10(amplitudes[after] / final))))
+
+    # the parked drain D1 from the running drain's first edge to the sleep entry
+    first_edge = crossing(time, waves["d2"], 0.1 * vdd, rising=True, after=released)
+    high, low = _extremes(time, waves, ["d1"], first_edge, entered)
+    figures["parked_v"] = max(high, -low)
+
+    high, low = _extremes(time, waves, ["d1", "d2"], time[0], entered)
+    figures.update({"wake_dmax_v": high, "wake_dmin_v": low,
+                    "wake_high_margin_v": vdd + 0.3 - high, "wake_low_margin_v": low + 0.3})
+    high, low = _extremes(time, waves, ["d1", "d2"], entered, time[-1])
+    figures.update({"entry_dmax_v": high, "entry_dmin_v": low,
+                    "entry_high_margin_v": vdd + 0.3 - high, "entry_low_margin_v": low + 0.3})
+    return figures
+
+
+def modes(folder, stimulus=None):
+    """The outphasing mode and then, after a sleep in which MODE rises, the single-branch mode,
+    in one run: each mode's figures over the last periods before its end, and their ratio of
+    total efficiency."""
+    stimulus = stimulus or _stimulus("modes")
+    frequency = stimulus["frequency"]
+    time, waves = read_wrdata(folder / "modes.txt", SINGLE_COLUMNS)
+    vdd = float(np.median(waves["vdd"]))
+    released = crossing(time, waves["pd"], vdd / 2, rising=False)
+    entered = crossing(time, waves["pd"], vdd / 2, rising=True, after=released)
+    selected = crossing(time, waves["mode"], vdd / 2, rising=True, after=entered)
+    woken = crossing(time, waves["pd"], vdd / 2, rising=False, after=selected)
+    figures = {}
+    for label, after, stop in (("outphase", released, entered), ("single", woken, time[-1])):
+        start, stop = _window_before(time, frequency, stop)
+        if start < after:
+            raise MeasureError(f"the {label} window starts before PD falls")
+        pout, ppa, pdd = _powers(time, waves, frequency, start, stop)
+        figures.update({f"{label}_pout_dbm": dbm(pout), f"{label}_de_pct": 100.0 * pout / ppa,
+                        f"{label}_ptot_mw": 1e3 * (ppa + pdd), f"{label}_te_pct": 100.0 * pout / (ppa + pdd)})
+    figures["te_ratio"] = figures["single_te_pct"] / figures["outphase_te_pct"]
+    high, low = _extremes(time, waves, ["d1", "d2"], woken, time[-1])
+    figures.update({"rewake_dmax_v": high, "rewake_dmin_v": low})
+    return figures
+
+
+POST = {"outphase": outphase, "wake": wake, "null": null, "modes": modes}
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-"""Command bench wakesleep: wake-up from the state that a long sleep leaves."""
+"""Command benches wakesleep and single: wake-up from the state that a long sleep leaves."""
 
 import math
 import os
@@ -12,14 +12,20 @@ DECKS = ROOT / "benches" / "wakesleep"
 NODES = ("d1", "d2", "vddn1", "vddn2", "vssp1", "vssp2")
 
 
-def wakesleep(folder):
-    balance = run_deck("balance", folder, decks=DECKS)
+def balance(folder):
+    """The drains' and switched rails' voltages after a long sleep, as the wake decks' start."""
+    printed = run_deck("balance", folder, decks=DECKS)
     figures = {}
     for node in NODES:
-        value = balance.get(f"sleep_{node}_v")
+        value = printed.get(f"sleep_{node}_v")
         if value is None or not math.isfinite(value):
             raise BenchError(f"balance: printed no sleep_{node}_v")
         figures[f"sleep_{node}_v"] = value
+    return figures
+
+
+def wakesleep(folder):
+    figures = balance(folder)
     start = {f"sleep_{node}": figures[f"sleep_{node}_v"] for node in NODES}
     figures.update(run_deck("wake", folder, start, decks=DECKS))
     # The drains start charged, so their first event is a discharge and not the first edge
@@ -30,14 +36,30 @@ def wakesleep(folder):
     return figures
 
 
-def main():
+def single(folder):
+    """The single-branch mode woken from a long sleep, run, MODE toggled and put to sleep."""
+    figures = balance(folder)
+    start = {f"sleep_{node}": figures[f"sleep_{node}_v"] for node in NODES}
+    run_deck("single", folder, start, decks=DECKS)
+    figures.update(measure.single(folder))
+    return figures
+
+
+BENCHES = {"wakesleep": wakesleep, "single": single}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    name = argv[0] if argv else "wakesleep"
+    if len(argv) > 1 or name not in BENCHES:
+        raise SystemExit(f"usage: python3 -m placo.wakesleep [{'|'.join(BENCHES)}]")
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     try:
-        figures = wakesleep(folder)
+        figures = BENCHES[name](folder)
     except (BenchError, measure.MeasureError) as error:
-        raise SystemExit(f"Error: wakesleep: {error}") from None
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        raise SystemExit(f"Error: {name}: {error}") from None
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 // the sequencer releases the receivers, powers the driver chains two cycles later and releases
 // the gate clamps with the driver data path two cycles after that. MODE passes a synchroniser of
 // its own and is taken at the first step of the wake-up: in single-branch mode (MODE high)
-// branch 2 keeps its receiver off and stays parked until the next sleep. A rising PD parks both
+// branch 1 keeps its receiver off and stays parked until the next sleep. A rising PD parks both
 // branches at once through asynchronously set flops, held until the clamps have asserted three
 // cycles later, so a short PD pulse still completes the whole entry.
 `timescale 1ns / 1ps
@@ -82,18 +82,18 @@ module wake_seq (
   end
 
   // Park latches
-  // Branch 2 is released only when the wake-up starts in outphasing mode.
+  // Branch 1 is released only when the wake-up starts in outphasing mode.
   always_ff @(posedge gated_clk or posedge park_set) begin
     if (park_set) begin
       park1 <= 1'b1;
       park2 <= 1'b1;
     end else if (wake_start) begin
-      park1 <= 1'b0;
-      park2 <= mode_sync;
+      park1 <= mode_sync;
+      park2 <= 1'b0;
     end
   end
 
-  // This synchroniser follows branch 1's latch and is cleared with it, so a stale copy never
+  // This synchroniser follows branch 2's latch and is cleared with it, so a stale copy never
   // starts an entry.
   always_ff @(posedge gated_clk or negedge por_n) begin
     if (!por_n) begin
@@ -103,7 +103,7 @@ module wake_seq (
       park_meta <= 1'b0;
       park_sync <= 1'b0;
     end else begin
-      park_meta <= park1;
+      park_meta <= park2;
       park_sync <= park_meta;
     end
   end
@@ -136,8 +136,8 @@ module wake_seq (
         SLEEP: begin
           if (wake_start) begin
             state  <= RX_ON;
-            rx_en1 <= 1'b1;
-            rx_en2 <= !mode_sync;
+            rx_en1 <= !mode_sync;
+            rx_en2 <= 1'b1;
           end
         end
         RX_ON:   state <= RX_WAIT;

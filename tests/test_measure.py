@@ -243,3 +243,83 @@ def test_command_line_fails_on_error(tmp_path, monkeypatch, capsys):
     assert "Error" in str(stop.value)
     with pytest.raises(SystemExit):
         measure.main(["nosuchbench"])
+
+
+# Single-branch mode
+
+def steps(time, points):
+    """A piecewise-constant waveform from (time, value) pairs, each value holding until the next time."""
+    value = np.full_like(time, points[0][1])
+    for when, level in points[1:]:
+        value = np.where(time >= when, level, value)
+    return value
+
+
+def test_single_mode_figures(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    stimulus_file(tmp_path, "single", [[0, 0]], 110e-9, [[100e-9, 110e-9]])
+    time = uneven_time(110e-9, steps=80000)
+    pd = steps(time, [(0, 1.2), (20e-9, 0.0), (85e-9, 1.2)])
+    mode = steps(time, [(0, 1.2), (70e-9, 0.0)])
+    # running from 45 ns, 0.2 dB up after the toggle, asleep again from 90 ns
+    toggled = 0.5 * 10 ** (0.2 / 20)
+    out = sine(time, steps(time, [(0, 0.0), (45e-9, 0.5), (70e-9, toggled), (90e-9, 0.0)]))
+    running = (time >= 45e-9) & (time < 90e-9)
+    vddpa, ipa = np.full_like(time, 1.2), np.where(running, -5e-3, 0.0)
+    vdd, idd = np.full_like(time, 1.2), np.where(running, -4e-3, 0.0)
+    square = 0.6 + 0.6 * np.sign(np.sin(2 * math.pi * F0 * time))
+    # branch 2 runs, with a 0.15 V dip below ground on a low half-period at 47.1 ns and a
+    # spike to 1.45 V in the entry
+    d2 = np.where(running, square, 0.6)
+    d2 = d2 - np.interp(time, [0, 47.1e-9, 47.15e-9, 47.2e-9, 110e-9], [0, 0, 0.15, 0, 0])
+    d2 = d2 + np.interp(time, [0, 95e-9, 95.1e-9, 95.2e-9, 110e-9], [0, 0, 0.85, 0, 0])
+    # the parked drain sleeps at 0.6 V, then sits at 30 mV with a 70 mV blip and a -80 mV one
+    d1 = np.where(time < 45e-9, 0.6, 0.03)
+    d1 = d1 + np.interp(time, [0, 60e-9, 60.02e-9, 60.04e-9, 110e-9], [0, 0, 0.04, 0, 0])
+    d1 = d1 - np.interp(time, [0, 65e-9, 65.02e-9, 65.04e-9, 110e-9], [0, 0, 0.11, 0, 0])
+    write_wrdata(tmp_path / "single.txt", time, [out, pd, mode, vdd, idd, vddpa, ipa, d1, d2])
+    figures = measure.single(tmp_path)
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(2.5), abs=0.02)
+    assert figures["de_pct"] == pytest.approx(100 * 2.5 / 6.0, rel=5e-3)
+    assert figures["ptot_mw"] == pytest.approx(10.8, rel=2e-3)
+    assert figures["te_pct"] == pytest.approx(100 * 2.5 / 10.8, rel=5e-3)
+    assert figures["wake_ns"] == pytest.approx(25.0, abs=1.5)
+    assert figures["toggle_db"] == pytest.approx(0.2, abs=0.02)
+    assert figures["parked_v"] == pytest.approx(0.08, abs=0.003)
+    assert figures["wake_low_margin_v"] == pytest.approx(0.15, abs=0.01)
+    assert figures["wake_high_margin_v"] == pytest.approx(0.3, abs=0.01)
+    assert figures["entry_high_margin_v"] == pytest.approx(0.05, abs=0.01)
+    assert figures["entry_low_margin_v"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_single_mode_needs_the_toggle(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    stimulus_file(tmp_path, "single", [[0, 0]], 110e-9, [[100e-9, 110e-9]])
+    time = uneven_time(110e-9, steps=20000)
+    pd = steps(time, [(0, 1.2), (20e-9, 0.0), (85e-9, 1.2)])
+    flat = np.full_like(time, 1.2)
+    columns = [sine(time, 0.5), pd, flat, flat, -flat * 1e-3, flat, -flat * 1e-3, flat, flat]
+    write_wrdata(tmp_path / "single.txt", time, columns)
+    with pytest.raises(measure.MeasureError):
+        measure.single(tmp_path)
+
+
+def test_modes_efficiency_ratio(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    stimulus_file(tmp_path, "modes", [[0, 60]], 140e-9, [[130e-9, 140e-9]])
+    time = uneven_time(140e-9, steps=80000)
+    pd = steps(time, [(0, 1.2), (15e-9, 0.0), (65e-9, 1.2), (90e-9, 0.0)])
+    mode = steps(time, [(0, 0.0), (75e-9, 1.2)])
+    out = sine(time, steps(time, [(0, 0.0), (40e-9, 0.4), (65e-9, 0.0), (115e-9, 0.45)]))
+    ipa = steps(time, [(0, 0.0), (40e-9, -8e-3), (65e-9, 0.0), (115e-9, -4.5e-3)])
+    idd = steps(time, [(0, 0.0), (40e-9, -14e-3), (65e-9, 0.0), (115e-9, -6e-3)])
+    flat = np.full_like(time, 1.2)
+    write_wrdata(tmp_path / "modes.txt", time, [out, pd, mode, flat, idd, flat, ipa, flat * 0.5, flat * 0.5])
+    figures = measure.modes(tmp_path)
+    outphase_te = 1.6 / (1.2 * 22e-3 * 1e3)
+    single_te = 2.025 / (1.2 * 10.5e-3 * 1e3)
+    assert figures["outphase_pout_dbm"] == pytest.approx(10 * math.log10(1.6), abs=0.02)
+    assert figures["single_ptot_mw"] == pytest.approx(12.6, rel=2e-3)
+    assert figures["te_ratio"] == pytest.approx(single_te / outphase_te, rel=5e-3)
+    # the ratio is the single mode's over the outphasing mode's, not the other way
+    assert figures["te_ratio"] > 1.0

@@ -14,8 +14,10 @@ VCLK clksrc 0 PULSE(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 RCLK clksrc clk 50
 VPD pdsrc 0 {vdd}
 RPD pdsrc pd 50
+VMODE modesrc 0 0
+RMODE modesrc mode 50
 
-XDUT s1 s2 pd clk out vdd_pin vddpa_pin 0 placo
+XDUT s1 s2 pd clk mode out vdd_pin vddpa_pin 0 placo
 RL out 0 50
 
 * sleep balance
@@ -23,15 +25,18 @@ RL out 0 50
 * off output pair, so after the ramp it charges for tens of microseconds towards the voltage at
 * which the pair's two off currents are equal. The switched rails behind their 20 pF drift the
 * same way. A lone branch on its own supply, with every control at its sleep level, finds those
-* voltages at the operating point. Its clamps and rail switches copy the sizes in core and
-* pd_ctl, and the drift figures below show when they no longer match.
+* voltages at the operating point. Its clamps, rail switches and drain keeper copy the sizes in
+* core and pd_ctl, and the drift figures below show when they no longer match.
 VBAL balance_supply 0 {vdd}
 XBDRV 0 0 balance_supply balance_gp balance_gn balance_supply balance_vddn balance_vssp 0 drv
 XBPA balance_gp balance_gn balance_drain balance_supply 0 0 pa_stage
 XBGPC balance_gp 0 balance_supply balance_supply sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XBGNC balance_gn balance_supply 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBHEAD balance_vddn balance_supply balance_supply balance_supply sg13_lv_pmos w=120u l=0.2u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u
-XBFOOT balance_vssp 0 0 0 sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XBHEAD balance_vddn balance_supply balance_supply balance_supply sg13_lv_pmos w=138u l=0.2u ng=12 as=29.67p ad=26.22p ps=166.16u pd=142.56u
+XBFOOT balance_vssp 0 0 0 sg13_lv_nmos w=45.99u l=0.13u ng=6 as=11.0376p ad=8.7381p ps=64.2u pd=48.27u
+XBKREF balance_kbias balance_supply balance_supply balance_supply sg13_lv_pmos w=18.4u l=0.13u ng=4 as=3.68p ad=3.5p ps=24.4u pd=22.2u
+XBKDIO balance_kbias balance_kbias 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBKS balance_drain balance_kbias 0 0 sg13_lv_nmos w=7u l=0.5u ng=2 as=3.22p ad=1.82p ps=20.2u pd=7.26u
 EBD drain_start 0 balance_drain 0 1
 EBN vddn_start 0 balance_vddn 0 1
 EBP vssp_start 0 balance_vssp 0 1

@@ -16,18 +16,18 @@ module seqbench;
 
   logic clk = 1'b0;
   logic pd, por_n, mode;
-  wire  rx_en1, rx_en2, drv_en, park1, park2, clamp, clk_req;
+  wire  rx_en2, rx_en1, drv_en, park2, park1, clamp, clk_req;
 
   wake_seq dut (
       .clk    (clk),
       .pd     (pd),
       .por_n  (por_n),
       .mode   (mode),
-      .rx_en1 (rx_en1),
       .rx_en2 (rx_en2),
+      .rx_en1 (rx_en1),
       .drv_en (drv_en),
-      .park1  (park1),
       .park2  (park2),
+      .park1  (park1),
       .clamp  (clamp),
       .clk_req(clk_req)
   );
@@ -45,7 +45,7 @@ module seqbench;
   localparam int MODEL_RX_EN1 = 0, MODEL_RX_EN2 = 1, MODEL_DRV_EN = 2, MODEL_CLAMP = 3,
       MODEL_PARK1 = 4, MODEL_PARK2 = 5, MODEL_GATE = 6, PARK_AT_ONCE = 7, RESET_AT_ONCE = 8,
       ORDER = 9, CLAMP_RELEASE = 10, CLAMP_AFTER_PARK = 11, ENTRY_BEFORE_WAKE = 12,
-      WAKE_LATENCY = 13, BRANCH2_MODE = 14, EDGE_ONLY = 15, KNOWN_OUTPUTS = 16, STIMULUS = 17,
+      WAKE_LATENCY = 13, BRANCH1_MODE = 14, EDGE_ONLY = 15, KNOWN_OUTPUTS = 16, STIMULUS = 17,
       CLOCK_REQUEST = 18, CHECKS = 19;
 
   int evaluated[CHECKS];
@@ -54,12 +54,12 @@ module seqbench;
 
   function automatic string check_label(input int id);
     case (id)
-      MODEL_RX_EN1:      return "model rx_en1";
-      MODEL_RX_EN2:      return "model rx_en2";
+      MODEL_RX_EN1:      return "model rx_en2";
+      MODEL_RX_EN2:      return "model rx_en1";
       MODEL_DRV_EN:      return "model drv_en";
       MODEL_CLAMP:       return "model clamp";
-      MODEL_PARK1:       return "model park1";
-      MODEL_PARK2:       return "model park2";
+      MODEL_PARK1:       return "model park2";
+      MODEL_PARK2:       return "model park1";
       MODEL_GATE:        return "model clock gate";
       PARK_AT_ONCE:      return "park at once";
       RESET_AT_ONCE:     return "reset at once";
@@ -68,7 +68,7 @@ module seqbench;
       CLAMP_AFTER_PARK:  return "clamps after park";
       ENTRY_BEFORE_WAKE: return "entry before wake";
       WAKE_LATENCY:      return "wake latency";
-      BRANCH2_MODE:      return "branch 2 mode";
+      BRANCH1_MODE:      return "branch 1 mode";
       EDGE_ONLY:         return "changes on edges";
       KNOWN_OUTPUTS:     return "known outputs";
       STIMULUS:          return "stimulus timing";
@@ -159,13 +159,13 @@ module seqbench;
   } phase_t;
 
   phase_t phase = ASLEEP;
-  int wake_step = 0;  // edges since rx_en1 rose
+  int wake_step = 0;  // edges since rx_en2 rose
   int entry_step = 0;  // edges since the running sequencer first saw park, 0 when idle
   int low_edges = 0;  // rising edges since PD last fell, while it stays low, at most 3
   logic parked = 1'b1;
   logic expect_rx_en = 1'b0, expect_drv_en = 1'b0, expect_clamp = 1'b1, expect_gate = 1'b0;
 
-  // MODE as taken by the last wake-up. Branch 2 copies branch 1 in outphasing mode, and in
+  // MODE as taken by the last wake-up. Branch 1 copies branch 2 in outphasing mode, and in
   // single-branch mode keeps its receiver off and stays parked.
   logic single = 1'b0;
   bit single_open = 1'b0;  // taken at an edge that MODE changed on, so read from the outputs
@@ -174,11 +174,11 @@ module seqbench;
   logic [1:0] mode_seen = '0;  // MODE at the last two rising edges, bit 1 the older
   realtime edge_seen[2] = '{-100.0, -100.0};
 
-  function automatic logic expect_rx_en2();
+  function automatic logic expect_rx_en1();
     return expect_rx_en && !single;
   endfunction
 
-  function automatic logic expect_park2();
+  function automatic logic expect_park1();
     return parked || single;
   endfunction
 
@@ -277,20 +277,20 @@ module seqbench;
 
   // Observed history
   // The samples are taken just after each rising edge. Index 0 is the newest.
-  logic [4:0] sample_rx_en1, sample_drv_en, sample_clamp;
+  logic [4:0] sample_rx_en2, sample_drv_en, sample_clamp;
   int edges_since_low = 0;  // rising edges since PD last fell or por_n was released
   bit entry_pending = 1'b0;
   int entry_edges = 0;
-  bit branch2_held = 1'b0;  // from the first step of a wake-up until rx_en1 falls
-  bit branch2_single = 1'b0;
+  bit branch1_held = 1'b0;  // from the first step of a wake-up until rx_en2 falls
+  bit branch1_single = 1'b0;
 
   function automatic void history_reset();
-    sample_rx_en1 = '0;
+    sample_rx_en2 = '0;
     sample_drv_en = '0;
     sample_clamp = '1;
     entry_pending = 1'b0;
     entry_edges = 0;
-    branch2_held = 1'b0;
+    branch1_held = 1'b0;
   endfunction
 
   // Stimulus helpers
@@ -299,13 +299,13 @@ module seqbench;
   realtime pd_rise_time = -100.0, pd_fall_time = -100.0, por_fall_time = -100.0;
   bit pd_fell_since_edge = 1'b0;
   bit pulse_in_run = 1'b0, pulse_in_sleep = 1'b0;
-  logic park1_before_rise, park2_before_rise;
-  realtime park1_rise_time = -100.0, park2_rise_time = -100.0;
+  logic park2_before_rise, park1_before_rise;
+  realtime park2_rise_time = -100.0, park1_rise_time = -100.0;
   bit armed = 1'b0;  // por_n has been low for a clock period
 
   always @(posedge clk) pd_fell_since_edge = 1'b0;
-  always @(posedge park1) park1_rise_time = $realtime;
   always @(posedge park2) park2_rise_time = $realtime;
+  always @(posedge park1) park1_rise_time = $realtime;
 
   function automatic void check_stimulus_time();
     realtime since_edge = $realtime - last_rise;
@@ -342,12 +342,12 @@ module seqbench;
 
     if (value) begin
       pd_rise_time = $realtime;
-      park1_before_rise = park1;
       park2_before_rise = park2;
+      park1_before_rise = park1;
       parked = 1'b1;
       low_edges = 0;
       pd = 1'b1;
-      if (por_n === 1'b1 && !entry_pending && rx_en1 === 1'b1) begin
+      if (por_n === 1'b1 && !entry_pending && rx_en2 === 1'b1) begin
         entry_pending = 1'b1;
         entry_edges = 0;
       end
@@ -368,12 +368,12 @@ module seqbench;
   always @(posedge pd)
     if ($realtime == pd_rise_time) begin
       #(CHECK_DELAY);
-      check(PARK_AT_ONCE, park1 === 1'b1
-            && (park1_before_rise === 1'b1 || park1_rise_time == pd_rise_time),
-            $sformatf("park1 %b, set at %0.2f ns", park1, park1_rise_time));
       check(PARK_AT_ONCE, park2 === 1'b1
             && (park2_before_rise === 1'b1 || park2_rise_time == pd_rise_time),
             $sformatf("park2 %b, set at %0.2f ns", park2, park2_rise_time));
+      check(PARK_AT_ONCE, park1 === 1'b1
+            && (park1_before_rise === 1'b1 || park1_rise_time == pd_rise_time),
+            $sformatf("park1 %b, set at %0.2f ns", park1, park1_rise_time));
     end
 
   task automatic drive_mode(input logic value);
@@ -416,10 +416,10 @@ module seqbench;
     if ($realtime == por_fall_time) begin
       #(CHECK_DELAY);
       check(RESET_AT_ONCE,
-            rx_en1 === 1'b0 && rx_en2 === 1'b0 && drv_en === 1'b0 && clamp === 1'b1
-            && park1 === 1'b1 && park2 === 1'b1,
-            $sformatf("rx_en %b%b drv_en %b clamp %b park %b%b", rx_en1, rx_en2, drv_en, clamp,
-                      park1, park2));
+            rx_en2 === 1'b0 && rx_en1 === 1'b0 && drv_en === 1'b0 && clamp === 1'b1
+            && park2 === 1'b1 && park1 === 1'b1,
+            $sformatf("rx_en %b%b drv_en %b clamp %b park %b%b", rx_en2, rx_en1, drv_en, clamp,
+                      park2, park1));
     end
 
   // Change PD, MODE or por_n an offset after the given number of rising edges
@@ -464,38 +464,38 @@ module seqbench;
 
   // Sequence checks
   function automatic void sequence_checks();
-    logic rx_rose = sample_rx_en1[1] === 1'b0 && rx_en1 === 1'b1;
+    logic rx_rose = sample_rx_en2[1] === 1'b0 && rx_en2 === 1'b1;
     logic drv_rose = sample_drv_en[1] === 1'b0 && drv_en === 1'b1;
     logic clamp_fell = sample_clamp[1] === 1'b1 && clamp === 1'b0;
     logic clamp_rose = sample_clamp[1] === 1'b0 && clamp === 1'b1;
 
-    check(ORDER, (drv_en !== 1'b1 || rx_en1 === 1'b1) && (clamp !== 1'b0 || drv_en === 1'b1),
-          $sformatf("rx_en1 %b drv_en %b clamp %b", rx_en1, drv_en, clamp));
+    check(ORDER, (drv_en !== 1'b1 || rx_en2 === 1'b1) && (clamp !== 1'b0 || drv_en === 1'b1),
+          $sformatf("rx_en2 %b drv_en %b clamp %b", rx_en2, drv_en, clamp));
     if (drv_rose)
-      check(ORDER, sample_rx_en1[2:1] === 2'b11, "drv_en rose less than two edges after rx_en1");
+      check(ORDER, sample_rx_en2[2:1] === 2'b11, "drv_en rose less than two edges after rx_en2");
 
     // The drivers' data path is enabled by the inverse of clamp, so this edge must change
     // nothing else.
     if (clamp_fell)
       check(CLAMP_RELEASE,
-            sample_drv_en[2:1] === 2'b11 && drv_en === 1'b1 && sample_rx_en1[4:1] === 4'b1111
-            && rx_en1 === 1'b1,
-            $sformatf("rx_en1 %b drv_en %b over the last edges", sample_rx_en1, sample_drv_en));
+            sample_drv_en[2:1] === 2'b11 && drv_en === 1'b1 && sample_rx_en2[4:1] === 4'b1111
+            && rx_en2 === 1'b1,
+            $sformatf("rx_en2 %b drv_en %b over the last edges", sample_rx_en2, sample_drv_en));
 
     if (entry_pending) begin
       entry_edges++;
       if (entry_edges < 3)
         check(CLAMP_AFTER_PARK,
-              !clamp_rose && rx_en1 === 1'b1 && !(sample_drv_en[1] === 1'b1 && drv_en !== 1'b1),
-              $sformatf("edge %0d after park: rx_en1 %b drv_en %b clamp %b", entry_edges, rx_en1,
+              !clamp_rose && rx_en2 === 1'b1 && !(sample_drv_en[1] === 1'b1 && drv_en !== 1'b1),
+              $sformatf("edge %0d after park: rx_en2 %b drv_en %b clamp %b", entry_edges, rx_en2,
                         drv_en, clamp));
       else if (entry_edges == 3)
         check(CLAMP_AFTER_PARK,
-              clamp === 1'b1 && rx_en1 === 1'b1 && !(sample_drv_en[1] === 1'b1 && drv_en !== 1'b1),
-              $sformatf("edge 3 after park: rx_en1 %b drv_en %b clamp %b", rx_en1, drv_en, clamp));
+              clamp === 1'b1 && rx_en2 === 1'b1 && !(sample_drv_en[1] === 1'b1 && drv_en !== 1'b1),
+              $sformatf("edge 3 after park: rx_en2 %b drv_en %b clamp %b", rx_en2, drv_en, clamp));
       else begin
-        check(CLAMP_AFTER_PARK, clamp === 1'b1 && rx_en1 === 1'b0 && drv_en === 1'b0,
-              $sformatf("edge 4 after park: rx_en1 %b drv_en %b clamp %b", rx_en1, drv_en, clamp));
+        check(CLAMP_AFTER_PARK, clamp === 1'b1 && rx_en2 === 1'b0 && drv_en === 1'b0,
+              $sformatf("edge 4 after park: rx_en2 %b drv_en %b clamp %b", rx_en2, drv_en, clamp));
         entry_pending = 1'b0;
       end
     end
@@ -505,24 +505,24 @@ module seqbench;
             !entry_pending && sample_drv_en[1] === 1'b0 && sample_clamp[1] === 1'b1,
             "wake-up started before the entry completed");
       check(WAKE_LATENCY, pd === 1'b0 && edges_since_low >= 3,
-            $sformatf("rx_en1 rose %0d edges after PD fell or reset released, PD %b",
+            $sformatf("rx_en2 rose %0d edges after PD fell or reset released, PD %b",
                       edges_since_low, pd));
-      branch2_held = 1'b1;
-      branch2_single = park2 === 1'b1;
+      branch1_held = 1'b1;
+      branch1_single = park1 === 1'b1;
     end
-    if (sample_rx_en1[1] === 1'b1 && rx_en1 === 1'b0) branch2_held = 1'b0;
+    if (sample_rx_en2[1] === 1'b1 && rx_en2 === 1'b0) branch1_held = 1'b0;
   endfunction
 
-  // Branch 2 either copies branch 1 or is parked with its receiver off, and keeps to one of
+  // Branch 1 either copies branch 2 or is parked with its receiver off, and keeps to one of
   // the two through a wake-up, whatever the model says.
-  function automatic void branch2_check(input string when);
-    bit copies = rx_en2 === rx_en1 && park2 === park1;
-    bit parked_off = rx_en2 === 1'b0 && park2 === 1'b1;
+  function automatic void branch1_check(input string when);
+    bit copies = rx_en1 === rx_en2 && park1 === park2;
+    bit parked_off = rx_en1 === 1'b0 && park1 === 1'b1;
     string woke = "asleep";
-    if (branch2_held) woke = branch2_single ? "woke single" : "woke outphasing";
-    check(BRANCH2_MODE, branch2_held ? (branch2_single ? parked_off : copies)
+    if (branch1_held) woke = branch1_single ? "woke single" : "woke outphasing";
+    check(BRANCH1_MODE, branch1_held ? (branch1_single ? parked_off : copies)
           : copies || parked_off,
-          $sformatf("%s: rx_en %b%b park %b%b, %s", when, rx_en1, rx_en2, park1, park2, woke));
+          $sformatf("%s: rx_en %b%b park %b%b, %s", when, rx_en2, rx_en1, park2, park1, woke));
   endfunction
 
   // Sampling just after each rising edge
@@ -535,34 +535,34 @@ module seqbench;
     end
 
   function automatic void compare_model(input string when);
-    // Either mode may have been taken, but both branch 2 outputs must agree with it.
+    // Either mode may have been taken, but both branch 1 outputs must agree with it.
     if (single_open) begin
-      single = park2 === 1'b1;
+      single = park1 === 1'b1;
       single_open = 1'b0;
       hits[MODE_AT_SAMPLE]++;
       mode_taken();
     end
 
-    check(MODEL_RX_EN1, rx_en1 === expect_rx_en,
-          $sformatf("%s: rx_en1 %b, expected %b", when, rx_en1, expect_rx_en));
-    check(MODEL_RX_EN2, rx_en2 === expect_rx_en2(),
-          $sformatf("%s: rx_en2 %b, expected %b", when, rx_en2, expect_rx_en2()));
+    check(MODEL_RX_EN1, rx_en2 === expect_rx_en,
+          $sformatf("%s: rx_en2 %b, expected %b", when, rx_en2, expect_rx_en));
+    check(MODEL_RX_EN2, rx_en1 === expect_rx_en1(),
+          $sformatf("%s: rx_en1 %b, expected %b", when, rx_en1, expect_rx_en1()));
     check(MODEL_DRV_EN, drv_en === expect_drv_en,
           $sformatf("%s: drv_en %b, expected %b", when, drv_en, expect_drv_en));
     check(MODEL_CLAMP, clamp === expect_clamp,
           $sformatf("%s: clamp %b, expected %b", when, clamp, expect_clamp));
-    check(MODEL_PARK1, park1 === parked,
-          $sformatf("%s: park1 %b, expected %b", when, park1, parked));
-    check(MODEL_PARK2, park2 === expect_park2(),
-          $sformatf("%s: park2 %b, expected %b", when, park2, expect_park2()));
+    check(MODEL_PARK1, park2 === parked,
+          $sformatf("%s: park2 %b, expected %b", when, park2, parked));
+    check(MODEL_PARK2, park1 === expect_park1(),
+          $sformatf("%s: park1 %b, expected %b", when, park1, expect_park1()));
   endfunction
 
   function automatic void check_known(input string when);
-    check(KNOWN_OUTPUTS, !$isunknown(rx_en1), {when, ": rx_en1 unknown"});
     check(KNOWN_OUTPUTS, !$isunknown(rx_en2), {when, ": rx_en2 unknown"});
+    check(KNOWN_OUTPUTS, !$isunknown(rx_en1), {when, ": rx_en1 unknown"});
     check(KNOWN_OUTPUTS, !$isunknown(drv_en), {when, ": drv_en unknown"});
-    check(KNOWN_OUTPUTS, !$isunknown(park1), {when, ": park1 unknown"});
     check(KNOWN_OUTPUTS, !$isunknown(park2), {when, ": park2 unknown"});
+    check(KNOWN_OUTPUTS, !$isunknown(park1), {when, ": park1 unknown"});
     check(KNOWN_OUTPUTS, !$isunknown(clamp), {when, ": clamp unknown"});
     check(KNOWN_OUTPUTS, !$isunknown(clk_req), {when, ": clk_req unknown"});
   endfunction
@@ -576,14 +576,14 @@ module seqbench;
       check(MODEL_GATE, (gate_rise_time == last_rise) == expect_gate,
             $sformatf("gated clock pulse %0d, expected %0d", gate_rise_time == last_rise,
                       expect_gate));
-      sample_rx_en1 = {sample_rx_en1[3:0], rx_en1};
+      sample_rx_en2 = {sample_rx_en2[3:0], rx_en2};
       sample_drv_en = {sample_drv_en[3:0], drv_en};
       sample_clamp = {sample_clamp[3:0], clamp};
       if (por_n === 1'b1) begin
         edges_since_low++;
         sequence_checks();
       end
-      branch2_check("after a rising edge");
+      branch1_check("after a rising edge");
     end
   end
 
@@ -594,7 +594,7 @@ module seqbench;
     if (armed) begin
       check_known("after a falling edge");
       compare_model("after a falling edge");
-      branch2_check("after a falling edge");
+      branch1_check("after a falling edge");
       check(CLOCK_REQUEST, clk_req === ((phase != ASLEEP) || !pd),
             $sformatf("after a falling edge: clk_req %b, expected %b", clk_req,
                       (phase != ASLEEP) || !pd));
@@ -602,17 +602,17 @@ module seqbench;
   end
 
   // Outputs move only on a rising edge, on por_n falling and, for park, on PD rising
-  always @(rx_en1 or rx_en2 or drv_en or clamp)
+  always @(rx_en2 or rx_en1 or drv_en or clamp)
     if (armed)
       check(EDGE_ONLY, $realtime == last_rise || $realtime == por_fall_time,
-            $sformatf("rx_en %b%b drv_en %b clamp %b changed between edges", rx_en1, rx_en2,
+            $sformatf("rx_en %b%b drv_en %b clamp %b changed between edges", rx_en2, rx_en1,
                       drv_en, clamp));
 
-  always @(park1 or park2)
+  always @(park2 or park1)
     if (armed)
       check(EDGE_ONLY, $realtime == last_rise || $realtime == por_fall_time
             || $realtime == pd_rise_time,
-            $sformatf("park %b%b changed between edges", park1, park2));
+            $sformatf("park %b%b changed between edges", park2, park1));
 
   // Scenarios
   // PD and por_n change at these offsets after a rising edge, in turn

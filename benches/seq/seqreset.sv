@@ -14,18 +14,18 @@ module seqreset;
 
   // Left unknown until driven, as the flops are
   logic clk, pd, por_n, mode;
-  wire rx_en1, rx_en2, drv_en, park1, park2, clamp, clk_req;
+  wire rx_en2, rx_en1, drv_en, park2, park1, clamp, clk_req;
 
   wake_seq dut (
       .clk    (clk),
       .pd     (pd),
       .por_n  (por_n),
       .mode   (mode),
-      .rx_en1 (rx_en1),
       .rx_en2 (rx_en2),
+      .rx_en1 (rx_en1),
       .drv_en (drv_en),
-      .park1  (park1),
       .park2  (park2),
+      .park1  (park1),
       .clamp  (clamp),
       .clk_req(clk_req)
   );
@@ -33,19 +33,19 @@ module seqreset;
   // Sampling window
   bit sampling = 1'b0;
   int samples = 0;
-  int unknown_rx_en1 = 0, unknown_rx_en2 = 0, unknown_drv_en = 0, unknown_park1 = 0;
-  int unknown_park2 = 0, unknown_clamp = 0, unknown_clk_req = 0;
+  int unknown_rx_en2 = 0, unknown_rx_en1 = 0, unknown_drv_en = 0, unknown_park2 = 0;
+  int unknown_park1 = 0, unknown_clamp = 0, unknown_clk_req = 0;
 
   initial begin
     wait (sampling);
     #(SAMPLE_STEP / 2);
     while (sampling) begin
       samples++;
-      if ($isunknown(rx_en1)) unknown_rx_en1++;
       if ($isunknown(rx_en2)) unknown_rx_en2++;
+      if ($isunknown(rx_en1)) unknown_rx_en1++;
       if ($isunknown(drv_en)) unknown_drv_en++;
-      if ($isunknown(park1)) unknown_park1++;
       if ($isunknown(park2)) unknown_park2++;
+      if ($isunknown(park1)) unknown_park1++;
       if ($isunknown(clamp)) unknown_clamp++;
       if ($isunknown(clk_req)) unknown_clk_req++;
       #(SAMPLE_STEP);
@@ -101,9 +101,9 @@ module seqreset;
       after_edges(RESET_PERIODS);
       por_n = 1'b1;
       after_edges(AWAKE_PERIODS);
-      if ({rx_en1, rx_en2, park1, park2, clamp} !== 5'b10010) begin
+      if ({rx_en2, rx_en1, park2, park1, clamp} !== 5'b10010) begin
         $display("seqreset: rx_en %b%b park %b%b clamp %b before the reset, not running single",
-                 rx_en1, rx_en2, park1, park2, clamp);
+                 rx_en2, rx_en1, park2, park1, clamp);
         $finish;
       end
       por_n = 1'b0;
@@ -118,7 +118,7 @@ module seqreset;
 
     // Known outputs must show a wake-up in the selected mode with PD low and sleep with PD
     // high. Otherwise the stimulus did not work, and no count is printed.
-    outputs = {rx_en1, rx_en2, drv_en, park1, park2, clamp, clk_req};
+    outputs = {rx_en2, rx_en1, drv_en, park2, park1, clamp, clk_req};
     if (pd_level != 0) expected = 7'b0001110;
     else if (mode === 1'b1) expected = 7'b1010101;
     else expected = 7'b1110001;
@@ -128,13 +128,13 @@ module seqreset;
       $finish;
     end
 
-    $display({"seqreset: unknown rx_en1 %0d, rx_en2 %0d, drv_en %0d, park1 %0d, park2 %0d, ",
+    $display({"seqreset: unknown rx_en2 %0d, rx_en1 %0d, drv_en %0d, park2 %0d, park1 %0d, ",
               "clamp %0d, clk_req %0d in %0d samples"},
-             unknown_rx_en1, unknown_rx_en2, unknown_drv_en, unknown_park1, unknown_park2,
+             unknown_rx_en2, unknown_rx_en1, unknown_drv_en, unknown_park2, unknown_park1,
              unknown_clamp, unknown_clk_req, samples);
     $display("samples = %0d", samples);
-    $display("unknown_outputs = %0d", unknown_rx_en1 + unknown_rx_en2 + unknown_drv_en
-             + unknown_park1 + unknown_park2 + unknown_clamp + unknown_clk_req);
+    $display("unknown_outputs = %0d", unknown_rx_en2 + unknown_rx_en1 + unknown_drv_en
+             + unknown_park2 + unknown_park1 + unknown_clamp + unknown_clk_req);
     $finish;
   end
 

@@ -1,12 +1,13 @@
 * wakesleep balance: drains and switched rails of a sleeping amplifier at their leakage balance
 
-* After a long sleep each drain sits where its pair's two off currents are equal, and each
-* switched rail where its off switch and the chain behind it balance. A copy of core and
-* pd_ctl, held in sleep by its inputs, finds those voltages at its operating point. Nothing but
-* the off devices reaches these nodes, so the combiner and receivers are left out.
+* After a long sleep each drain sits where its pair's two off currents and the keeper's sink
+* balance, and each switched rail where its off switch and the chain behind it balance. A copy
+* of core and pd_ctl, held in sleep by its inputs, finds those voltages at its operating point.
+* Nothing but the off devices reaches these nodes, so the combiner and receivers are left out.
 VDD vdd 0 {vdd}
-Xctl 0 0 vdd clk pd porn 0 0 vdd vdd rxen park en clampp vddn1 vssp1 vddn2 vssp2 vdd 0 pd_ctl
-Xcore 0 0 en park clampp d1 d2 vdd 0 vdd 0 vdd vddn1 vssp1 vddn2 vssp2 0 core
+Xctl 0 0 vdd 0 clk pd mode porn 0 0 0 vdd vdd vdd rxen1 rxen2 park1 park2 en clampp d1 d2
++ vddn1 vssp1 vddn2 vssp2 vdd 0 pd_ctl
+Xcore 0 0 en park1 park2 clampp d1 d2 vdd 0 vdd 0 vdd vddn1 vssp1 vddn2 vssp2 0 core
 
 .control
 op

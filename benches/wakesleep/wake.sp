@@ -8,15 +8,17 @@
 VDD vdd_pin 0 {vdd}
 VDDPA vddpa_pin 0 {vdd}
 
-* phases, clock and PD through 50 ohm, as in the wake bench
+* phases, clock, PD and MODE through 50 ohm, as in the wake bench
 RS1 s1src s1 50
 RS2 s2src s2 50
 VCLK clksrc 0 PULSE(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 RCLK clksrc clk 50
 VPD pdsrc 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)
 RPD pdsrc pd 50
+VMODE modesrc 0 0
+RMODE modesrc mode 50
 
-XDUT s1 s2 pd clk out vdd_pin vddpa_pin 0 placo
+XDUT s1 s2 pd clk mode out vdd_pin vddpa_pin 0 placo
 RL out 0 50
 
 * long-sleep state
