@@ -120,9 +120,11 @@ Sequencer
 
 The sequencer runs on the 200 MHz bench clock. A falling PD raises its clock request, ``clk_req``, which lets the clock through the first buffer of ``pd_ctl`` (a NAND with the request), and opens the kit's clock gate (``sg13g2_lgcp_1``) in front of the flip-flops. After a two-flop synchroniser rx_en rises in the third clock edge, drv_en two edges later and the clamp release two edges after that, together with the drivers' data enable. A rising PD sets the park flop at once, the clamps assert three edges later, and the next edge removes driver power and rx_en. On the falling edge after that, the awake flop drops the clock request, so the clock stops at the pin while it is low, and the kit's gate closes. The park flop is cleared only when the next wake-up starts, which is only possible from the sleep state, so a short PD pulse always runs the whole entry. The synchroniser is preset while PD is high, so every wake-up waits for PD to pass both of its stages.
 
+MODE has a two-flop synchroniser of its own on the same gated clock, cleared by the power-on reset. The sequencer takes it in the edge where it leaves the sleep state, which is the edge that releases the receivers: in outphasing mode both parks fall and both receivers are released, and in single-branch mode branch 1's park stays set and its receiver enable stays low. Both are held in their own flops until the next entry sets the parks again, so MODE changing while awake does nothing until the next wake-up, and a MODE change within about one clock of PD falling may land in either wake-up but never splits one. Every branch output comes straight from a flop, which ``scripts/seq_spice.py`` checks in the gate netlist, so no decode can glitch a branch's PARK. The entry logic watches branch 2's park, which is released in both modes, so the entry and the clock request run exactly as before.
+
 The power-on reset is an RC detector in ``pd_ctl`` (60 kΩ of rhigh into 150 fF) followed by two inverters. While it is low, the sequencer sits in the sleep state with the clamps asserted, the park flop set and the clock request following PD. On the first edge after it rises, every flip-flop but the synchroniser's first stage loads the value it was reset to, so the release needs no recovery timing and the flow's constraints treat PD and por_n as false paths.
 
-The RTL (``rtl/wake_seq.sv``) instantiates the kit's clock gate, so every simulation of it reads the kit's Verilog cell models, Icarus 13 or later being needed for their timing-check nets. The whole-circuit benches run the RTL inside ngspice through d_cosim, with bridges that switch at half the rail. The ``pd`` bench instead runs the gate netlist that ``make seq`` synthesises with the stock OpenROAD flow's Yosys script (``flow/config.mk``, 51 cells with 12 flip-flops, 596 transistors), written as a SPICE subcircuit on the kit's standard-cell netlists by ``scripts/seq_spice.py`` with an estimated 1 fF per net and 0.5 fF per load.
+The RTL (``rtl/wake_seq.sv``) instantiates the kit's clock gate, so every simulation of it reads the kit's Verilog cell models, Icarus 13 or later being needed for their timing-check nets. The whole-circuit benches run the RTL inside ngspice through d_cosim, with bridges that switch at half the rail. The ``pd`` bench instead runs the gate netlist that ``make seq`` synthesises with the stock OpenROAD flow's Yosys script (``flow/config.mk``, 63 cells with 16 flip-flops since MODE was added, against 51 cells with 12 flip-flops before), written as a SPICE subcircuit on the kit's standard-cell netlists by ``scripts/seq_spice.py`` with an estimated 1 fF per net and 0.5 fF per load.
 
 Logic checks
 ~~~~~~~~~~~~
@@ -745,7 +747,173 @@ The ``pd`` bench runs to 400 ns and averages the supply current over 300 to 350 
      - 4.220
      - 4.220
 
-Note that every bench that wakes the amplifier (``wake``, ``pdentry``, ``pdpulse``) starts from a rail ramp with the drains near 0 V. After a long sleep the drains sit at 1.19 V with the DC blocks charged and VSSP near 1.18 V, and no bench wakes from that state yet. It is listed in ``signoff/pending``.
+The drains now sleep lower, because the keeper described in the next section sinks part of the pairs' PMOS off current. At fast_hot each pair then carries about 1.7 µA of VDDPA current at its balance instead of 1.1 µA, so the settled sleep current is about 1.2 µA higher than the 4.22 µA above, about 5.7 µA with the larger sequencer. That is an estimate from the balance deck's supply current (``signoff sim signoff/placo.toml wakesleep --corner fast_hot``, commit 81955f8, 2026-12-22), because ``make pd-settle`` has not been run again. Its lone-branch fixture now has the keeper and the present switch sizes. The ``pd`` bench reads 6.73 µA at fast_hot in the same series of runs (1.75 µA from VDD, 4.98 µA from VDDPA), against 6.42 µA in the CI run of 14bfee9. The VDD part grew by the keeper's reference and the sequencer's four new flip-flops, and the VDDPA part hardly moved, since the drains are still near ground 300 to 400 ns after the ramp and the keeper does nothing there.
+
+Drains in a long sleep
+----------------------
+
+In sleep both devices of each pair are off and the drain floats, with tens of picofarads of DC block behind it. The PMOS is almost twice the NMOS and leaks more at every corner, so a long sleep leaves the drains and their blocks near the supply: 0.80 V at typ, 0.74 V at slow_cold, 0.80 V at slow_hot and 1.16 V at fast_hot (balance deck on the extracted core of 2d97e59). Running, a drain averages VDD/2, so the first edges after the clamps release pull each block down by up to 0.5 V through the drain network's inductors, and at fast_hot the drains rang to 1.610 V, 9.7 mV under VDD + 0.3 V (CI run of 14bfee9). A scratch run of the ``wakesleep`` deck at fast_hot with the drains and blocks started at chosen voltages (copy of 2d97e59, not committed) shows that the start is all that matters:
+
+.. list-table:: Drains' margins waking at fast_hot from a chosen sleep voltage (outphasing mode, extracted core)
+   :header-rows: 1
+
+   * - Drains and blocks at
+     - 0.02 V
+     - 0.30 V
+     - 0.45 V
+     - 0.65 V
+     - 1.16 V (balance, CI run of 14bfee9)
+   * - VDD + 0.3 V less the highest drain (V)
+     - 0.252
+     - 0.252
+     - 0.252
+     - 0.247
+     - 0.0097
+   * - Lowest drain plus 0.3 V (V)
+     - 0.225
+     - 0.255
+     - 0.256
+     - 0.256
+     - 0.256
+
+So the drains should sleep anywhere from ground to about VDD/2. A resistive divider cannot hold them there within the sleep budget, because one stiff enough (at most about 135 kΩ) feeds about 10 µA into the drains. A fixed current sink cannot either, because the pairs leak a hundred times less at the slow corners than at fast_hot (at VDD/2, 16 nA through the PMOS and 10 nA through the NMOS at typ, against 1.68 and 0.69 µA at fast_hot), so a sink sized for fast_hot drags the drains to ground elsewhere, and one sized for typ does nothing at fast_hot.
+
+The keeper in ``pd_ctl`` therefore takes its current from the same leakage. A PMOS of 18.4 µm in the pair's 4.6 µm fingers, held off with its gate at VDD, feeds a diode-connected NMOS, and a 7 µm sink at each drain mirrors it. The mirror devices are 0.5 µm long, so the sink's higher drain voltage changes its current little. EN grounds the mirror's gate once the clamps release, so the keeper only acts while the pairs are clamped, and while running the sinks are off devices with a few femtofarads on each drain. The wiring to the drains is estimated at 15 fF each in ``placo``. The hand estimate, a third of the replica's current scaled to the pair's 782 µm of PMOS, gave 14 µm sinks, which held the drains at 0.04 to 0.28 V: the sink took about twice the hand estimate's current. The width was then set from the balance deck:
+
+.. list-table:: Drains after a long sleep against the sink width (balance deck, extracted core)
+   :header-rows: 1
+
+   * - Sink
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - none (CI run of 14bfee9 and the 2d97e59 balance)
+     - 0.80 V
+     - 0.74 V
+     - 0.80 V
+     - 1.16 V
+   * - 14 µm
+     - 0.11 V
+     - 0.04 V
+     - 0.07 V
+     - 0.28 V
+   * - 10 µm
+     - 0.26 V
+     - 0.16 V
+     - 0.21 V
+     - 0.47 V
+   * - 7 µm, as built
+     - 0.41 V
+     - 0.31 V
+     - 0.36 V
+     - 0.65 V
+
+The 14 and 10 µm rows come from a scratch copy of the balance deck (not committed), and the 7 µm row from the ``wakesleep`` bench at commit 81955f8 (2026-12-22), where the outphasing mode's drains then stay at least 0.23 V under VDD + 0.3 V and 0.19 V above −0.3 V at every corner while waking from a long sleep, and the single-branch mode's by 0.24 V on both sides. The rows ``wake_after_sleep_high`` and ``wake_after_sleep_low`` now ask for 0.1 V of that margin at every corner, and the single-branch mode has the same two rows.
+
+Single-branch mode
+------------------
+
+Most of a health patch's traffic is constant-envelope at a few dBm. The outphasing mode reaches that by angle, but at 60 degrees it still drives both branches: 2.40 mW out for 20.6 mW in all at typ (CI run of 14bfee9), because neither the drivers' power nor the switching loss falls with the angle. The single-branch mode parks one branch with its drain held at VSS, the state that PARK already makes for the sleep entry. A quarter-wave line shorted at its drain end is an open at OUT, so the other branch drives the 50 Ω load alone through its own line, which turns it into Z0²/RL = 100 Ω at that drain beside its compensation. Ideally that is (2·VDD/π)²/(2·100 Ω) = 2.9 mW at 1.2 V, 6 dB under the two branches in phase.
+
+MODE is a CMOS input on VDD, buffered in ``pd_ctl`` like PD, and the sequencer takes it when a wake-up starts (see the sequencer section). The wake-up runs the same steps in both modes, except that the parked branch's receiver stays off and its PARK stays high after the clamps release. The parked branch's driver chains stay powered, because PARK needs them to hold the NMOS gate high. With their input held they draw only leakage. The sleep entry is unchanged: both branches park, then clamp. ``pd_ctl`` now has a PARK and an RXEN buffer for each branch, each with its last stage half the size of the shared buffer's, because it drives half the load, and ``core`` has a PARK input for each branch (the layout splits the PARK track on the centre line and moves nothing else).
+
+Which branch runs
+~~~~~~~~~~~~~~~~~
+
+The plan expected branch 1 to run, because branch 2's drain inductor and line would otherwise stay in the running path at fast_hot. The ``single`` bench was run both ways on the extracted core. Branch 2 running is the committed design (commit 81955f8, 2026-12-22). Branch 1 running used a copy of that commit with the sequencer's branch outputs swapped at the top level (not committed).
+
+.. list-table:: Single-branch mode with each branch running (``single`` bench, extracted core, commit 81955f8)
+   :header-rows: 1
+
+   * - Running
+     - Corner
+     - Output (dBm)
+     - Drain efficiency (%)
+     - Supply power (mW)
+     - Lowest drain (V)
+   * - branch 1
+     - fast_hot
+     - 3.96
+     - 44.9
+     - 14.73
+     - −0.05
+   * - branch 2
+     - fast_hot
+     - 3.94
+     - 43.6
+     - 14.85
+     - −0.04
+   * - branch 1
+     - slow_hot
+     - 2.22
+     - 48.4
+     - 7.89
+     - −0.14
+   * - branch 2
+     - slow_hot
+     - 2.16
+     - 57.0
+     - 7.31
+     - −0.06
+   * - branch 1
+     - typ
+     - 3.59
+     - 47.8
+     - 11.78
+     - −0.16
+   * - branch 2
+     - typ
+     - 3.57
+     - 49.7
+     - 11.55
+     - −0.04
+   * - branch 1
+     - slow_cold
+     - 2.29
+     - 48.7
+     - 7.98
+     - −0.18
+   * - branch 2
+     - slow_cold
+     - 2.22
+     - 58.1
+     - 7.36
+     - −0.06
+
+Branch 1 wins 1.3 points of drain efficiency at fast_hot, as the review expected, but loses 1.9 points at typ and 8.6 to 9.4 points at the slow corners. Alone, branch 1 sees 10 mS beside its 8.66 mS of capacitive compensation, so its load current leads the drain voltage by about 41 degrees. The current then drives the drain past the rails at every edge, so the pair switches hard, and the drain goes 0.14 to 0.18 V below ground every cycle. Branch 2's compensation is inductive, and its current carries the drain towards the next rail in the dead time. On the schematic core, branch 1 went to −0.32 V at typ and −0.45 V at slow_hot, which missed ``single_wake_low`` (see the design failures). Branch 2 runs, and branch 1 is parked.
+
+Figures
+~~~~~~~
+
+The ``single`` command bench finds the long-sleep balance as ``wakesleep`` does, and then wakes the whole circuit in the mode from it (``benches/wakesleep/single.sp``): PD falls at 20 ns, the output is measured over the eight periods before MODE falls at 70 ns, MODE falling must leave every following period within 0.1 dB until PD rises at 85 ns, and the sleep entry runs to 110 ns. Both phases run at 0 degrees, so a branch 1 that is not parked shows at its drain and at OUT. The ``modes`` bench at typ runs the outphasing mode at 60 degrees, a sleep in which MODE rises, and the single-branch mode, in one transient, for the ratio of total efficiencies. ``placo.measure`` finds every event from PD and MODE in the waveforms.
+
+.. list-table:: Single-branch mode against the plan's budget at typ (commit 81955f8, 2026-12-22)
+   :header-rows: 1
+
+   * -
+     - Budget
+     - ``single`` and ``modes`` benches
+   * - Output power
+     - about 2.3 mW (3.6 dBm)
+     - 2.27 mW (3.57 dBm)
+   * - Output stages (VDDPA)
+     - about 4.8 mW, drain efficiency 48 to 52%
+     - 4.57 mW, 49.7%
+   * - Drivers, receivers, clamps (VDD)
+     - about 7 mW
+     - 6.98 mW
+   * - Total
+     - about 12 mW
+     - 11.55 mW
+   * - Total efficiency
+     - about 19%
+     - 19.7%
+   * - Against the outphasing mode at 60 degrees
+     - about 1.6 times
+     - 1.70 times (19.74% against 11.64%, ``modes``)
+
+The figures of every corner, from the CI run, are in the README and the datasheet.
 
 Mismatch of the drivers
 -----------------------
@@ -1167,3 +1335,9 @@ Two layouts at once
 
 Latch-up reach and via enclosure in the wider last stages
    Last stages widened by adding fingers put their far PMOS fingers more than 20 µm from the well ties (LU.a). They grow in finger width instead, and the taller drain bands then reached beyond the output collector's metal 3 (M3.c1), which now runs to the top of the band.
+
+Branch 1 running alone below ground
+   The first run of the single-branch mode, with branch 1 running as the plan had it, on the schematic core at typ (with an earlier 10 µm keeper, which only moves the start) and at slow_hot and fast_hot, drove drain 1 to −0.32 V at typ and −0.45 V at slow_hot in every period, and ``single_wake_low`` missed at both (−0.02 and −0.15 V against 0.1 V). Alone, branch 1's load is 10 mS beside its 8.66 mS of capacitive compensation, so the load current leads the drain by about 41 degrees and pushes the drain past the rails at each edge. Branch 2, whose compensation is inductive, runs instead, and branch 1 is parked. The run of both ways on the extracted core is in the single-branch mode section.
+
+Drain keeper twice as strong as its estimate
+   With 14 µm sinks, a third of the replica's current scaled to the pair by hand, the keeper held the drains at 0.04 to 0.28 V in a long sleep instead of near VDD/2, because the sink took about twice the current of the estimate. The width was set to 7 µm from the balance deck, which holds fast_hot at VDD/2 and the other corners at 0.31 to 0.41 V.

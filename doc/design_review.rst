@@ -199,3 +199,28 @@ The first cut on transistors was then read as a design review of its own (findin
      - serious
      - Every candidate prints the sleep balance of ``core`` and ``pd_ctl``, and the finalists the ``pd`` bench. In the study's ``pd`` runs the pair 1.25 times wider drew 6.84 µA, and 8.12 µA with the switches four times, against 5.84 µA as built. The adopted design grows the pair and the switches 1.15 times and draws 6.42 µA (CI run of 14bfee9).
      - The study's table in the design notes and row ``pd_current``.
+   * - 36
+     - With branch 2 running, the single-branch mode's drain efficiency misses 45% at fast_hot (about 44.5%), because the plan's budget left out branch 2's drain inductor LQ2 and its line's output inductor, so branch 1 should run.
+     - serious
+     - The mode was run both ways on the extracted core. Branch 1 is 1.3 points better at fast_hot (44.9 against 43.6%) but 1.9 points worse at typ and 8.6 to 9.4 points worse at the slow corners, and its drain goes 0.14 to 0.18 V below ground every cycle, because alone its capacitive compensation makes the load current lead the drain by about 41 degrees. Branch 2 runs and branch 1 is parked. The rows were written from the budget before the first run, with the drain efficiency at the specification's 40%.
+     - The both-ways table in the design notes (``single`` bench, commit 81955f8) and the rows ``single_pout``, ``single_drain_eff``, ``single_wake``, ``single_wake_high``, ``single_wake_low``, ``single_entry_high``, ``single_entry_low``, ``single_parked`` and ``single_toggle`` at every corner.
+   * - 37
+     - A drawn ``rx`` extracted flat with the schematic's ports would leave ``rxloop`` without the pieces between which it opens the loop, or simulate them from the schematic while the block reads as extracted.
+     - serious
+     - The receiver is to be drawn as its three pieces, each one layout shared by both receivers, with ``rx`` a schematic joining them. Not drawn yet.
+     - Later work that draws the receiver: ``rx_stability`` on the extracted pieces, in the receiver's own configuration and in ``signoff/placo.toml``. Today ``rx_stability`` runs on the schematic.
+   * - 38
+     - The plan's baseline at 60 degrees was wrong: 2.40 mW out of 20.6 mW at typ, not 2.6 of 28 mW, so the mode's total-efficiency ratio is about 1.6, not 1.7.
+     - minor
+     - The ratio row asks for 1.4, computed in one run with both modes.
+     - Row ``single_efficiency_ratio`` (``modes`` bench at typ).
+   * - 39
+     - A resistive keeper stiff enough to hold a drain near VDD/2 in sleep feeds about 10 µA into the drains and breaks ``pd_current``.
+     - minor
+     - The keeper is a sink biased from the leakage itself: an off PMOS replica feeds an NMOS mirror with a 7 µm sink at each drain, on only while the clamps are. The drains sleep at 0.31 to 0.65 V instead of 0.74 to 1.16 V, and the ``pd`` bench reads 6.73 µA at fast_hot (commit 81955f8).
+     - Rows ``pd_current``, ``wake_after_sleep_high`` and ``wake_after_sleep_low`` at every corner (0.1 V of margin), ``single_wake_high`` and ``single_wake_low``.
+   * - 40
+     - The mode's CI cost was underestimated: about a dozen whole-circuit runs and a model run at each corner, 25 to 35 CPU-minutes.
+     - minor
+     - The mode has one bench at every corner, ``single`` (110 ns), one at typ, ``modes`` (140 ns), and a segment of the model bench's whole-circuit run. The planted fault ``seq_mode_ignored`` reruns ``single`` at every corner.
+     - The CPU time recorded with each CI run in the README.

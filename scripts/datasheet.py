@@ -285,6 +285,7 @@ PINS = [
     ["S2", "input", "phase 2; S1 leads S2 by twice the output angle"],
     ["PD", "input", "power-down, high to sleep; asynchronous to CLK"],
     ["CLK", "input", "200 MHz sequencer clock, 0 to VDD"],
+    ["MODE", "input", "high for the single-branch mode, taken when a wake-up starts and held until the next sleep"],
     ["OUT", "output", "RF output into 50 Ω, no DC path"],
     ["VDD", "supply", "receivers, drivers, sequencer and power-down control"],
     ["VDDPA", "supply", "both output pairs"],
@@ -329,9 +330,10 @@ def sheet(run):
          "two CLK rising edges. The edges below are counted from the change of PD, give or take the one edge "
          "of the synchroniser's uncertainty.", ""])
     add(list_table(["Step", "Edge", "Action"], [
-        ["wake-up", "3", "rx_en rises, the receivers start"],
+        ["wake-up", "3", "MODE is taken; rx_en rises for both receivers, or for receiver 2 alone in single-branch mode"],
         ["", "5", "drv_en rises, the driver chains are powered"],
-        ["", "7", "the clamps release and the drivers' data path is enabled in the same edge"],
+        ["", "7", "the clamps release and the drivers' data path is enabled in the same edge; "
+         "in single-branch mode branch 1 stays parked"],
         ["sleep entry", "none", "PD rising parks both branches at once (drains pulled low, no clock needed)"],
         ["", "3", "the clamps assert and the data path is disabled (two edges of synchroniser, then the step)"],
         ["", "4", "driver power and rx_en are removed; the clock stops on the following falling edge"],
@@ -361,7 +363,9 @@ def sheet(run):
          "PD high and the clock and both phases running, with the sequencer as its gate netlist from the flow's "
          "synthesis on the kit's standard-cell SPICE. The other benches run the sequencer's RTL through d_cosim, "
          "which draws no current. The long-sleep rows start from the drains and switched rails at their leakage "
-         "balance, found at each corner by a block run (``wakesleep`` bench).", ""])
+         "balance, found at each corner by a block run (``wakesleep`` bench). In sleep a keeper in ``pd_ctl`` "
+         "sinks a share of a replica's PMOS off current from each drain, which holds the drains and their DC "
+         "blocks below VDD/2 instead of near VDD, so the first edges after the clamps release ring little.", ""])
     add(corner_table(run, bounds, wake_rows))
 
     add(["", "Sequencer timing", "----------------", "",
@@ -405,7 +409,39 @@ def sheet(run):
          "(``wake`` bench) and from the state of a long sleep (``wakesleep`` bench). Nothing comes out in the "
          "first 30 ns, while the receivers start and the drivers are powered.", ""])
 
-    add(["Mismatch", "--------", "",
+    add(["Single-branch mode", "------------------", "",
+         "With MODE high at the start of a wake-up, branch 1 stays parked with its drain held at VSS by its NMOS, "
+         "which turns its quarter-wave line into an open at OUT, and branch 2 drives the load alone from S2. S1 "
+         "is ignored. The output is about 6 dB below full power at a little over half the supply power, for "
+         "constant-envelope traffic at a few dBm. A change of MODE while awake takes effect at the next wake-up. "
+         "Whole circuit with the extracted core, woken from the state of a long sleep, run, and put to sleep "
+         "(``single`` bench).", ""])
+    add(corner_table(run, bounds, [
+        ("Output power", "single", "pout_dbm", "dBm"),
+        ("Drain efficiency", "single", "de_pct", "%"),
+        ("Total efficiency", "single", "te_pct", "%"),
+        ("Supply power, both supplies", "single", "ptot_mw", "mW"),
+        ("Wake-up time after a long sleep", "single", "wake_ns", "ns"),
+        ("Parked drain, largest excursion from VSS", "single", "parked_v", "V"),
+        ("Output change after MODE falls while awake", "single", "toggle_db", "dB"),
+        ("Highest drain voltage, wake-up and running", "single", "wake_dmax_v", "V"),
+        ("Lowest drain voltage, wake-up and running", "single", "wake_dmin_v", "V"),
+        ("Highest drain voltage, sleep entry", "single", "entry_dmax_v", "V"),
+        ("Lowest drain voltage, sleep entry", "single", "entry_dmin_v", "V"),
+    ]))
+    add(["", "The two modes in one run at typ (``modes`` bench): the outphasing mode at 60 degrees, a sleep in "
+         "which MODE rises, and the single-branch mode.", ""])
+    add(corner_table(run, bounds, [
+        ("Outphasing mode at 60°, output power", "modes", "outphase_pout_dbm", "dBm"),
+        ("Outphasing mode at 60°, supply power", "modes", "outphase_ptot_mw", "mW"),
+        ("Outphasing mode at 60°, total efficiency", "modes", "outphase_te_pct", "%"),
+        ("Single-branch mode, output power", "modes", "single_pout_dbm", "dBm"),
+        ("Single-branch mode, supply power", "modes", "single_ptot_mw", "mW"),
+        ("Single-branch mode, total efficiency", "modes", "single_te_pct", "%"),
+        ("Ratio of total efficiencies, single-branch to outphasing", "modes", "te_ratio", ""),
+    ]))
+
+    add(["", "Mismatch", "--------", "",
          "Fixed-seed samples of the run. The null row asks that 38 of 40 samples at slow_cold reach 25 dB.", ""])
     add(sample_table(run, [
         ("Null at 90°, whole circuit, extracted core", "null", "slow_cold", "null_db", "dB"),

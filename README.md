@@ -7,24 +7,37 @@ Placo is an 800 MHz Chireix outphasing transmit amplifier macro on IHP SG13G2, f
  S1 ─50Ω─┤rx├─ IN1 ─┤ drv ─ GP1/GN1 ─ pa_stage ─────────────────────├─ D1 ─┐
                     │ gate clamps on GP1, GN1, GP2, GN2              │      ├─┤combiner├─ OUT ── 50 Ω
  S2 ─50Ω─┤rx├─ IN2 ─┤ drv ─ GP2/GN2 ─ pa_stage ─────────────────────├─ D2 ─┘
-                    └──── EN, PARK, CLAMPP, VDDN1/2, VSSP1/2 ───────┘
+                    └── EN, PARK1, PARK2, CLAMPP, VDDN1/2, VSSP1/2 ──┘
                                           │
- PD, CLK ─┤pd_ctl├─ wake_seq (RTL in d_cosim, or its gate netlist) ─┤pd_ctl├
-          pd_ctl: power-on reset, clock input gated by the sequencer's request, sequencer buffers,
-          driver power switches and their decoupling
+ PD, CLK, MODE ─┤pd_ctl├─ wake_seq (RTL in d_cosim, or its gate netlist) ─┤pd_ctl├
+          pd_ctl: power-on reset, clock input gated by the sequencer's request, sequencer buffers
+          for each branch, driver power switches and their decoupling, the drains' sleep keeper
 ```
+
+The amplifier has two modes, chosen by MODE when a wake-up starts. In the outphasing mode (MODE low) both branches run and the output angle sets the power. In the single-branch mode (MODE high) branch 1 stays parked with its drain held at VSS, which makes its quarter-wave line an open at OUT, and branch 2 drives the load alone from S2, about 6 dB below full power for a little over half the supply power. That mode serves constant-envelope traffic at a few dBm, where the outphasing mode at 60 degrees would still run both branches' drivers.
+
+| Pin | Type | Function |
+|---|---|---|
+| S1, S2 | input | 800 MHz square-wave phases from a 50 Ω source; S1 leads S2 by twice the output angle; the single-branch mode uses S2 alone |
+| PD | input | power-down, high to sleep, asynchronous to CLK |
+| CLK | input | 200 MHz sequencer clock; must run for four cycles after PD rises |
+| MODE | input | high for the single-branch mode; taken when a wake-up starts and held until the next sleep |
+| OUT | output | RF output into 50 Ω, no DC path |
+| VDD | supply | receivers, drivers, sequencer and power-down control, 1.0 to 1.32 V |
+| VDDPA | supply | both output pairs, at the VDD level |
+| VSS | ground | |
 
 | Block | File | Contents |
 |---|---|---|
 | `rx` | `circuits/rx.sp` | cmim-coupled inverter self-biased by an rsil resistor, restoring inverter, footer for sleep, with the bias opened and the coupling capacitor bypassed in sleep so its input stays within the rails |
 | `drv` | `circuits/drv.sp` | two tapered chains per branch with strong last stages, dead time from second-stage timing, EN and PARK gating |
 | `pa_stage` | `circuits/pa_stage.sp` | class-D inverter pair in sg13_lv at minimum length, shared-drain fingers |
-| `pd_ctl` | `circuits/pd_ctl.sp` | power-on reset, clock input NAND with the sequencer's clock request, sequencer buffers, driver header and footer with their decoupling |
+| `pd_ctl` | `circuits/pd_ctl.sp` | power-on reset, clock input NAND with the sequencer's clock request, PD and MODE inputs, a PARK and an RXEN buffer for each branch, driver header and footer with their decoupling, and the drains' sleep keeper (a PMOS replica's off current mirrored into a sink at each drain while the clamps are on) |
 | `combiner` | `circuits/combiner.sp`, `placo/combiner_design.py` | two T-section quarter-wave lines, drain tuning with the Chireix compensation, a DC block in each branch; the netlist is written by the module for Zm = 50 Ω and the pair's drain capacitance |
 | inductor model | `circuits/lq15.sp` | Q = 15 at 800 MHz with the substrate capacitance of a TopMetal2 spiral |
-| `core` | `circuits/core.sp`, `layout/core.py` | the drawn cell: both branches' `drv` and `pa_stage` with the four gate clamps, each pair on its own supply and ground ports |
+| `core` | `circuits/core.sp`, `layout/core.py` | the drawn cell: both branches' `drv` and `pa_stage` with the four gate clamps, each pair on its own supply and ground ports, and a PARK input for each branch |
 | `placo` | `circuits/placo.sp` | the top level, with estimated wiring between the blocks and the sequencer |
-| `wake_seq` | `rtl/wake_seq.sv`, `flow/` | wake-up and sleep-entry sequencer with the kit's clock gate, a clock request that stops the clock at the pin in sleep, and a power-on reset input; its stock OpenROAD flow |
+| `wake_seq` | `rtl/wake_seq.sv`, `flow/` | wake-up and sleep-entry sequencer with the kit's clock gate, a clock request that stops the clock at the pin in sleep, and a power-on reset input; MODE passes its own synchroniser and sets each branch's PARK and RXEN for the wake-up; its stock OpenROAD flow |
 | model | `placo/model.py`, `placo/modelbench.py` | the two branches as switched sources behind their resistance into the combiner's two-port, with AM-PM from the current at the edge and switching loss; parameters from block runs at the same corner |
 
 ## Results
