@@ -21,7 +21,8 @@ class Branch:
     switching loss per cycle against the current drawn from the drain at its rising edge.
 
     The switch's resistance V/I grows as ron + ron_slope * |i|. For a sine of peak I through it
-    the fundamental of that drop is I * (ron + 8 / (3 pi) * ron_slope * I).
+    the fundamental of that drop is I * (ron + 8 / (3 pi) * ron_slope * I). Parked, the branch
+    holds its drain at VSS through its NMOS alone, whose resistance is rpark.
     """
 
     ron: float
@@ -32,6 +33,7 @@ class Branch:
     ron_slope: float = 0.0
     amplitude: float = 1.0
     phase: float = 0.0
+    rpark: float = None
 
     def resistance(self, peak):
         return self.ron + 8 / (3 * math.pi) * self.ron_slope * peak
@@ -108,6 +110,20 @@ class Amplifier:
         drain at the rising edge grows, and its resistance grows with the current it carries.
         Both currents follow from the solution, so they are iterated to a fixed point.
         """
+        return self._solve(theta_deg, (True, True), iterations, tolerance)
+
+    def single(self, iterations=200, tolerance=1e-9):
+        """Single-branch mode: branch 1 switches from S1 and branch 2 is parked.
+
+        The parked branch is a source of 0 V (VSS) behind its NMOS's resistance, with nothing
+        switching, so it draws nothing from the supply. Its line, shorted at the drain end, is
+        close to an open at OUT, and branch 1 drives the load alone.
+        """
+        if self.branches[1].rpark is None:
+            raise ModelError("branch 2 has no parked resistance")
+        return self._solve(0.0, (True, False), iterations, tolerance)
+
+    def _solve(self, theta_deg, switching, iterations, tolerance):
         omega = 2 * math.pi * self.frequency
         theta = math.radians(theta_deg)
         fundamental = 2 * self.vdd / math.pi
@@ -120,26 +136,31 @@ class Amplifier:
         edge = np.zeros(2)
         peak = np.zeros(2)
         for _ in range(iterations):
-            resistance = np.diag([branch.resistance(current) for branch, current in zip(self.branches, peak)])
+            resistance = np.diag([branch.resistance(current) if running else branch.rpark
+                                  for branch, running, current in zip(self.branches, switching, peak)])
             phases = [sign * theta + branch.phase - omega * (branch.delay(current) - reference)
                       for sign, branch, current in zip(signs, self.branches, edge)]
-            source = np.array([branch.amplitude * fundamental * cmath.exp(1j * phase)
-                               for branch, phase in zip(self.branches, phases)])
+            source = np.array([branch.amplitude * fundamental * cmath.exp(1j * phase) if running else 0.0
+                               for branch, running, phase in zip(self.branches, switching, phases)])
             drain = np.linalg.solve(np.eye(2) + resistance @ admittance, source)
             current = admittance @ drain
             # the current drawn at the rising edge is the part in quadrature, leading the source
-            updated = np.imag((external @ drain) * np.conj(source) / np.abs(source))
+            outward = external @ drain
+            updated = np.array([(outward[index] * np.conj(source[index]) / abs(source[index])).imag if running else 0.0
+                                for index, running in enumerate(switching)])
             settled = max(np.max(np.abs(updated - edge)), np.max(np.abs(np.abs(current) - peak))) < tolerance
             edge, peak = updated, np.abs(current)
             if settled:
                 break
         else:
-            raise ModelError(f"edge currents do not settle at {theta_deg:g} degrees")
+            where = f"at {theta_deg:g} degrees" if all(switching) else "in single-branch mode"
+            raise ModelError(f"edge currents do not settle {where}")
         output = complex(self.combiner.h @ drain)
         pout = abs(output) ** 2 / (2 * self.combiner.load)
         supply = 0.0
-        for branch, vs, i, isw in zip(self.branches, source, current, edge):
-            supply += 0.5 * (vs * np.conj(i)).real + branch.loss(isw) * self.frequency
+        for branch, running, vs, i, isw in zip(self.branches, switching, source, current, edge):
+            if running:
+                supply += 0.5 * (vs * np.conj(i)).real + branch.loss(isw) * self.frequency
         return Operating(theta_deg, source, drain, current, edge, output, pout, supply)
 
     def pout(self, theta_deg):
@@ -211,6 +232,7 @@ def branch_from(record, where):
                   currents=tuple(1e-3 * value for value in currents),
                   delays=tuple(1e-12 * value for value in delays),
                   losses=tuple(1e-15 * value for value in losses),
+                  rpark=_number(record, "rpark_ohm", where, positive=True),
                   amplitude=_number(record, "amplitude", where) if "amplitude" in record else 1.0,
                   phase=math.radians(_number(record, "phase_deg", where)) if "phase_deg" in record else 0.0)
 

@@ -120,7 +120,8 @@ def parameter_table(branch, combiner, driver=None):
             "cd_pf": _take(branch, f"cd{index}_pf", "branch"),
             "current_ma": [_take(branch, f"isw{index}_neg_ma", "branch"), 0.0, _take(branch, f"isw{index}_pos_ma", "branch")],
             "delay_ps": [_take(branch, f"delay{index}_{label}_ps", "branch") for label in labels],
-            "switching_fj": switching})
+            "switching_fj": switching,
+            "rpark_ohm": _take(branch, f"rpark{index}_ohm", "branch")})
     for name in ("y11", "y12", "y21", "y22"):
         table["combiner"][f"{name}_ms"] = [_take(combiner, f"{name}_re_ms", "combiner"), _take(combiner, f"{name}_im_ms", "combiner")]
     for name in ("h1", "h2"):
@@ -180,6 +181,10 @@ def model_bench(folder):
         figures[f"model_isw1_{theta}_ma"] = 1e3 * state.edge_current[0]
         figures[f"model_isw2_{theta}_ma"] = 1e3 * state.edge_current[1]
     figures["model_null_db"] = amplifier.null_db()
+    figures["rpark2_ohm"] = amplifier.branches[1].rpark
+    single = amplifier.single()
+    figures["model_single_dbm"] = measure.dbm(single.pout)
+    figures["model_single_de_pct"] = 100 * single.drain_efficiency
 
     transistors = whole(folder)
     for theta, (pout, ppa) in transistors.items():

@@ -10,13 +10,15 @@ from placo.modelbench import BenchError, parameter_table
 VDD = 1.2
 ZM = 40.0
 BC = math.sin(math.pi / 3) * math.cos(math.pi / 3) / ZM
+LOAD = 50.0
+Z0 = math.sqrt(2 * LOAD * ZM)
 
 
-def branch(ron=0.0, shift=0.0, loss=0.0, cd=0.0, phase_deg=0.0, delay=300e-12):
+def branch(ron=0.0, shift=0.0, loss=0.0, cd=0.0, phase_deg=0.0, delay=300e-12, rpark=0.0):
     """A branch whose delay grows by shift (s/A) with the current at its rising edge."""
     currents = (-8e-3, 0.0, 8e-3)
     return Branch(ron=ron, cd=cd, currents=currents, delays=tuple(delay + shift * i for i in currents),
-                  losses=(loss, loss, loss), phase=math.radians(phase_deg))
+                  losses=(loss, loss, loss), phase=math.radians(phase_deg), rpark=rpark)
 
 
 def pair(**keywords):
@@ -90,11 +92,77 @@ def test_switching_loss_adds_to_the_supply():
     assert lossy.supply - plain.supply == pytest.approx(2 * loss * 800e6, rel=1e-9)
 
 
+# Single-branch mode
+
+def single(ron=0.0, rpark=0.0, loss=0.0, shift=0.0):
+    amplifier = Amplifier(VDD, (branch(ron=ron, loss=loss, shift=shift), branch(rpark=rpark, loss=loss)), ideal_chireix(ZM))
+    return amplifier.single()
+
+
+def test_single_branch_drives_z0_squared_over_the_load():
+    # line 2 shorted at its drain is an exact open at OUT, so branch 1 sees Z0^2 / RL alone
+    fundamental = 2 * VDD / math.pi
+    state = single()
+    assert state.pout == pytest.approx(fundamental ** 2 / (2 * Z0 ** 2 / LOAD), rel=1e-12)
+    assert state.pout == pytest.approx(pair().pout(0) / 4, rel=1e-12)
+    assert abs(state.drain[1]) == 0.0
+    assert state.drain_efficiency == pytest.approx(1.0, rel=1e-12)
+
+
+def test_single_branch_behind_its_switch_resistance():
+    # D1 = Vs / (1 + R1 Y11), Y11 = RL / Z0^2 + j Bc, and Pout = RL / Z0^2 |D1|^2 / 2
+    ron = 3.0
+    conductance = LOAD / Z0 ** 2
+    drain = (2 * VDD / math.pi) / abs(1 + ron * (conductance + 1j * BC))
+    assert single(ron=ron).pout == pytest.approx(conductance * drain ** 2 / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("rpark", [0.5, 2.0, 8.0])
+def test_parked_resistance_against_hand_result(rpark):
+    # D2 = -Rpark I2 with I2 = G D1 + (G - j Bc) D2, so OUT = h D1 (1 - Rpark G / (1 + Rpark (G - j Bc)))
+    conductance = LOAD / Z0 ** 2
+    factor = abs(1 - rpark * conductance / (1 + rpark * (conductance - 1j * BC))) ** 2
+    assert single(rpark=rpark).pout == pytest.approx(single().pout * factor, rel=1e-9)
+
+
+def test_growing_parked_resistance_lowers_the_output():
+    powers = [single(ron=2.0, rpark=rpark).pout for rpark in (0.0, 1.0, 3.0, 10.0, 100.0)]
+    assert all(later < earlier for earlier, later in zip(powers, powers[1:]))
+
+
+def test_single_branch_supply_is_output_plus_resistive_loss():
+    ron, rpark = 2.5, 3.0
+    state = single(ron=ron, rpark=rpark)
+    dissipated = 0.5 * ron * abs(state.current[0]) ** 2 + 0.5 * rpark * abs(state.current[1]) ** 2
+    assert state.supply - state.pout == pytest.approx(dissipated, rel=1e-9)
+    assert state.drain_efficiency < 1.0
+
+
+def test_parked_branch_has_no_switching_loss():
+    loss = 1e-12
+    plain, lossy = single(ron=1.0, rpark=2.0), single(ron=1.0, rpark=2.0, loss=loss)
+    assert lossy.pout == pytest.approx(plain.pout, rel=1e-12)
+    assert lossy.supply - plain.supply == pytest.approx(loss * 800e6, rel=1e-9)
+    assert lossy.edge_current[1] == 0.0
+
+
+def test_single_branch_power_does_not_depend_on_the_edge_shift():
+    # one source alone: its delay turns the phase of every node together
+    assert single(ron=2.0, rpark=2.0, shift=1e-9).pout == pytest.approx(single(ron=2.0, rpark=2.0).pout, rel=1e-9)
+
+
+def test_single_branch_needs_a_parked_resistance():
+    amplifier = pair()
+    amplifier.branches[1].rpark = None
+    with pytest.raises(ModelError, match="parked resistance"):
+        amplifier.single()
+
+
 # Parameter file
 
 def good_parameters():
     record = {"ron_ohm": 3.0, "ron_slope_ohm_per_ma": 0.05, "cd_pf": 0.8, "current_ma": [-8.0, 0.0, 8.0], "delay_ps": [330.0, 335.0, 338.0],
-              "switching_fj": [600.0, 1000.0, 1400.0]}
+              "switching_fj": [600.0, 1000.0, 1400.0], "rpark_ohm": 2.4}
     combiner = {"load_ohm": 50.0, "y11_ms": [12.5, 10.8], "y12_ms": [12.5, 0.0], "y21_ms": [12.5, 0.0],
                 "y22_ms": [12.5, -10.8], "h1": [0.0, -0.79], "h2": [0.0, -0.79], "cdrain_pf": [0.4, 0.5]}
     return {"vdd": 1.2, "frequency": 800e6, "branches": [dict(record), dict(record)], "combiner": combiner}
@@ -112,6 +180,8 @@ def test_parameter_file_reads(tmp_path):
     assert amplifier.branches[1].delay(8e-3) == pytest.approx(338e-12)
     assert amplifier.combiner.y[1, 1] == pytest.approx(12.5e-3 - 10.8e-3j)
     assert 0 < amplifier.pout(60) < amplifier.pout(0)
+    assert amplifier.branches[1].rpark == 2.4
+    assert 0 < amplifier.single().pout < amplifier.pout(0)
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -133,6 +203,8 @@ def test_garbled_parameter_file_fails(tmp_path):
     lambda table: table["branches"][1].update(ron_ohm=float("nan")),
     lambda table: table["branches"][0].update(ron_ohm="3"),
     lambda table: table["branches"][0].update(cd_pf=-0.8),
+    lambda table: table["branches"][1].pop("rpark_ohm"),
+    lambda table: table["branches"][1].update(rpark_ohm=-1.0),
     lambda table: table["branches"][0].update(current_ma=[8.0, 0.0, -8.0]),
     lambda table: table["branches"][1].update(delay_ps=[330.0, 335.0]),
     lambda table: table["combiner"].pop("h2"),
@@ -151,7 +223,8 @@ def test_damaged_parameter_table_fails(tmp_path, damage):
 def deck_figures():
     branch = {"vdd_v": 1.0, "amplitude_ma": 8.0}
     for index in (1, 2):
-        branch.update({f"ron{index}_10ma_ohm": 4.0, f"ron{index}_25ma_ohm": 4.0, f"cd{index}_pf": 0.8, f"isw{index}_neg_ma": -7.7, f"isw{index}_pos_ma": 7.8})
+        branch.update({f"ron{index}_10ma_ohm": 4.0, f"ron{index}_25ma_ohm": 4.0, f"cd{index}_pf": 0.8, f"isw{index}_neg_ma": -7.7, f"isw{index}_pos_ma": 7.8,
+                       f"rpark{index}_ohm": 2.0 + index})
         for label, delay, supply, load in (("neg", 708.0, -200.0, -650.0), ("zero", 722.0, 1060.0, 0.0), ("pos", 735.0, 2050.0, -300.0)):
             branch.update({f"delay{index}_{label}_ps": delay, f"esupply{index}_{label}_fj": supply, f"eload{index}_{label}_fj": load})
     combiner = {}
@@ -169,6 +242,7 @@ def test_switching_loss_leaves_out_the_load_and_the_conduction():
     # conduction of 8 mA peak through 4 ohm for one 1.25 ns period: 0.5 * 4 * 64e-6 * 1.25e-9 = 160 fJ
     assert table["branches"][0]["switching_fj"] == pytest.approx([-200.0 + 650.0 - 160.0, 1060.0, 2050.0 + 300.0 - 160.0])
     assert table["branches"][1]["current_ma"] == [-7.7, 0.0, 7.8]
+    assert [record["rpark_ohm"] for record in table["branches"]] == [3.0, 4.0]
 
 
 def test_resistance_line_from_two_currents():
@@ -186,4 +260,11 @@ def test_missing_deck_figure_fails():
     branch, combiner = deck_figures()
     del branch["eload2_pos_fj"]
     with pytest.raises(BenchError, match="eload2_pos_fj"):
+        parameter_table(branch, combiner)
+
+
+def test_missing_parked_resistance_fails():
+    branch, combiner = deck_figures()
+    del branch["rpark2_ohm"]
+    with pytest.raises(BenchError, match="rpark2_ohm"):
         parameter_table(branch, combiner)

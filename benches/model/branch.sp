@@ -224,6 +224,26 @@ foreach current 10 25
   print ron1_{$current}ma_ohm ron1_n_ohm ron1_p_ohm ron2_{$current}ma_ohm ron2_n_ohm ron2_p_ohm
 end
 
+* parked NMOS, 10 mA each way
+* A parked branch's chains are static, so its rails carry no droop and GN sits at VDD.
+alter VSH1 dc = 0
+alter VSH2 dc = 0
+alter VHOLD dc = $supply
+alter IRON1 dc = 10m
+alter IRON2 dc = 10m
+op
+let rpark1_in_ohm = (v(d1) - v(vsspa1)) / 10m
+let rpark2_in_ohm = (v(d2) - v(vsspa2)) / 10m
+set keep1 = "$&rpark1_in_ohm"
+set keep2 = "$&rpark2_in_ohm"
+alter IRON1 dc = -10m
+alter IRON2 dc = -10m
+op
+let rpark1_ohm = ($keep1 + (v(vsspa1) - v(d1)) / 10m) / 2
+let rpark2_ohm = ($keep2 + (v(vsspa2) - v(d2)) / 10m) / 2
+print rpark1_ohm rpark2_ohm
+alter VHOLD dc = 0
+
 * drain capacitance in sleep, as in the branch bench
 alter VSH1 dc = 0
 alter VSH2 dc = 0
