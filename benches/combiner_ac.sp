@@ -1,6 +1,8 @@
 * combiner small-signal test, 800 MHz, theta = 0, 60 and 90 degrees
 
-.param cd = 0.6p
+* Zm, Z0, Bc and the drain capacitance the combiner was designed for
+.include model/combiner_design.sp
+.param cd = {cd_design}
 
 * theta = 0
 V1_0 d1_0 0 AC 1 0
@@ -33,9 +35,13 @@ RL_90 out_90 0 50
 set num_threads=1
 ac lin 1 800e6 800e6
 
-* ideal Chireix: lossless lines of 63.2 ohm into 50 ohm, Zm = 40 ohm, +-jBc sized for 60 degrees
-let zm = 40
-let bc = sin(pi/3) * cos(pi/3) / zm
+* ideal Chireix: lossless lines of Z0 into 50 ohm, each branch seeing Zm, +-jBc sized for 60 degrees
+let zm = zm_design
+let bc = bc_design
+let zm_design_ohm = zm_design
+let z0_design_ohm = z0_design
+let bc_design_ms = 1e3 * bc_design
+print zm_design_ohm z0_design_ohm bc_design_ms
 
 let th = 0
 let g1_0_ms = 1e3 * real(-i(v1_0) / v(d1_0))

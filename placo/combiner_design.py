@@ -219,6 +219,25 @@ XLQ2 Q2 VSS VSS lq15 l={v["lq_nh"]:.2f}n
 """
 
 
+def reference(zm_ohm, cd_pf):
+    """The text of the design values that the combiner bench takes its ideal Chireix reference from."""
+    v = values(zm_ohm, cd_pf)
+    return f"""\
+* Written by python3 -m placo.combiner_design --zm {zm_ohm:g} --cd {cd_pf:g} --reference
+* design values of the combiner netlist written with the same arguments
+
+.param zm_design = {zm_ohm:.6g}
+.param z0_design = {v["z0_ohm"]:.12g}
+.param bc_design = {v["bc_ms"] * 1e-3:.12g}
+.param cd_design = {cd_pf * 1e-12:.6g}
+
+.csparam zm_design = {{zm_design}}
+.csparam z0_design = {{z0_design}}
+.csparam bc_design = {{bc_design}}
+.csparam cd_design = {{cd_design}}
+"""
+
+
 PRINT_FORMATS = {
     "z0_ohm": ".2f", "bc_ms": ".3f", "la_nh": ".2f", "ct_um": ".2f", "lb_nh": ".2f", "lq_nh": ".2f",
     "ls_nh": ".2f", "cs_um": ".2f", "ct_pf": ".3f", "cm_pf": ".3f", "cn_pf": ".3f", "cs_pf": ".3f",
@@ -229,11 +248,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--zm", type=float, default=40.0, help="load each branch sees at equal phase (ohm)")
     parser.add_argument("--cd", type=float, default=0.60, help="output-stage drain capacitance (pF)")
-    parser.add_argument("--netlist", action="store_true", help="print the whole of combiner.sp instead")
+    output = parser.add_mutually_exclusive_group()
+    output.add_argument("--netlist", action="store_true", help="print the whole of combiner.sp instead")
+    output.add_argument("--reference", action="store_true", help="print the design values that the combiner bench includes")
     arguments = parser.parse_args(argv)
     try:
         if arguments.netlist:
             print(netlist(arguments.zm, arguments.cd), end="")
+        elif arguments.reference:
+            print(reference(arguments.zm, arguments.cd), end="")
         else:
             for name, value in values(arguments.zm, arguments.cd).items():
                 print(f"{name} = {value:{PRINT_FORMATS[name]}}")

@@ -1,3 +1,5 @@
+import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -5,7 +7,10 @@ import pytest
 
 from placo import combiner_design as design
 
-COMBINER = Path(__file__).resolve().parents[1] / "circuits" / "combiner.sp"
+ROOT = Path(__file__).resolve().parents[1]
+COMBINER = ROOT / "circuits" / "combiner.sp"
+REFERENCE = ROOT / "benches" / "model" / "combiner_design.sp"
+BENCH = ROOT / "benches" / "combiner_ac.sp"
 
 
 def series(ohms):
@@ -111,3 +116,63 @@ def test_netlist_keeps_the_instances_of_the_first_cut():
 def test_combiner_sp_is_the_generated_netlist():
     # circuits/combiner.sp is written by the module for Zm = 50 ohm and the wider pair's 0.6825 pF
     assert COMBINER.read_text() == design.netlist(50, 0.6825)
+
+
+# The combiner bench's ideal reference
+
+def written_with(path):
+    """The arguments on the 'Written by' line of a generated file."""
+    match = re.search(r"^\* Written by python3 -m placo\.combiner_design --zm (\S+) --cd (\S+) --(netlist|reference)$",
+                      path.read_text(), re.MULTILINE)
+    assert match, f"{path.name} names no generating command"
+    return float(match.group(1)), float(match.group(2))
+
+
+def parameters(text):
+    found = dict(re.findall(r"^\.param (\w+) = (\S+)$", text, re.MULTILINE))
+    return {name: float(value) for name, value in found.items()}
+
+
+def test_reference_is_the_generated_file():
+    assert REFERENCE.read_text().splitlines()[0].startswith("* Written by python3 -m placo.combiner_design")
+    assert REFERENCE.read_text() == design.reference(*written_with(REFERENCE))
+
+
+def test_reference_agrees_with_the_netlist():
+    zm, cd = written_with(COMBINER)
+    assert written_with(REFERENCE) == (zm, cd)
+    values = design.values(zm, cd)
+    given = parameters(REFERENCE.read_text())
+    assert given["zm_design"] == zm
+    assert given["z0_design"] == pytest.approx(values["z0_ohm"], rel=1e-9)
+    assert given["bc_design"] == pytest.approx(values["bc_ms"] * 1e-3, rel=1e-9)
+    assert given["cd_design"] == pytest.approx(cd * 1e-12, rel=1e-9)
+
+    # and with the rounded values in the netlist's own header
+    header = re.search(r"Zm = (\S+) ohm, Z0 = (\S+) ohm, Bc = (\S+) mS", COMBINER.read_text())
+    assert float(header.group(1)) == given["zm_design"]
+    assert float(header.group(2)) == pytest.approx(given["z0_design"], abs=0.05)
+    assert float(header.group(3)) == pytest.approx(given["bc_design"] * 1e3, abs=0.005)
+
+
+def test_z0_and_bc_follow_zm():
+    given = parameters(REFERENCE.read_text())
+    assert given["z0_design"] ** 2 == pytest.approx(2 * design.LOAD_OHMS * given["zm_design"], rel=1e-9)
+    assert given["bc_design"] == pytest.approx(math.sin(math.pi / 3) * math.cos(math.pi / 3) / given["zm_design"], rel=1e-9)
+
+
+def test_bench_takes_its_reference_from_the_design():
+    text = BENCH.read_text()
+    assert ".include model/combiner_design.sp" in text.splitlines()
+    assert (BENCH.parent / "model" / "combiner_design.sp").resolve() == REFERENCE
+    assert "let zm = zm_design" in text and "let bc = bc_design" in text
+    assert ".param cd = {cd_design}" in text
+    # no number of its own for Zm, Z0, Bc or Cd
+    assert not re.search(r"^(let (zm|z0|bc)|\.param cd) = [-+0-9.]", text, re.MULTILINE)
+
+
+def test_reference_command_prints_the_file(capsys):
+    design.main(["--zm", "45", "--cd", "0.7", "--reference"])
+    printed = capsys.readouterr().out
+    assert printed == design.reference(45, 0.7)
+    assert parameters(printed)["z0_design"] == pytest.approx(67.08, abs=0.005)
