@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from placo import measure
 from placo.model import ModelError, load_parameters
 from placo.scs import F0
@@ -134,22 +136,62 @@ def parameter_table(branch, combiner, driver=None):
 
 # The whole circuit
 
+SIGNALS = ["out", "vddpa", "ipa", "vdd", "idd", "pd", "mode"]
+SETTLED_DB = 0.05
+
+
+def windows(time, waves, stimulus, vdd):
+    """Each window of the stimulus with what the run was doing in it: an output angle, or the
+    single-branch mode (None), read from the PD and MODE pins."""
+    found = []
+    for (start, stop), (_, theta) in zip(stimulus["windows"], stimulus["segments"]):
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise BenchError(f"window {start:g} to {stop:g} s holds no time step")
+        if np.max(waves["pd"][inside]) > vdd / 2:
+            raise BenchError(f"PD is high in the window {start:g} to {stop:g} s")
+        mode = waves["mode"][inside]
+        if np.min(mode) > vdd / 2:
+            found.append((start, stop, None))
+        elif np.max(mode) < vdd / 2:
+            found.append((start, stop, round(theta)))
+        else:
+            raise BenchError(f"MODE changes in the window {start:g} to {stop:g} s")
+    angles = sorted(label for _, _, label in found if label is not None)
+    singles = [label for _, _, label in found if label is None]
+    if angles != sorted(ANGLES) or len(singles) != 1:
+        raise BenchError(f"the run holds the angles {angles} and {len(singles)} single-branch windows, "
+                         f"not {list(ANGLES)} and one")
+    return found
+
+
 def whole(folder):
-    """Output power and drain efficiency of the transistors at each angle, from one run."""
+    """Output power and output-stage supply power of the transistors at each angle and in
+    single-branch mode (key None), from one run."""
     run_deck("whole", folder)
-    description = ROOT / "build" / "stimuli" / "model.json"
+    return whole_figures(folder / "whole.txt", ROOT / "build" / "stimuli" / "model.json")
+
+
+def whole_figures(waveforms, description):
     if not description.is_file():
         raise BenchError(f"{description}: no stimulus description (run make)")
     stimulus = json.loads(description.read_text())
     frequency = stimulus["frequency"]
-    time, waves = measure.read_wrdata(folder / "whole.txt", ["out", "vddpa", "ipa", "vdd", "idd"])
+    time, waves = measure.read_wrdata(waveforms, SIGNALS)
+    vdd = float(np.median(waves["vdd"]))
     result = {}
-    for (start, stop), (_, theta) in zip(stimulus["windows"], stimulus["segments"]):
+    for start, stop, label in windows(time, waves, stimulus, vdd):
+        if label is None:
+            # The single-branch window follows a wake-up, so its envelope must be flat. A window
+            # that starts one clock cycle too early spreads by about 0.1 dB.
+            _, amplitudes = measure.envelope(time, waves["out"], frequency, start, stop)
+            spread = 20 * math.log10(np.max(amplitudes) / np.min(amplitudes)) if np.min(amplitudes) > 0 else math.inf
+            if not spread <= SETTLED_DB:
+                raise BenchError(f"the output moves by {spread:.3f} dB in the single-branch window "
+                                 f"{start:g} to {stop:g} s, so it has not settled")
         pout = measure.load_power(time, waves["out"], frequency, start, stop)
         ppa = measure.supply_power(time, waves["vddpa"], waves["ipa"], frequency, start, stop)
-        result[round(theta)] = (pout, ppa)
-    if sorted(result) != sorted(ANGLES):
-        raise BenchError(f"the stimulus holds the angles {sorted(result)}, not {list(ANGLES)}")
+        result[label] = (pout, ppa)
     return result
 
 
@@ -187,9 +229,13 @@ def model_bench(folder):
     figures["model_single_de_pct"] = 100 * single.drain_efficiency
 
     transistors = whole(folder)
-    for theta, (pout, ppa) in transistors.items():
+    for theta in ANGLES:
+        pout, ppa = transistors[theta]
         figures[f"pout{theta}_dbm"] = measure.dbm(pout)
         figures[f"de{theta}_pct"] = 100 * pout / ppa
+    # The output-stage supply still rings in the single-branch window, by about 0.6 points of
+    # drain efficiency, so only the output power is printed from it.
+    figures["single_pout_dbm"] = measure.dbm(transistors[None][0])
     for theta in ANGLES[1:]:
         model_db = figures[f"model_pout{theta}_dbm"] - figures["model_pout0_dbm"]
         transistor_db = figures[f"pout{theta}_dbm"] - figures["pout0_dbm"]
@@ -197,6 +243,8 @@ def model_bench(folder):
         figures[f"backoff{theta}_db"] = -transistor_db
         figures[f"diff{theta}_db"] = model_db - transistor_db
         figures[f"err{theta}_db"] = abs(model_db - transistor_db)
+    figures["diff_single_db"] = figures["model_single_dbm"] - figures["single_pout_dbm"]
+    figures["err_single_db"] = abs(figures["diff_single_db"])
     return figures
 
 
