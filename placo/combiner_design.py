@@ -227,8 +227,8 @@ def reference(zm_ohm, cd_pf):
 * design values of the combiner netlist written with the same arguments
 
 .param zm_design = {zm_ohm:.6g}
-.param z0_design = {v["z0_ohm"]:.12g}
-.param bc_design = {v["bc_ms"] * 1e-3:.12g}
+.param z0_design = {v["z0_ohm"]!r}
+.param bc_design = {v["bc_ms"] * 1e-3!r}
 .param cd_design = {cd_pf * 1e-12:.6g}
 
 .csparam zm_design = {{zm_design}}

@@ -2,8 +2,8 @@
 * design values of the combiner netlist written with the same arguments
 
 .param zm_design = 50
-.param z0_design = 70.7106781187
-.param bc_design = 0.00866025403784
+.param z0_design = 70.71067811865476
+.param bc_design = 0.00866025403784439
 .param cd_design = 6.825e-13
 
 .csparam zm_design = {zm_design}
