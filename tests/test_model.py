@@ -1,22 +1,28 @@
 import json
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from placo import measure, scs
 from placo.model import Amplifier, Branch, ModelError, ideal_chireix, load_parameters
-from placo.modelbench import BenchError, parameter_table
+from placo.modelbench import ANGLES, BenchError, parameter_table, whole_figures
 
 VDD = 1.2
 ZM = 40.0
 BC = math.sin(math.pi / 3) * math.cos(math.pi / 3) / ZM
+LOAD = 50.0
+Z0 = math.sqrt(2 * LOAD * ZM)
+F0 = 800e6
 
 
-def branch(ron=0.0, shift=0.0, loss=0.0, cd=0.0, phase_deg=0.0, delay=300e-12):
+def branch(ron=0.0, shift=0.0, loss=0.0, cd=0.0, phase_deg=0.0, delay=300e-12, rpark=0.0):
     """A branch whose delay grows by shift (s/A) with the current at its rising edge."""
     currents = (-8e-3, 0.0, 8e-3)
     return Branch(ron=ron, cd=cd, currents=currents, delays=tuple(delay + shift * i for i in currents),
-                  losses=(loss, loss, loss), phase=math.radians(phase_deg))
+                  losses=(loss, loss, loss), phase=math.radians(phase_deg), rpark=rpark)
 
 
 def pair(**keywords):
@@ -90,11 +96,77 @@ def test_switching_loss_adds_to_the_supply():
     assert lossy.supply - plain.supply == pytest.approx(2 * loss * 800e6, rel=1e-9)
 
 
+# Single-branch mode
+
+def single(ron=0.0, rpark=0.0, loss=0.0, shift=0.0):
+    amplifier = Amplifier(VDD, (branch(ron=ron, loss=loss, shift=shift), branch(rpark=rpark, loss=loss)), ideal_chireix(ZM))
+    return amplifier.single()
+
+
+def test_single_branch_drives_z0_squared_over_the_load():
+    # line 2 shorted at its drain is an exact open at OUT, so branch 1 sees Z0^2 / RL alone
+    fundamental = 2 * VDD / math.pi
+    state = single()
+    assert state.pout == pytest.approx(fundamental ** 2 / (2 * Z0 ** 2 / LOAD), rel=1e-12)
+    assert state.pout == pytest.approx(pair().pout(0) / 4, rel=1e-12)
+    assert abs(state.drain[1]) == 0.0
+    assert state.drain_efficiency == pytest.approx(1.0, rel=1e-12)
+
+
+def test_single_branch_behind_its_switch_resistance():
+    # D1 = Vs / (1 + R1 Y11), Y11 = RL / Z0^2 + j Bc, and Pout = RL / Z0^2 |D1|^2 / 2
+    ron = 3.0
+    conductance = LOAD / Z0 ** 2
+    drain = (2 * VDD / math.pi) / abs(1 + ron * (conductance + 1j * BC))
+    assert single(ron=ron).pout == pytest.approx(conductance * drain ** 2 / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("rpark", [0.5, 2.0, 8.0])
+def test_parked_resistance_against_hand_result(rpark):
+    # D2 = -Rpark I2 with I2 = G D1 + (G - j Bc) D2, so OUT = h D1 (1 - Rpark G / (1 + Rpark (G - j Bc)))
+    conductance = LOAD / Z0 ** 2
+    factor = abs(1 - rpark * conductance / (1 + rpark * (conductance - 1j * BC))) ** 2
+    assert single(rpark=rpark).pout == pytest.approx(single().pout * factor, rel=1e-9)
+
+
+def test_growing_parked_resistance_lowers_the_output():
+    powers = [single(ron=2.0, rpark=rpark).pout for rpark in (0.0, 1.0, 3.0, 10.0, 100.0)]
+    assert all(later < earlier for earlier, later in zip(powers, powers[1:]))
+
+
+def test_single_branch_supply_is_output_plus_resistive_loss():
+    ron, rpark = 2.5, 3.0
+    state = single(ron=ron, rpark=rpark)
+    dissipated = 0.5 * ron * abs(state.current[0]) ** 2 + 0.5 * rpark * abs(state.current[1]) ** 2
+    assert state.supply - state.pout == pytest.approx(dissipated, rel=1e-9)
+    assert state.drain_efficiency < 1.0
+
+
+def test_parked_branch_has_no_switching_loss():
+    loss = 1e-12
+    plain, lossy = single(ron=1.0, rpark=2.0), single(ron=1.0, rpark=2.0, loss=loss)
+    assert lossy.pout == pytest.approx(plain.pout, rel=1e-12)
+    assert lossy.supply - plain.supply == pytest.approx(loss * 800e6, rel=1e-9)
+    assert lossy.edge_current[1] == 0.0
+
+
+def test_single_branch_power_does_not_depend_on_the_edge_shift():
+    # one source alone: its delay turns the phase of every node together
+    assert single(ron=2.0, rpark=2.0, shift=1e-9).pout == pytest.approx(single(ron=2.0, rpark=2.0).pout, rel=1e-9)
+
+
+def test_single_branch_needs_a_parked_resistance():
+    amplifier = pair()
+    amplifier.branches[1].rpark = None
+    with pytest.raises(ModelError, match="parked resistance"):
+        amplifier.single()
+
+
 # Parameter file
 
 def good_parameters():
     record = {"ron_ohm": 3.0, "ron_slope_ohm_per_ma": 0.05, "cd_pf": 0.8, "current_ma": [-8.0, 0.0, 8.0], "delay_ps": [330.0, 335.0, 338.0],
-              "switching_fj": [600.0, 1000.0, 1400.0]}
+              "switching_fj": [600.0, 1000.0, 1400.0], "rpark_ohm": 2.4}
     combiner = {"load_ohm": 50.0, "y11_ms": [12.5, 10.8], "y12_ms": [12.5, 0.0], "y21_ms": [12.5, 0.0],
                 "y22_ms": [12.5, -10.8], "h1": [0.0, -0.79], "h2": [0.0, -0.79], "cdrain_pf": [0.4, 0.5]}
     return {"vdd": 1.2, "frequency": 800e6, "branches": [dict(record), dict(record)], "combiner": combiner}
@@ -112,6 +184,8 @@ def test_parameter_file_reads(tmp_path):
     assert amplifier.branches[1].delay(8e-3) == pytest.approx(338e-12)
     assert amplifier.combiner.y[1, 1] == pytest.approx(12.5e-3 - 10.8e-3j)
     assert 0 < amplifier.pout(60) < amplifier.pout(0)
+    assert amplifier.branches[1].rpark == 2.4
+    assert 0 < amplifier.single().pout < amplifier.pout(0)
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -133,6 +207,8 @@ def test_garbled_parameter_file_fails(tmp_path):
     lambda table: table["branches"][1].update(ron_ohm=float("nan")),
     lambda table: table["branches"][0].update(ron_ohm="3"),
     lambda table: table["branches"][0].update(cd_pf=-0.8),
+    lambda table: table["branches"][1].pop("rpark_ohm"),
+    lambda table: table["branches"][1].update(rpark_ohm=-1.0),
     lambda table: table["branches"][0].update(current_ma=[8.0, 0.0, -8.0]),
     lambda table: table["branches"][1].update(delay_ps=[330.0, 335.0]),
     lambda table: table["combiner"].pop("h2"),
@@ -151,7 +227,8 @@ def test_damaged_parameter_table_fails(tmp_path, damage):
 def deck_figures():
     branch = {"vdd_v": 1.0, "amplitude_ma": 8.0}
     for index in (1, 2):
-        branch.update({f"ron{index}_10ma_ohm": 4.0, f"ron{index}_25ma_ohm": 4.0, f"cd{index}_pf": 0.8, f"isw{index}_neg_ma": -7.7, f"isw{index}_pos_ma": 7.8})
+        branch.update({f"ron{index}_10ma_ohm": 4.0, f"ron{index}_25ma_ohm": 4.0, f"cd{index}_pf": 0.8, f"isw{index}_neg_ma": -7.7, f"isw{index}_pos_ma": 7.8,
+                       f"rpark{index}_ohm": 2.0 + index})
         for label, delay, supply, load in (("neg", 708.0, -200.0, -650.0), ("zero", 722.0, 1060.0, 0.0), ("pos", 735.0, 2050.0, -300.0)):
             branch.update({f"delay{index}_{label}_ps": delay, f"esupply{index}_{label}_fj": supply, f"eload{index}_{label}_fj": load})
     combiner = {}
@@ -169,6 +246,7 @@ def test_switching_loss_leaves_out_the_load_and_the_conduction():
     # conduction of 8 mA peak through 4 ohm for one 1.25 ns period: 0.5 * 4 * 64e-6 * 1.25e-9 = 160 fJ
     assert table["branches"][0]["switching_fj"] == pytest.approx([-200.0 + 650.0 - 160.0, 1060.0, 2050.0 + 300.0 - 160.0])
     assert table["branches"][1]["current_ma"] == [-7.7, 0.0, 7.8]
+    assert [record["rpark_ohm"] for record in table["branches"]] == [3.0, 4.0]
 
 
 def test_resistance_line_from_two_currents():
@@ -187,3 +265,127 @@ def test_missing_deck_figure_fails():
     del branch["eload2_pos_fj"]
     with pytest.raises(BenchError, match="eload2_pos_fj"):
         parameter_table(branch, combiner)
+
+
+def test_missing_parked_resistance_fails():
+    branch, combiner = deck_figures()
+    del branch["rpark2_ohm"]
+    with pytest.raises(BenchError, match="rpark2_ohm"):
+        parameter_table(branch, combiner)
+
+
+# Whole-circuit waveforms
+
+SEGMENTS = [[0.0, 0.0], [20e-9, 30.0], [32e-9, 60.0], [44e-9, 75.0], [56e-9, 0.0]]
+STOP = 100e-9
+AMPLITUDES = [1.0, 0.9, 0.5, 0.25, 0.45]
+SUPPLY_MW = [30.0, 25.0, 12.0, 6.0, 4.0]
+
+
+def windows(periods=8):
+    ends = [start for start, _ in SEGMENTS[1:]] + [STOP]
+    return [[end - periods / F0, end] for end in ends]
+
+
+def synthetic(tmp_path, pd_high=(57e-9, 62e-9), mode_rise=61e-9, settling=None, stimulus=None):
+    """A run with a known output amplitude and supply power in each segment, the last one in
+    single-branch mode, with PD high over pd_high and MODE rising at mode_rise."""
+    time = np.arange(0, int(STOP * F0 * 128) + 1) / (F0 * 128)
+    segment = np.searchsorted([start for start, _ in SEGMENTS], time, side="right") - 1
+    amplitude = np.array(AMPLITUDES)[segment]
+    if settling is not None:
+        since = np.maximum(time - SEGMENTS[-1][0], 0.0)
+        amplitude = np.where(segment == len(SEGMENTS) - 1, amplitude * (1 - 0.5 * np.exp(-since / settling)), amplitude)
+    out = amplitude * np.cos(2 * math.pi * F0 * time + 0.4)
+    vddpa = np.full_like(time, 1.2)
+    ipa = -np.array(SUPPLY_MW)[segment] * 1e-3 / 1.2
+    vdd = np.full_like(time, 1.2)
+    idd = np.full_like(time, -0.01)
+    pd = np.where((time >= pd_high[0]) & (time < pd_high[1]), 1.2, 0.0)
+    mode = np.where(time >= mode_rise, 1.2, 0.0)
+    waveforms = tmp_path / "whole.txt"
+    data = np.column_stack([part for column in (out, vddpa, ipa, vdd, idd, pd, mode) for part in (time, column)])
+    np.savetxt(waveforms, data)
+    description = tmp_path / "model.json"
+    description.write_text(json.dumps(stimulus or {"frequency": F0, "stop": STOP, "segments": SEGMENTS, "windows": windows()}))
+    return waveforms, description
+
+
+def test_whole_figures_of_a_known_run(tmp_path):
+    result = whole_figures(*synthetic(tmp_path))
+    assert list(result) == [0, 30, 60, 75, None]
+    for (label, (pout, ppa)), amplitude, supply in zip(result.items(), AMPLITUDES, SUPPLY_MW):
+        assert pout == pytest.approx(amplitude ** 2 / (2 * LOAD), rel=1e-3), label
+        assert ppa == pytest.approx(supply * 1e-3, rel=1e-3), label
+    # 0.45 V peak into 50 ohm
+    assert measure.dbm(result[None][0]) == pytest.approx(3.064, abs=0.005)
+
+
+def test_window_in_power_down_fails(tmp_path):
+    with pytest.raises(BenchError, match="PD is high"):
+        whole_figures(*synthetic(tmp_path, pd_high=(57e-9, 91e-9)))
+
+
+def test_mode_changing_in_a_window_fails(tmp_path):
+    with pytest.raises(BenchError, match="MODE changes"):
+        whole_figures(*synthetic(tmp_path, mode_rise=95e-9))
+
+
+def test_run_without_single_branch_window_fails(tmp_path):
+    with pytest.raises(BenchError, match="0 single-branch windows"):
+        whole_figures(*synthetic(tmp_path, mode_rise=2 * STOP))
+
+
+def test_unsettled_single_branch_window_fails(tmp_path):
+    # half the amplitude missing at the segment's start, recovering with 20 ns: 0.34 dB over the window
+    with pytest.raises(BenchError, match="not settled"):
+        whole_figures(*synthetic(tmp_path, settling=20e-9))
+    assert whole_figures(*synthetic(tmp_path, settling=1e-9))[None][0] == pytest.approx(0.45 ** 2 / (2 * LOAD), rel=1e-3)
+
+
+def test_missing_angle_fails(tmp_path):
+    stimulus = {"frequency": F0, "stop": STOP, "segments": SEGMENTS[:2] + SEGMENTS[3:], "windows": windows()[:2] + windows()[3:]}
+    with pytest.raises(BenchError, match="angles"):
+        whole_figures(*synthetic(tmp_path, stimulus=stimulus))
+
+
+def test_garbled_or_missing_waveforms_fail(tmp_path):
+    waveforms, description = synthetic(tmp_path)
+    lines = waveforms.read_text().splitlines()
+    waveforms.write_text("\n".join(lines[:100] + [lines[100].rsplit(" ", 2)[0]] + lines[101:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        whole_figures(waveforms, description)
+    with pytest.raises(measure.MeasureError, match="no such waveform file"):
+        whole_figures(tmp_path / "absent.txt", description)
+    with pytest.raises(BenchError, match="no stimulus description"):
+        whole_figures(waveforms, tmp_path / "absent.json")
+
+
+# Timing of the whole-circuit deck against its stimulus
+
+def test_whole_deck_timing_matches_the_stimulus():
+    root = Path(__file__).resolve().parents[1]
+    rule = re.search(r"-m placo\.scs \$@ --segments (\S+) --stop (\S+) --periods (\d+)",
+                     (root / "Makefile").read_text().split("$(BUILD)/stimuli/model.sp:")[1])
+    stimulus = scs.Stimulus(scs.parse_segments(rule.group(1)), scs.seconds(rule.group(2)))
+    spans = stimulus.windows(int(rule.group(3)))
+    assert np.allclose(np.array(spans[:4]) * 1e9, [[65, 75], [85, 95], [105, 115], [125, 135]])
+
+    deck = (root / "benches" / "model" / "whole.sp").read_text()
+
+    def pwl(name):
+        values = re.search(rf"^{name} \S+ 0 PWL\(([^)]*)\)", deck, re.MULTILINE).group(1).replace("{vdd}", "1").split()
+        return [(scs.seconds(when), float(level)) for when, level in zip(values[::2], values[1::2])]
+
+    def edges(points, rising):
+        return [later[0] for earlier, later in zip(points, points[1:]) if (later[1] > earlier[1]) == rising and later[1] != earlier[1]]
+
+    pd, mode = pwl("VPD"), pwl("VMODE")
+    pd_rise, pd_fall = edges(pd, True)[-1], edges(pd, False)[-1]
+    mode_rise = edges(mode, True)[0]
+    single_start, single_stop = spans[-1]
+    assert pd_rise > spans[3][1]
+    assert pd_rise < mode_rise < pd_fall
+    # the wake-up takes about 35 ns, and the output needs a few more to settle
+    assert single_start - pd_fall >= 40e-9
+    assert f"tran 2p {rule.group(2)} " in deck and single_stop == stimulus.stop
