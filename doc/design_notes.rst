@@ -1017,6 +1017,9 @@ Every parameter comes from the ``model`` command bench's own block runs at the c
    * - τ(i), E_sw(i)
      - ``benches/model/branch.sp``
      - three transients with a sine current of 0, +12 and −12 mA drawn from each drain, peaking at the drain fundamental's rising zero crossing
+   * - R_park
+     - ``benches/model/branch.sp``
+     - operating points with the input low, the gate at VDD and ±10 mA into the drain, the parked state of the single-branch mode
    * - jitter
      - ``benches/model/driver.sp``
      - ``.noise`` of branch 1's chains biased at mid-swing (estimate, see below)
@@ -1130,6 +1133,11 @@ The same command bench then runs the whole circuit on transistors (``benches/mod
 The model meets the 0.5 dB of the three rows at every corner. It is worst at 75 degrees at the slow corners, where it puts out 0.2 to 0.3 dB too little against 0 degrees, so the transistors' AM-PM is somewhat stronger there than the sine-current bench shows.
 
 The model's drain efficiency is 1 to 2.5 points low at typ and fast_hot, and 4.5 to 7 points low at slow_cold and slow_hot. Before the branch deck's energy windows were mended (see the design failures) it read 1.4 points higher at typ and 1.9 points higher at fast_hot at 0 degrees, because the windows then missed part of an edge's supply charge. At the slow corners E_sw rises steeply with the current at the edge (about 160 fJ/mA against 55 to 90 fJ/mA at typ and fast_hot), and the sine current of the bench is a poorer stand-in for the combiner there, where the edges are slow enough for the current to change during them. The efficiency figures of the model are printed for the datasheet and no row holds them.
+
+The single-branch mode on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the single-branch mode the model solves the same two-port with branch 2 switching as in the outphasing mode and branch 1 as a 0 V source behind R_park, its NMOS's resistance with the gate at VDD, which draws no supply power and has no edges. Leaving R_park out reads 0.11 to 0.21 dB high. The model bench's whole-circuit run gains a segment for it after the 75-degree window: PD rises at 135 ns, the clamps assert on the 145.5 ns clock edge, MODE rises at 146.5 ns and PD falls at 148.05 ns, which is as early as the sequencer allows a new wake-up, and the transistors' output is read over the eight periods before the run ends at 200 ns. The bench fails if the output moves by more than 0.05 dB across that window, so a slower wake-up cannot pass as a lower output. The row ``model_single`` holds the model within 0.5 dB of those transistors at every corner.
 
 The null on the model
 ~~~~~~~~~~~~~~~~~~~~~

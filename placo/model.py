@@ -113,15 +113,15 @@ class Amplifier:
         return self._solve(theta_deg, (True, True), iterations, tolerance)
 
     def single(self, iterations=200, tolerance=1e-9):
-        """Single-branch mode: branch 1 switches from S1 and branch 2 is parked.
+        """Single-branch mode: branch 2 switches from S2 and branch 1 is parked.
 
         The parked branch is a source of 0 V (VSS) behind its NMOS's resistance, with nothing
         switching, so it draws nothing from the supply. Its line, shorted at the drain end, is
-        close to an open at OUT, and branch 1 drives the load alone.
+        close to an open at OUT, and branch 2 drives the load alone.
         """
-        if self.branches[1].rpark is None:
-            raise ModelError("branch 2 has no parked resistance")
-        return self._solve(0.0, (True, False), iterations, tolerance)
+        if self.branches[0].rpark is None:
+            raise ModelError("branch 1 has no parked resistance")
+        return self._solve(0.0, (False, True), iterations, tolerance)
 
     def _solve(self, theta_deg, switching, iterations, tolerance):
         omega = 2 * math.pi * self.frequency

@@ -223,7 +223,7 @@ def model_bench(folder):
         figures[f"model_isw1_{theta}_ma"] = 1e3 * state.edge_current[0]
         figures[f"model_isw2_{theta}_ma"] = 1e3 * state.edge_current[1]
     figures["model_null_db"] = amplifier.null_db()
-    figures["rpark2_ohm"] = amplifier.branches[1].rpark
+    figures["rpark1_ohm"] = amplifier.branches[0].rpark
     single = amplifier.single()
     figures["model_single_dbm"] = measure.dbm(single.pout)
     figures["model_single_de_pct"] = 100 * single.drain_efficiency

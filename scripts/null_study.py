@@ -61,9 +61,14 @@ RUNS = [
 FINAL_RUNS = [("pd", "fast_hot", 0, 1)]
 TUNE_CORNERS = ("slow_cold", "fast_hot")
 
-# Files whose sizes a candidate scales come from the study's base commit, so the study starts
-# from the same design after one of its candidates has been adopted.
-DESIGN_FILES = sorted({file for group in GROUPS.values() for file in group} | {"circuits/combiner.sp"})
+# The devices that a candidate scales, and the combiner, come from the study's base commit, so the
+# study starts from the same sizes after one of its candidates has been adopted. Only those
+# device lines are taken, so ports, blocks and benches added since the base stay as they are now.
+BASE_DEVICES = {}
+for group in GROUPS.values():
+    for file, devices in group.items():
+        BASE_DEVICES.setdefault(file, set()).update(devices)
+BASE_FILES = ["circuits/combiner.sp"]
 
 
 class StudyError(Exception):
@@ -215,6 +220,13 @@ def tune(candidate, tree, folder, steps=12, tolerance=0.4):
 
 # Runs
 
+def base_text(base, name):
+    shown = subprocess.run(["git", "show", f"{base}:{name}"], cwd=ROOT, capture_output=True, text=True)
+    if shown.returncode != 0:
+        raise StudyError(f"no {name} in the base commit {base}: {shown.stderr.strip()}")
+    return shown.stdout
+
+
 def prepare(candidate, folder, base):
     """A copy of the project for one candidate, with the design files of the base commit."""
     tree = folder / "tree"
@@ -225,11 +237,14 @@ def prepare(candidate, folder, base):
         target = tree / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
-    for name in DESIGN_FILES:
-        shown = subprocess.run(["git", "show", f"{base}:{name}"], cwd=ROOT, capture_output=True, text=True)
-        if shown.returncode != 0:
-            raise StudyError(f"no {name} in the base commit {base}: {shown.stderr.strip()}")
-        (tree / name).write_text(shown.stdout)
+    for name in BASE_FILES:
+        (tree / name).write_text(base_text(base, name))
+    for name, devices in BASE_DEVICES.items():
+        lines = {line.split()[0]: line for line in base_text(base, name).splitlines() if line.split()[:1] and line.split()[0] in devices}
+        missing = devices - set(lines)
+        if missing:
+            raise StudyError(f"{name} of the base commit {base} has no {', '.join(sorted(missing))}")
+        edit_file(tree / name, sorted(devices), lambda line, lines=lines: lines[line.split()[0]])
     (tree / "build").mkdir()
     (tree / "build" / "venv").symlink_to(ROOT / "build" / "venv")
     for name in ("rtl", "seq", "stimuli"):

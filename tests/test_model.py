@@ -99,33 +99,33 @@ def test_switching_loss_adds_to_the_supply():
 # Single-branch mode
 
 def single(ron=0.0, rpark=0.0, loss=0.0, shift=0.0):
-    amplifier = Amplifier(VDD, (branch(ron=ron, loss=loss, shift=shift), branch(rpark=rpark, loss=loss)), ideal_chireix(ZM))
+    amplifier = Amplifier(VDD, (branch(rpark=rpark, loss=loss), branch(ron=ron, loss=loss, shift=shift)), ideal_chireix(ZM))
     return amplifier.single()
 
 
 def test_single_branch_drives_z0_squared_over_the_load():
-    # line 2 shorted at its drain is an exact open at OUT, so branch 1 sees Z0^2 / RL alone
+    # line 1 shorted at its drain is an exact open at OUT, so branch 2 sees Z0^2 / RL alone
     fundamental = 2 * VDD / math.pi
     state = single()
     assert state.pout == pytest.approx(fundamental ** 2 / (2 * Z0 ** 2 / LOAD), rel=1e-12)
     assert state.pout == pytest.approx(pair().pout(0) / 4, rel=1e-12)
-    assert abs(state.drain[1]) == 0.0
+    assert abs(state.drain[0]) == 0.0
     assert state.drain_efficiency == pytest.approx(1.0, rel=1e-12)
 
 
 def test_single_branch_behind_its_switch_resistance():
-    # D1 = Vs / (1 + R1 Y11), Y11 = RL / Z0^2 + j Bc, and Pout = RL / Z0^2 |D1|^2 / 2
+    # D2 = Vs / (1 + R2 Y22), Y22 = RL / Z0^2 - j Bc, and Pout = RL / Z0^2 |D2|^2 / 2
     ron = 3.0
     conductance = LOAD / Z0 ** 2
-    drain = (2 * VDD / math.pi) / abs(1 + ron * (conductance + 1j * BC))
+    drain = (2 * VDD / math.pi) / abs(1 + ron * (conductance - 1j * BC))
     assert single(ron=ron).pout == pytest.approx(conductance * drain ** 2 / 2, rel=1e-9)
 
 
 @pytest.mark.parametrize("rpark", [0.5, 2.0, 8.0])
 def test_parked_resistance_against_hand_result(rpark):
-    # D2 = -Rpark I2 with I2 = G D1 + (G - j Bc) D2, so OUT = h D1 (1 - Rpark G / (1 + Rpark (G - j Bc)))
+    # D1 = -Rpark I1 with I1 = (G + j Bc) D1 + G D2, so OUT = h D2 (1 - Rpark G / (1 + Rpark (G + j Bc)))
     conductance = LOAD / Z0 ** 2
-    factor = abs(1 - rpark * conductance / (1 + rpark * (conductance - 1j * BC))) ** 2
+    factor = abs(1 - rpark * conductance / (1 + rpark * (conductance + 1j * BC))) ** 2
     assert single(rpark=rpark).pout == pytest.approx(single().pout * factor, rel=1e-9)
 
 
@@ -137,7 +137,7 @@ def test_growing_parked_resistance_lowers_the_output():
 def test_single_branch_supply_is_output_plus_resistive_loss():
     ron, rpark = 2.5, 3.0
     state = single(ron=ron, rpark=rpark)
-    dissipated = 0.5 * ron * abs(state.current[0]) ** 2 + 0.5 * rpark * abs(state.current[1]) ** 2
+    dissipated = 0.5 * rpark * abs(state.current[0]) ** 2 + 0.5 * ron * abs(state.current[1]) ** 2
     assert state.supply - state.pout == pytest.approx(dissipated, rel=1e-9)
     assert state.drain_efficiency < 1.0
 
@@ -147,7 +147,7 @@ def test_parked_branch_has_no_switching_loss():
     plain, lossy = single(ron=1.0, rpark=2.0), single(ron=1.0, rpark=2.0, loss=loss)
     assert lossy.pout == pytest.approx(plain.pout, rel=1e-12)
     assert lossy.supply - plain.supply == pytest.approx(loss * 800e6, rel=1e-9)
-    assert lossy.edge_current[1] == 0.0
+    assert lossy.edge_current[0] == 0.0
 
 
 def test_single_branch_power_does_not_depend_on_the_edge_shift():
@@ -157,7 +157,7 @@ def test_single_branch_power_does_not_depend_on_the_edge_shift():
 
 def test_single_branch_needs_a_parked_resistance():
     amplifier = pair()
-    amplifier.branches[1].rpark = None
+    amplifier.branches[0].rpark = None
     with pytest.raises(ModelError, match="parked resistance"):
         amplifier.single()
 
