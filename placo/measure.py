@@ -293,14 +293,18 @@ def _extremes(time, waves, names, start, stop):
 SINGLE_COLUMNS = ["out", "pd", "mode", "vdd", "idd", "vddpa", "ipa", "d1", "d2"]
 
 
+def _mode_run(folder, name, stimulus=None):
+    """A mode bench's carrier, waveforms, supply and first PD fall."""
+    stimulus = stimulus or _stimulus(name)
+    time, waves = read_wrdata(folder / f"{name}.txt", SINGLE_COLUMNS)
+    vdd = float(np.median(waves["vdd"]))
+    return stimulus["frequency"], time, waves, vdd, crossing(time, waves["pd"], vdd / 2, rising=False)
+
+
 def single(folder, stimulus=None):
     """Single-branch mode: wake-up, the running figures, the parked drain, MODE toggled while
     awake and the sleep entry, with every event found from PD and MODE in the waveforms."""
-    stimulus = stimulus or _stimulus("single")
-    frequency = stimulus["frequency"]
-    time, waves = read_wrdata(folder / "single.txt", SINGLE_COLUMNS)
-    vdd = float(np.median(waves["vdd"]))
-    released = crossing(time, waves["pd"], vdd / 2, rising=False)
+    frequency, time, waves, vdd, released = _mode_run(folder, "single", stimulus)
     toggled = crossing(time, waves["mode"], vdd / 2, rising=False, after=released)
     entered = crossing(time, waves["pd"], vdd / 2, rising=True, after=toggled)
 
@@ -339,11 +343,7 @@ def modes(folder, stimulus=None):
     """The outphasing mode and then, after a sleep in which MODE rises, the single-branch mode,
     in one run: each mode's figures over the last periods before its end, and their ratio of
     total efficiency."""
-    stimulus = stimulus or _stimulus("modes")
-    frequency = stimulus["frequency"]
-    time, waves = read_wrdata(folder / "modes.txt", SINGLE_COLUMNS)
-    vdd = float(np.median(waves["vdd"]))
-    released = crossing(time, waves["pd"], vdd / 2, rising=False)
+    frequency, time, waves, vdd, released = _mode_run(folder, "modes", stimulus)
     entered = crossing(time, waves["pd"], vdd / 2, rising=True, after=released)
     selected = crossing(time, waves["mode"], vdd / 2, rising=True, after=entered)
     woken = crossing(time, waves["pd"], vdd / 2, rising=False, after=selected)
