@@ -24,7 +24,9 @@ REVIEW = {
                 "antenna_violations", "clock_gate_cells"],
     "model": ["model_pout0_dbm", "model_de0_pct", "model_de60_pct", "model_backoff60_db", "model_backoff75_db",
               "diff30_db", "diff60_db", "diff75_db", "model_null_db", "shift1_ps_per_ma", "qovl1_fc", "skew_ps",
-              "jitter_estimate_fs"],
+              "jitter_estimate_fs", "rpark1_ohm", "model_single_dbm", "diff_single_db"],
+    "single": ["ppa_mw", "pdd_mw", "ptot_mw", "te_pct", "wake_dmax_v", "wake_dmin_v", "entry_dmax_v", "entry_dmin_v"],
+    "modes": ["outphase_pout_dbm", "outphase_ptot_mw", "outphase_te_pct", "single_te_pct"],
 }
 
 
