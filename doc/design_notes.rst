@@ -140,7 +140,7 @@ Flow
 
 ``flow/seqflow.sh`` runs the stock OpenROAD flow on the sequencer to a routed and extracted block in its own run folder, on two threads, and then times the routed block with OpenSTA in one run per Liberty corner, slow (1.08 V, 125 C) and fast (1.32 V, −40 C), each with only its own Liberty loaded, the flow's parasitics, propagated clocks and a derate of 0.95 early and 1.05 late. OpenSTA makes a clock-gating check on the kit's gate, which is included. The flow repairs at both corners (``CORNERS = slow fast``) with 0.1 ns of setup and hold margin. The platform's power grid stopped with PDN-0185 on a core 45 µm wide, so the core is 60 µm square, about a quarter full. The tracks are set on the cells' pin grid (0.48 µm by 0.42 µm) with a layer adjustment of 0.3, and filler cells without decap are placed before detailed routing.
 
-The routed sequencer has 1.34 ns of setup slack and 0.095 ns of hold slack, the worst of the two corners, with no routing or antenna violation and the one kit clock gate in the final netlist (``signoff sim signoff/placo.toml seqflow --corner typ``, 2026-12-21, 105 s). The setup figure is the half-cycle path from the awake flop, which runs on the falling edge, to the clock gate's enable. The kit's slow Liberty stops at 1.08 V, so the timing at the 1.0 V end of the supply range rests on the cosimulation alone, as the datasheet states.
+The routed sequencer has 1.40 ns of setup slack and 0.087 ns of hold slack, the worst of the two corners, with no routing or antenna violation and the one kit clock gate in the final netlist (CI run of a156d5e, with MODE; 1.34 and 0.095 ns before MODE was added). The worst hold path is a park flop's own loop at the fast corner. The setup figure is the half-cycle path from the awake flop, which runs on the falling edge, to the clock gate's enable. The kit's slow Liberty stops at 1.08 V, so the timing at the 1.0 V end of the supply range rests on the cosimulation alone, as the datasheet states.
 
 Sleep current with the gate netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -149,14 +149,14 @@ With the sequencer's gate netlist in place of d_cosim, the ``pd`` bench first re
 
 The clock now stops at the pin. The sequencer drives ``clk_req``, which is high while PD is low or the awake flop is set, and the first clock buffer in ``pd_ctl`` is a NAND with it. The awake flop follows the state on the falling edge, so the request only falls while the clock is low and never shortens a pulse, and it rises with PD falling without a clock. The kit's gate stays in front of the flip-flops, so the enable they see still changes only while the clock is low. The ``pd`` bench now reads 5.83 µA at fast_hot (1.44 µA from VDD, 4.39 µA from VDDPA), and the two windows agree within 0.04 µA.
 
-The gate netlist slows the ``pd`` bench, because its 596 transistors outnumber those of the rest of the circuit. At the former step limit of 10 ps the run did not finish in signoff's 30 minutes. With a 50 ps limit it took about 16 minutes over 500 ns, and over the present 400 ns it takes 8.5 minutes in CI (CI run of 5b0f84f). On the sequencer's scratch deck the 50 ps limit moved the average current by 0.4% (3.282 to 3.295 µA).
+The gate netlist slows the ``pd`` bench, because its transistors (596 before MODE was added) outnumber those of the rest of the circuit. At the former step limit of 10 ps the run did not finish in signoff's 30 minutes. With a 50 ps limit it took about 16 minutes over 500 ns, and over the present 400 ns it took 8.5 minutes in CI (CI run of 5b0f84f) and 11.5 minutes with the sequencer grown for MODE (CI run of a156d5e). On the sequencer's scratch deck the 50 ps limit moved the average current by 0.4% (3.282 to 3.295 µA).
 
 Wake-up after a long sleep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After a long sleep each drain sits where its pair's two off currents balance, with the DC blocks charged to it, and each switched ground rail sits near the drain (1.19 V and 1.18 V at fast_hot, see the sleep current section). The ``wakesleep`` command bench finds that state at each corner from the operating point of a copy of ``core`` and ``pd_ctl`` held in sleep by its inputs (``benches/wakesleep/balance.sp``), and then wakes the whole circuit from it (``benches/wakesleep/wake.sp``), with the rails up from the start and the power-on reset node discharged, so that the sequencer is reset into sleep at the first step. It is two decks because d_cosim's Icarus process cannot be started again after ngspice's ``reset``, which a single deck would need to take the balance into its initial conditions. Three project rows hold the wake-up time to the 60 ns of ``wake_time`` and the drains within 0.3 V of the rails during the wake-up, at slow_cold and fast_hot.
+After a long sleep each drain sits where its pair's two off currents balance, with the DC blocks charged to it, and each switched ground rail sits near the drain (1.19 V and 1.18 V at fast_hot, see the sleep current section). The ``wakesleep`` command bench finds that state at each corner from the operating point of a copy of ``core`` and ``pd_ctl`` held in sleep by its inputs (``benches/wakesleep/balance.sp``), and then wakes the whole circuit from it (``benches/wakesleep/wake.sp``), with the rails up from the start and the power-on reset node discharged, so that the sequencer is reset into sleep at the first step. It is two decks because d_cosim's Icarus process cannot be started again after ngspice's ``reset``, which a single deck would need to take the balance into its initial conditions. Three project rows hold the wake-up time to the 60 ns of ``wake_time`` and the drains at least 0.1 V inside 0.3 V beyond the rails during the wake-up, at every corner.
 
-The drains sleep at 0.76 V at slow_cold and 1.19 V at fast_hot, the switched grounds at 0.88 V and 1.18 V. They hold there until the clamps release, apart from a dip to 1.01 V and a rise to 1.36 V at fast_hot when drv_en powers the chains, and the first low phase of each branch then discharges the DC blocks through the NMOS. The output is within 1 dB after 33.75 ns at slow_cold and 32.5 ns at fast_hot, as from the rail ramp, and the drains stay 0.13 V below VDD + 0.3 V and 0.19 V above −0.3 V or better (``signoff sim signoff/placo.toml wakesleep --corner slow_cold,fast_hot``, 2026-12-21). The wake bench's figure of VDDPA current before the first drain edge is not printed here, because the charged drains' first event is a discharge and not that edge. With the null study's design (CI run of 14bfee9) the drains sleep at 1.16 V at fast_hot and peak at 1.610 V while waking, 10 mV below VDD + 0.3 V, which is the margin that bounded the study (see the design failures).
+The drains sleep at 0.76 V at slow_cold and 1.19 V at fast_hot, the switched grounds at 0.88 V and 1.18 V. They hold there until the clamps release, apart from a dip to 1.01 V and a rise to 1.36 V at fast_hot when drv_en powers the chains, and the first low phase of each branch then discharges the DC blocks through the NMOS. The output is within 1 dB after 33.75 ns at slow_cold and 32.5 ns at fast_hot, as from the rail ramp, and the drains stay 0.13 V below VDD + 0.3 V and 0.19 V above −0.3 V or better (``signoff sim signoff/placo.toml wakesleep --corner slow_cold,fast_hot``, 2026-12-21). The wake bench's figure of VDDPA current before the first drain edge is not printed here, because the charged drains' first event is a discharge and not that edge. With the null study's design (CI run of 14bfee9) the drains sleep at 1.16 V at fast_hot and peak at 1.610 V while waking, 10 mV below VDD + 0.3 V, which is the margin that bounded the study (see the design failures). The drains now sleep lower, held by the keeper described in the section on the drains in a long sleep.
 
 The 90-degree null
 ------------------
@@ -747,7 +747,7 @@ The ``pd`` bench runs to 400 ns and averages the supply current over 300 to 350 
      - 4.220
      - 4.220
 
-The drains now sleep lower, because the keeper described in the next section sinks part of the pairs' PMOS off current. At fast_hot each pair then carries about 1.7 µA of VDDPA current at its balance instead of 1.1 µA, so the settled sleep current is about 1.2 µA higher than the 4.22 µA above, about 5.7 µA with the larger sequencer. That is an estimate from the balance deck's supply current (``signoff sim signoff/placo.toml wakesleep --corner fast_hot``, commit 81955f8, 2026-12-22), because ``make pd-settle`` has not been run again. Its lone-branch fixture now has the keeper and the present switch sizes. The ``pd`` bench reads 6.73 µA at fast_hot in the same series of runs (1.75 µA from VDD, 4.98 µA from VDDPA), against 6.42 µA in the CI run of 14bfee9. The VDD part grew by the keeper's reference and the sequencer's four new flip-flops, and the VDDPA part hardly moved, since the drains are still near ground 300 to 400 ns after the ramp and the keeper does nothing there.
+The drains now sleep lower, because the keeper described in the next section sinks part of the pairs' PMOS off current. At fast_hot each pair then carries about 1.7 µA of VDDPA current at its balance instead of 1.1 µA, so the settled sleep current is about 1.2 µA higher than the 4.22 µA above, about 5.7 µA with the larger sequencer. That is an estimate from the balance deck's supply current (``signoff sim signoff/placo.toml wakesleep --corner fast_hot``, commit 81955f8, 2026-12-22), because ``make pd-settle`` has not been run again. Its lone-branch fixture now has the keeper and the present switch sizes. The ``pd`` bench reads 6.73 µA at fast_hot in the CI run of a156d5e (1.75 µA from VDD, 4.98 µA from VDDPA), against 6.42 µA in the CI run of 14bfee9. The VDD part grew by the keeper's reference and the sequencer's four new flip-flops, and the VDDPA part hardly moved, since the drains are still near ground 300 to 400 ns after the ramp and the keeper does nothing there.
 
 Drains in a long sleep
 ----------------------
@@ -913,7 +913,7 @@ The ``single`` command bench finds the long-sleep balance as ``wakesleep`` does,
      - about 1.6 times
      - 1.70 times (19.74% against 11.64%, ``modes``)
 
-The figures of every corner, from the CI run, are in the README and the datasheet.
+The CI run of a156d5e gives the same figures at typ, and those of every corner are in the README and the datasheet. The mode's drain efficiency is lowest at fast_hot (43.6%) and its output lowest at slow_hot (2.16 dBm); its drains stay at least 0.24 V inside the rails' 0.3 V bounds while waking and 0.12 V through the sleep entry, and the parked drain within 27 mV of VSS.
 
 Mismatch of the drivers
 -----------------------
@@ -1138,6 +1138,35 @@ The single-branch mode on the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the single-branch mode the model solves the same two-port with branch 2 switching as in the outphasing mode and branch 1 as a 0 V source behind R_park, its NMOS's resistance with the gate at VDD, which draws no supply power and has no edges. Leaving R_park out reads 0.11 to 0.21 dB high. The model bench's whole-circuit run gains a segment for it after the 75-degree window: PD rises at 135 ns, the clamps assert on the 145.5 ns clock edge, MODE rises at 146.5 ns and PD falls at 148.05 ns, which is as early as the sequencer allows a new wake-up, and the transistors' output is read over the eight periods before the run ends at 200 ns. The bench fails if the output moves by more than 0.05 dB across that window, so a slower wake-up cannot pass as a lower output. The row ``model_single`` holds the model within 0.5 dB of those transistors at every corner.
+
+.. list-table:: Single-branch mode, model against the whole circuit (CI run of a156d5e)
+   :header-rows: 1
+
+   * - Corner
+     - R_park (Ω)
+     - Model (dBm)
+     - Transistors (dBm)
+     - Model less transistors (dB)
+   * - typ
+     - 1.54
+     - 3.578
+     - 3.568
+     - +0.010
+   * - slow_cold
+     - 2.16
+     - 2.273
+     - 2.223
+     - +0.050
+   * - slow_hot
+     - 2.47
+     - 2.212
+     - 2.160
+     - +0.052
+   * - fast_hot
+     - 1.58
+     - 3.936
+     - 3.941
+     - −0.005
 
 The null on the model
 ~~~~~~~~~~~~~~~~~~~~~

@@ -203,7 +203,7 @@ The first cut on transistors was then read as a design review of its own (findin
      - With branch 2 running, the single-branch mode's drain efficiency misses 45% at fast_hot (about 44.5%), because the plan's budget left out branch 2's drain inductor LQ2 and its line's output inductor, so branch 1 should run.
      - serious
      - The mode was run both ways on the extracted core. Branch 1 is 1.3 points better at fast_hot (44.9 against 43.6%) but 1.9 points worse at typ and 8.6 to 9.4 points worse at the slow corners, and its drain goes 0.14 to 0.18 V below ground every cycle, because alone its capacitive compensation makes the load current lead the drain by about 41 degrees. Branch 2 runs and branch 1 is parked. The rows were written from the budget before the first run, with the drain efficiency at the specification's 40%.
-     - The both-ways table in the design notes (``single`` bench, commit 81955f8) and the rows ``single_pout``, ``single_drain_eff``, ``single_wake``, ``single_wake_high``, ``single_wake_low``, ``single_entry_high``, ``single_entry_low``, ``single_parked`` and ``single_toggle`` at every corner.
+     - The both-ways table in the design notes (``single`` bench, commit 81955f8) and the rows, all met in the CI run of a156d5e, ``single_pout``, ``single_drain_eff``, ``single_wake``, ``single_wake_high``, ``single_wake_low``, ``single_entry_high``, ``single_entry_low``, ``single_parked`` and ``single_toggle`` at every corner.
    * - 37
      - A drawn ``rx`` extracted flat with the schematic's ports would leave ``rxloop`` without the pieces between which it opens the loop, or simulate them from the schematic while the block reads as extracted.
      - serious
@@ -217,7 +217,7 @@ The first cut on transistors was then read as a design review of its own (findin
    * - 39
      - A resistive keeper stiff enough to hold a drain near VDD/2 in sleep feeds about 10 µA into the drains and breaks ``pd_current``.
      - minor
-     - The keeper is a sink biased from the leakage itself: an off PMOS replica feeds an NMOS mirror with a 7 µm sink at each drain, on only while the clamps are. The drains sleep at 0.31 to 0.65 V instead of 0.74 to 1.16 V, and the ``pd`` bench reads 6.73 µA at fast_hot (commit 81955f8).
+     - The keeper is a sink biased from the leakage itself: an off PMOS replica feeds an NMOS mirror with a 7 µm sink at each drain, on only while the clamps are. The drains sleep at 0.31 to 0.65 V instead of 0.74 to 1.16 V, and the ``pd`` bench reads 6.73 µA at fast_hot (CI run of a156d5e).
      - Rows ``pd_current``, ``wake_after_sleep_high`` and ``wake_after_sleep_low`` at every corner (0.1 V of margin), ``single_wake_high`` and ``single_wake_low``.
    * - 40
      - The mode's CI cost was underestimated: about a dozen whole-circuit runs and a model run at each corner, 25 to 35 CPU-minutes.
