@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
-from placo.combiner_design import netlist as combiner_netlist  # noqa: E402
+from placo.combiner_design import netlist as combiner_netlist, reference as combiner_reference  # noqa: E402
 from placo.modelbench import FIGURE  # noqa: E402
 from device_tables import Z1, diffusion as shared_drains  # noqa: E402
 
@@ -145,6 +145,8 @@ def apply(candidate, tree):
     cd = candidate.get("cd_pf", 0.60 + 0.55 * (candidate.get("scale", {}).get("pair", 1.0) - 1.0))
     if zm != 40.0 or cd != 0.60:
         (tree / "circuits/combiner.sp").write_text(combiner_netlist(zm, cd))
+    # the combiner bench's ideal reference follows the candidate's design values
+    (tree / "benches/model/combiner_design.sp").write_text(combiner_reference(zm, cd))
 
 
 # Dead time
