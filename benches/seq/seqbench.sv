@@ -651,6 +651,17 @@ module seqbench;
     wait_edges(8);
   endtask
 
+  // A reset while running, released with PD low
+  task automatic reset_in_run();
+    pd_at(1, pick_offset(), 1'b0);
+    wait_edges(10);
+    por_at(1, pick_offset(), 1'b0);
+    por_at(3, pick_offset(), 1'b1);
+    wait_edges(10);
+    pd_at(1, pick_offset(), 1'b1);
+    wait_edges(8);
+  endtask
+
   task automatic power_up();
     group = 0;
     group_names[0] = "power-up";
@@ -659,14 +670,7 @@ module seqbench;
     wait_edges(6);
     full_cycle();
 
-    // reset in run, released with PD low
-    pd_at(1, pick_offset(), 1'b0);
-    wait_edges(10);
-    por_at(1, pick_offset(), 1'b0);
-    por_at(3, pick_offset(), 1'b1);
-    wait_edges(10);
-    pd_at(1, pick_offset(), 1'b1);
-    wait_edges(8);
+    reset_in_run();
 
     // reset during the wake-up, released with PD high
     for (int step = 1; step <= 7; step++) begin
@@ -856,14 +860,7 @@ module seqbench;
   task automatic single_reset();
     start_group(12, "reset in single-branch mode", 1'b1);
 
-    // reset in run, released with PD low
-    pd_at(1, pick_offset(), 1'b0);
-    wait_edges(10);
-    por_at(1, pick_offset(), 1'b0);
-    por_at(3, pick_offset(), 1'b1);
-    wait_edges(10);
-    pd_at(1, pick_offset(), 1'b1);
-    wait_edges(8);
+    reset_in_run();
 
     // reset during the wake-up, released with PD high
     for (int step = 1; step <= 7; step++) begin
