@@ -311,6 +311,7 @@ How long they take from a fresh clone, the Python environment included (CPU time
 | `bash .ci/run` (`make all` and `make check`) | 8 | 12 min 55 s | 90 min | CI run of commit 5b0f84f, nothing else running, 2026-12-21 |
 | `bash .ci/run` (`make all` and `make check`) | 8 | 16 min 27 s | 117 min | CI run of commit 14bfee9 (the null study's design), nothing else running, 2026-12-21 |
 | `bash .ci/run` (`make all` and `make check`) | 8 | 20 min 28 s | 129 min | CI run of commit a156d5e (the single-branch mode and the drains' keeper), nothing else running, 2026-12-22 |
+| `bash .ci/run` (`make all` and `make check`) | 8 | 18 min 41 s | 119 min | CI run of commit df02ed1 (the same design, documents and testbench tidied), nothing else running, 2026-12-22 |
 | `make check` | 2 | 45 min 46 s | 90 min | commit 5b0f84f under `taskset -c 0,1`, with the 2-core `make typ` beside it in its first minutes, 2026-12-21 |
 
 The runs of 5b0f84f are of the first cut. The null study's design took 30% more CPU time in CI, for reasons not analysed yet. The single-branch mode added about 12 CPU-minutes more: its `single` bench at every corner, the `modes` bench at typ, the model bench's longer whole-circuit run, the long-sleep wake-up at every corner, and the planted fault that reruns `single`. `make typ` and the 2-core `make check` were not timed again on either design. At the CI run's ratio the 2-core `make check` would take about an hour and a quarter.
