@@ -230,7 +230,7 @@ def base_text(base, name):
 
 
 def prepare(candidate, folder, base):
-    """A copy of the project for one candidate, with the design files of the base commit."""
+    """A copy of the project for one candidate, with the scaled devices and the combiner of the base commit."""
     tree = folder / "tree"
     if tree.exists():
         shutil.rmtree(tree)
