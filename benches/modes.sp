@@ -1,6 +1,7 @@
 * modes: outphasing mode at 60 degrees, a sleep in which MODE rises, then the single-branch mode
 
 .include ../circuits/placo.sp
+.include ../benches/package.sp
 .include ../circuits/wake_seq_cosim.sp
 .include ../build/stimuli/modes.sp
 
@@ -18,13 +19,14 @@ RPD pdsrc pd 50
 VMODE modesrc 0 PWL(0 0 75n 0 75.05n {vdd})
 RMODE modesrc mode 50
 
-XDUT s1 s2 pd clk mode out vdd_pin vddpa_pin 0 placo
+XPKG vdd_pin vddpa_pin 0 vdd_die vddpa_die vss_die package
+XDUT s1 s2 pd clk mode out vdd_die vddpa_die vss_die placo
 RL out 0 50
 
 .tran 2p 140n 0 3p
 .control
-save v(out) v(pd) v(mode) v(vdd_pin) i(vdd) v(vddpa_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
+save v(out) v(pd) v(mode) v(vdd_pin) i(vdd) v(vddpa_pin) i(vddpa) v(xdut.d1) v(xdut.d2) v(vss_die)
 run
-wrdata modes.txt v(out) v(pd) v(mode) v(vdd_pin) i(vdd) v(vddpa_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
+wrdata modes.txt v(out) v(pd) v(mode) v(vdd_pin) i(vdd) v(vddpa_pin) i(vddpa) v(xdut.d1,vss_die) v(xdut.d2,vss_die)
 .endc
 .end

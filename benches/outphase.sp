@@ -1,6 +1,7 @@
 * outphase: whole amplifier at 0 and then 60 degrees
 
 .include ../circuits/placo.sp
+.include ../benches/package.sp
 .include ../circuits/wake_seq_cosim.sp
 .include ../build/stimuli/outphase.sp
 
@@ -18,7 +19,8 @@ RPD pdsrc pd 50
 VMODE modesrc 0 0
 RMODE modesrc mode 50
 
-XDUT s1 s2 pd clk mode out vdd_pin vddpa_pin 0 placo
+XPKG vdd_pin vddpa_pin 0 vdd_die vddpa_die vss_die package
+XDUT s1 s2 pd clk mode out vdd_die vddpa_die vss_die placo
 RL out 0 50
 
 * The step is capped at 3 ps. With a 2 ps cap the figures moved by at most 0.005 dB, 0.02 points,
@@ -26,8 +28,8 @@ RL out 0 50
 * saved.
 .tran 2p 105n 0 3p
 .control
-save v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(xdut.xcore.gp1) v(xdut.xcore.gn1) @r.xdut.rga1[i] @r.xdut.rpa1[i] v(xdut.xcore.gp2) v(xdut.xcore.gn2) @r.xdut.rga2[i] @r.xdut.rpa2[i]
+save v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(xdut.xcore.gp1) v(xdut.xcore.gn1) @r.xdut.rga1[i] @r.xdut.rpa1[i] v(xdut.xcore.gp2) v(xdut.xcore.gn2) @r.xdut.rga2[i] @r.xdut.rpa2[i] v(vss_die) v(xdut.vddpa1) v(xdut.vsspa1) v(xdut.vddpa2) v(xdut.vsspa2)
 run
-wrdata outphase.txt v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(xdut.xcore.gp1) v(xdut.xcore.gn1) @r.xdut.rga1[i] @r.xdut.rpa1[i] v(xdut.xcore.gp2) v(xdut.xcore.gn2) @r.xdut.rga2[i] @r.xdut.rpa2[i]
+wrdata outphase.txt v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(xdut.xcore.gp1,vss_die) v(xdut.xcore.gn1,vss_die) @r.xdut.rga1[i] @r.xdut.rpa1[i] v(xdut.xcore.gp2,vss_die) v(xdut.xcore.gn2,vss_die) @r.xdut.rga2[i] @r.xdut.rpa2[i] v(xdut.vddpa1,xdut.vsspa1) v(xdut.vddpa2,xdut.vsspa2)
 .endc
 .end

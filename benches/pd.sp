@@ -1,6 +1,7 @@
 * pd: supply current in power-down after a rail ramp, clock running
 
 .include ../circuits/placo.sp
+.include ../benches/package.sp
 .include ../build/seq/wake_seq.sp
 
 * The rail ramps with PD high, so the power-on reset alone must leave both output devices off.
@@ -18,7 +19,8 @@ RPD pdsrc pd 50
 VMODE modesrc 0 0
 RMODE modesrc mode 50
 
-XDUT s1 s2 pd clk mode out vdd_pin vddpa_pin 0 placo
+XPKG vdd_pin vddpa_pin 0 vdd_die vddpa_die vss_die package
+XDUT s1 s2 pd clk mode out vdd_die vddpa_die vss_die placo
 RL out 0 50
 
 .tran 50p 400n
@@ -41,16 +43,16 @@ RL out 0 50
 .meas tran idd_vddpa_ua param='idd_late_ua > idd_early_ua ? idd_vddpa_late_ua : idd_vddpa_early_ua'
 
 * output gates
-.meas tran gp1_v AVG v(xdut.xcore.gp1) from=300n to=350n
-.meas tran gn1_v AVG v(xdut.xcore.gn1) from=300n to=350n
-.meas tran gp2_v AVG v(xdut.xcore.gp2) from=300n to=350n
-.meas tran gn2_v AVG v(xdut.xcore.gn2) from=300n to=350n
+.meas tran gp1_v AVG par('v(xdut.xcore.gp1)-v(vss_die)') from=300n to=350n
+.meas tran gn1_v AVG par('v(xdut.xcore.gn1)-v(vss_die)') from=300n to=350n
+.meas tran gp2_v AVG par('v(xdut.xcore.gp2)-v(vss_die)') from=300n to=350n
+.meas tran gn2_v AVG par('v(xdut.xcore.gn2)-v(vss_die)') from=300n to=350n
 
 * receiver input gates with the phases running
-.meas tran rx1_a_max_v MAX v(xdut.xrx1.a) from=20n to=400n
-.meas tran rx1_a_min_v MIN v(xdut.xrx1.a) from=20n to=400n
-.meas tran rx2_a_max_v MAX v(xdut.xrx2.a) from=20n to=400n
-.meas tran rx2_a_min_v MIN v(xdut.xrx2.a) from=20n to=400n
+.meas tran rx1_a_max_v MAX par('v(xdut.xrx1.a)-v(vss_die)') from=20n to=400n
+.meas tran rx1_a_min_v MIN par('v(xdut.xrx1.a)-v(vss_die)') from=20n to=400n
+.meas tran rx2_a_max_v MAX par('v(xdut.xrx2.a)-v(vss_die)') from=20n to=400n
+.meas tran rx2_a_min_v MIN par('v(xdut.xrx2.a)-v(vss_die)') from=20n to=400n
 .meas tran rx_in_high_margin_v param='vdd+0.1-max(rx1_a_max_v,rx2_a_max_v)'
 .meas tran rx_in_low_margin_v param='min(rx1_a_min_v,rx2_a_min_v)+0.1'
 .end

@@ -1,6 +1,7 @@
 * pdentry: drain voltages while PD is entered at full output
 
 .include ../circuits/placo.sp
+.include ../benches/package.sp
 .include ../circuits/wake_seq_cosim.sp
 .include ../build/stimuli/pdentry.sp
 
@@ -16,17 +17,18 @@ RPD pdsrc pd 50
 VMODE modesrc 0 0
 RMODE modesrc mode 50
 
-XDUT s1 s2 pd clk mode out vdd_pin vddpa_pin 0 placo
+XPKG vdd_pin vddpa_pin 0 vdd_die vddpa_die vss_die package
+XDUT s1 s2 pd clk mode out vdd_die vddpa_die vss_die placo
 RL out 0 50
 
 * The step is capped at 3 ps. With a 2 ps cap the figures moved by at most 0.005 dB, 0.02 points,
 * 0.02 ps and 0.2 mV in 15 to 30% more time, and a 5 ps cap cost more in rejected steps than it
 * saved.
 .tran 2p 95n 0 3p
-.meas tran d1max MAX v(xdut.d1) from=64n to=95n
-.meas tran d2max MAX v(xdut.d2) from=64n to=95n
-.meas tran d1min MIN v(xdut.d1) from=64n to=95n
-.meas tran d2min MIN v(xdut.d2) from=64n to=95n
+.meas tran d1max MAX par('v(xdut.d1)-v(vss_die)') from=64n to=95n
+.meas tran d2max MAX par('v(xdut.d2)-v(vss_die)') from=64n to=95n
+.meas tran d1min MIN par('v(xdut.d1)-v(vss_die)') from=64n to=95n
+.meas tran d2min MIN par('v(xdut.d2)-v(vss_die)') from=64n to=95n
 .meas tran dmax_v param='max(d1max,d2max)'
 .meas tran dmin_v param='min(d1min,d2min)'
 .end

@@ -1,6 +1,7 @@
 * wake: PD falling to output within 1 dB, whole amplifier with the sequencer
 
 .include ../circuits/placo.sp
+.include ../benches/package.sp
 .include ../circuits/wake_seq_cosim.sp
 .include ../build/stimuli/wake.sp
 
@@ -18,7 +19,8 @@ RPD pdsrc pd 50
 VMODE modesrc 0 0
 RMODE modesrc mode 50
 
-XDUT s1 s2 pd clk mode out vdd_pin vddpa_pin 0 placo
+XPKG vdd_pin vddpa_pin 0 vdd_die vddpa_die vss_die package
+XDUT s1 s2 pd clk mode out vdd_die vddpa_die vss_die placo
 RL out 0 50
 
 * The step is capped at 3 ps. With a 2 ps cap the figures moved by at most 0.005 dB, 0.02 points,
@@ -26,8 +28,8 @@ RL out 0 50
 * saved.
 .tran 2p 85n 0 3p
 .control
-save v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
+save v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1) v(xdut.d2) v(vss_die)
 run
-wrdata wake.txt v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
+wrdata wake.txt v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1,vss_die) v(xdut.d2,vss_die)
 .endc
 .end

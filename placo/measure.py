@@ -68,6 +68,16 @@ def average(time, value, start, stop):
     return np.trapezoid(values, points) / (stop - start)
 
 
+def peak_to_peak(time, value, start, stop):
+    """Largest less smallest sample of the window, taken at the simulator's own time points."""
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = value[(time >= start) & (time <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds fewer than two points")
+    return float(np.max(inside) - np.min(inside))
+
+
 def load_power(time, out, frequency, start, stop, load=LOAD_OHMS):
     """Power of the fundamental into the load (W)."""
     return abs(fundamental(time, out, frequency, start, stop)) ** 2 / (2.0 * load)
@@ -172,10 +182,14 @@ def outphase(folder):
     frequency = stimulus["frequency"]
     branches = ("1", "2")
     names = ["out", "vddpa", "ipa", "vdd", "idd"] + [f"{part}{branch}" for branch in branches for part in ("gp", "gn", "in", "ip")]
+    names += [f"rail{branch}" for branch in branches]
     time, waves = read_wrdata(folder / "outphase.txt", names)
     figures = {}
+    ripple = 0.0
     for (start, stop), (_, theta) in zip(stimulus["windows"], stimulus["segments"]):
         label = f"{theta:g}"
+        for branch in branches:
+            ripple = max(ripple, peak_to_peak(time, waves[f"rail{branch}"], *whole_periods(start, stop, frequency)))
         pout = load_power(time, waves["out"], frequency, start, stop)
         ppa = supply_power(time, waves["vddpa"], waves["ipa"], frequency, start, stop)
         pdd = supply_power(time, waves["vdd"], waves["idd"], frequency, start, stop)
@@ -185,6 +199,8 @@ def outphase(folder):
         figures[f"ppa{label}_mw"] = 1e3 * ppa
         figures[f"pdd{label}_mw"] = 1e3 * pdd
     figures["backoff60_db"] = figures["pout0_dbm"] - figures["pout60_dbm"]
+    # each pair's own supply less its own ground, through its straps
+    figures["ripple_mv"] = 1e3 * ripple
 
     # dead time and overlap in the 0-degree window
     start, stop = stimulus["windows"][0]

@@ -161,8 +161,13 @@ def test_outphase_back_off_efficiency_and_supply(tmp_path, monkeypatch):
     idd = np.full_like(time, -15e-3)
     gp, gn = gate_pair(time, 10e-12, 15e-12)
     branch = [gp, gn, np.zeros_like(time), np.zeros_like(time)]
-    write_wrdata(tmp_path / "outphase.txt", time, [out, vddpa, ipa, vdd, idd] + branch + branch)
+    # 40 mV on branch 1's rail at 0 degrees, 60 mV on branch 2's at 60, and a spike before both windows
+    rail1 = 1.2 + np.where(time < 20e-9, 0.02, 0.005) * sine(time, 1.0)
+    rail1 = np.where(np.abs(time - 2e-9) < 0.1e-9, 1.7, rail1)
+    rail2 = 1.2 + np.where(time < 20e-9, 0.01, 0.03) * sine(time, 1.0, 0.3)
+    write_wrdata(tmp_path / "outphase.txt", time, [out, vddpa, ipa, vdd, idd] + branch + branch + [rail1, rail2])
     figures = measure.outphase(tmp_path)
+    assert figures["ripple_mv"] == pytest.approx(60.0, abs=0.5)
     assert figures["dead1_rise_ps"] == pytest.approx(10.0, abs=1.0)
     assert figures["dead2_fall_ps"] == pytest.approx(15.0, abs=1.0)
     assert figures["pout0_dbm"] == pytest.approx(10.0, abs=0.02)
@@ -170,6 +175,17 @@ def test_outphase_back_off_efficiency_and_supply(tmp_path, monkeypatch):
     assert figures["de0_pct"] == pytest.approx(100 * 10e-3 / 24e-3, rel=5e-3)
     assert figures["de60_pct"] == pytest.approx(100 * 2.5e-3 / 12e-3, rel=5e-3)
     assert figures["ptot0_mw"] == pytest.approx(24 + 18, rel=1e-3)
+
+
+def test_peak_to_peak_counts_only_its_window():
+    time = np.linspace(0.0, 10e-9, 10001)
+    value = np.where(time < 5e-9, 0.1, 0.0) * sine(time, 1.0)
+    assert measure.peak_to_peak(time, value, 5e-9, 10e-9) == pytest.approx(0.0)
+    assert measure.peak_to_peak(time, value, 0.0, 4e-9) == pytest.approx(0.2, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak(time, value, 5e-9, 11e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak(time, value, 6e-9, 5e-9)
 
 
 def test_null_depth(tmp_path, monkeypatch):

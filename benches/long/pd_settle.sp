@@ -1,6 +1,7 @@
 * pd_settle: power-down current long after the ramp, slow nodes started at their leakage balance
 
 .include ../../circuits/placo.sp
+.include ../../benches/package.sp
 .include ../../build/seq/wake_seq.sp
 
 * rails, phases and clock as in the pd bench
@@ -17,7 +18,8 @@ RPD pdsrc pd 50
 VMODE modesrc 0 0
 RMODE modesrc mode 50
 
-XDUT s1 s2 pd clk mode out vdd_pin vddpa_pin 0 placo
+XPKG vdd_pin vddpa_pin 0 vdd_die vddpa_die vss_die package
+XDUT s1 s2 pd clk mode out vdd_die vddpa_die vss_die placo
 RL out 0 50
 
 * sleep balance
@@ -55,7 +57,7 @@ SPRE5 xdut.vssp1 vssp_start precharge_on 0 precharge_switch
 SPRE6 xdut.vssp2 vssp_start precharge_on 0 precharge_switch
 .model precharge_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
-.save i(VDD) i(VDDPA) v(xdut.d1) v(xdut.d2) v(xdut.vddn1) v(xdut.vssp1)
+.save i(VDD) i(VDDPA) v(xdut.d1) v(xdut.d2) v(xdut.vddn1) v(xdut.vssp1) v(vss_die)
 + v(balance_drain) v(balance_vddn) v(balance_vssp)
 .tran 50p 3u
 
@@ -69,50 +71,50 @@ SPRE6 xdut.vssp2 vssp_start precharge_on 0 precharge_switch
 .meas tran idd_vdd_ua_0400ns param='-ivdd_0400ns*1e6'
 .meas tran idd_vddpa_ua_0400ns param='-ivddpa_0400ns*1e6'
 .meas tran idd_ua_0400ns param='idd_vdd_ua_0400ns+idd_vddpa_ua_0400ns'
-.meas tran d1_v_0400ns AVG v(xdut.d1) from=300n to=400n
-.meas tran d2_v_0400ns AVG v(xdut.d2) from=300n to=400n
-.meas tran vddn1_v_0400ns AVG v(xdut.vddn1) from=300n to=400n
-.meas tran vssp1_v_0400ns AVG v(xdut.vssp1) from=300n to=400n
+.meas tran d1_v_0400ns AVG par('v(xdut.d1)-v(vss_die)') from=300n to=400n
+.meas tran d2_v_0400ns AVG par('v(xdut.d2)-v(vss_die)') from=300n to=400n
+.meas tran vddn1_v_0400ns AVG par('v(xdut.vddn1)-v(vss_die)') from=300n to=400n
+.meas tran vssp1_v_0400ns AVG par('v(xdut.vssp1)-v(vss_die)') from=300n to=400n
 
 .meas tran ivdd_1000ns AVG i(VDD) from=900n to=1000n
 .meas tran ivddpa_1000ns AVG i(VDDPA) from=900n to=1000n
 .meas tran idd_vdd_ua_1000ns param='-ivdd_1000ns*1e6'
 .meas tran idd_vddpa_ua_1000ns param='-ivddpa_1000ns*1e6'
 .meas tran idd_ua_1000ns param='idd_vdd_ua_1000ns+idd_vddpa_ua_1000ns'
-.meas tran d1_v_1000ns AVG v(xdut.d1) from=900n to=1000n
-.meas tran d2_v_1000ns AVG v(xdut.d2) from=900n to=1000n
-.meas tran vddn1_v_1000ns AVG v(xdut.vddn1) from=900n to=1000n
-.meas tran vssp1_v_1000ns AVG v(xdut.vssp1) from=900n to=1000n
+.meas tran d1_v_1000ns AVG par('v(xdut.d1)-v(vss_die)') from=900n to=1000n
+.meas tran d2_v_1000ns AVG par('v(xdut.d2)-v(vss_die)') from=900n to=1000n
+.meas tran vddn1_v_1000ns AVG par('v(xdut.vddn1)-v(vss_die)') from=900n to=1000n
+.meas tran vssp1_v_1000ns AVG par('v(xdut.vssp1)-v(vss_die)') from=900n to=1000n
 
 .meas tran ivdd_1500ns AVG i(VDD) from=1400n to=1500n
 .meas tran ivddpa_1500ns AVG i(VDDPA) from=1400n to=1500n
 .meas tran idd_vdd_ua_1500ns param='-ivdd_1500ns*1e6'
 .meas tran idd_vddpa_ua_1500ns param='-ivddpa_1500ns*1e6'
 .meas tran idd_ua_1500ns param='idd_vdd_ua_1500ns+idd_vddpa_ua_1500ns'
-.meas tran d1_v_1500ns AVG v(xdut.d1) from=1400n to=1500n
-.meas tran d2_v_1500ns AVG v(xdut.d2) from=1400n to=1500n
-.meas tran vddn1_v_1500ns AVG v(xdut.vddn1) from=1400n to=1500n
-.meas tran vssp1_v_1500ns AVG v(xdut.vssp1) from=1400n to=1500n
+.meas tran d1_v_1500ns AVG par('v(xdut.d1)-v(vss_die)') from=1400n to=1500n
+.meas tran d2_v_1500ns AVG par('v(xdut.d2)-v(vss_die)') from=1400n to=1500n
+.meas tran vddn1_v_1500ns AVG par('v(xdut.vddn1)-v(vss_die)') from=1400n to=1500n
+.meas tran vssp1_v_1500ns AVG par('v(xdut.vssp1)-v(vss_die)') from=1400n to=1500n
 
 .meas tran ivdd_2000ns AVG i(VDD) from=1900n to=2000n
 .meas tran ivddpa_2000ns AVG i(VDDPA) from=1900n to=2000n
 .meas tran idd_vdd_ua_2000ns param='-ivdd_2000ns*1e6'
 .meas tran idd_vddpa_ua_2000ns param='-ivddpa_2000ns*1e6'
 .meas tran idd_ua_2000ns param='idd_vdd_ua_2000ns+idd_vddpa_ua_2000ns'
-.meas tran d1_v_2000ns AVG v(xdut.d1) from=1900n to=2000n
-.meas tran d2_v_2000ns AVG v(xdut.d2) from=1900n to=2000n
-.meas tran vddn1_v_2000ns AVG v(xdut.vddn1) from=1900n to=2000n
-.meas tran vssp1_v_2000ns AVG v(xdut.vssp1) from=1900n to=2000n
+.meas tran d1_v_2000ns AVG par('v(xdut.d1)-v(vss_die)') from=1900n to=2000n
+.meas tran d2_v_2000ns AVG par('v(xdut.d2)-v(vss_die)') from=1900n to=2000n
+.meas tran vddn1_v_2000ns AVG par('v(xdut.vddn1)-v(vss_die)') from=1900n to=2000n
+.meas tran vssp1_v_2000ns AVG par('v(xdut.vssp1)-v(vss_die)') from=1900n to=2000n
 
 .meas tran ivdd_3000ns AVG i(VDD) from=2900n to=3000n
 .meas tran ivddpa_3000ns AVG i(VDDPA) from=2900n to=3000n
 .meas tran idd_vdd_ua_3000ns param='-ivdd_3000ns*1e6'
 .meas tran idd_vddpa_ua_3000ns param='-ivddpa_3000ns*1e6'
 .meas tran idd_ua_3000ns param='idd_vdd_ua_3000ns+idd_vddpa_ua_3000ns'
-.meas tran d1_v_3000ns AVG v(xdut.d1) from=2900n to=3000n
-.meas tran d2_v_3000ns AVG v(xdut.d2) from=2900n to=3000n
-.meas tran vddn1_v_3000ns AVG v(xdut.vddn1) from=2900n to=3000n
-.meas tran vssp1_v_3000ns AVG v(xdut.vssp1) from=2900n to=3000n
+.meas tran d1_v_3000ns AVG par('v(xdut.d1)-v(vss_die)') from=2900n to=3000n
+.meas tran d2_v_3000ns AVG par('v(xdut.d2)-v(vss_die)') from=2900n to=3000n
+.meas tran vddn1_v_3000ns AVG par('v(xdut.vddn1)-v(vss_die)') from=2900n to=3000n
+.meas tran vssp1_v_3000ns AVG par('v(xdut.vssp1)-v(vss_die)') from=2900n to=3000n
 
 * drift over the last microsecond
 .meas tran d1_drift_mv_us param='(d1_v_3000ns-d1_v_2000ns)*1e3'

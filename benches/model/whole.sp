@@ -1,6 +1,7 @@
 * model whole: whole amplifier at 0, 30, 60 and 75 degrees, then through a sleep into single-branch mode, in one run
 
 .include ../../circuits/placo.sp
+.include ../../benches/package.sp
 .include ../../circuits/wake_seq_cosim.sp
 .include ../../build/stimuli/model.sp
 
@@ -22,7 +23,8 @@ RPD pdsrc pd 50
 VMODE modesrc 0 PWL(0 0 146.5n 0 146.55n {vdd})
 RMODE modesrc mode 50
 
-XDUT s1 s2 pd clk mode out vdd_pin vddpa_pin 0 placo
+XPKG vdd_pin vddpa_pin 0 vdd_die vddpa_die vss_die package
+XDUT s1 s2 pd clk mode out vdd_die vddpa_die vss_die placo
 RL out 0 50
 
 .control

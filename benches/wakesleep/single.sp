@@ -1,6 +1,7 @@
 * wakesleep single: single-branch mode woken from a long sleep, MODE toggled while awake, then sleep
 
 .include ../../circuits/placo.sp
+.include ../../benches/package.sp
 .include ../../circuits/wake_seq_cosim.sp
 .include ../../build/stimuli/single.sp
 
@@ -21,7 +22,8 @@ RPD pdsrc pd 50
 VMODE modesrc 0 PWL(0 {vdd} 70n {vdd} 70.05n 0)
 RMODE modesrc mode 50
 
-XDUT s1 s2 pd clk mode out vdd_pin vddpa_pin 0 placo
+XPKG vdd_pin vddpa_pin 0 vdd_die vddpa_die vss_die package
+XDUT s1 s2 pd clk mode out vdd_die vddpa_die vss_die placo
 RL out 0 50
 
 * long-sleep state, as in the wake deck
@@ -33,8 +35,8 @@ RL out 0 50
 .tran 2p 110n 0 3p
 
 .control
-save v(out) v(pd) v(mode) v(vdd_pin) i(vdd) v(vddpa_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
+save v(out) v(pd) v(mode) v(vdd_pin) i(vdd) v(vddpa_pin) i(vddpa) v(xdut.d1) v(xdut.d2) v(vss_die)
 run
-wrdata single.txt v(out) v(pd) v(mode) v(vdd_pin) i(vdd) v(vddpa_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
+wrdata single.txt v(out) v(pd) v(mode) v(vdd_pin) i(vdd) v(vddpa_pin) i(vddpa) v(xdut.d1,vss_die) v(xdut.d2,vss_die)
 .endc
 .end

@@ -1,6 +1,7 @@
 * wakesleep wake: PD falling to output within 1 dB, starting from the state of a long sleep
 
 .include ../../circuits/placo.sp
+.include ../../benches/package.sp
 .include ../../circuits/wake_seq_cosim.sp
 .include ../../build/stimuli/wake.sp
 
@@ -18,7 +19,8 @@ RPD pdsrc pd 50
 VMODE modesrc 0 0
 RMODE modesrc mode 50
 
-XDUT s1 s2 pd clk mode out vdd_pin vddpa_pin 0 placo
+XPKG vdd_pin vddpa_pin 0 vdd_die vddpa_die vss_die package
+XDUT s1 s2 pd clk mode out vdd_die vddpa_die vss_die placo
 RL out 0 50
 
 * long-sleep state
@@ -38,18 +40,20 @@ RL out 0 50
 * The measurements sit in the control block: with .meas lines as well, ngspice in batch mode
 * runs the transient a second time, and d_cosim cannot start Icarus again.
 .control
-save v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
+save v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1) v(xdut.d2) v(vss_die)
 run
-wrdata wake.txt v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
+wrdata wake.txt v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1,vss_die) v(xdut.d2,vss_die)
 
 * starting state and the drains' extremes during the wake-up
+let drain1 = v(xdut.d1) - v(vss_die)
+let drain2 = v(xdut.d2) - v(vss_die)
 meas tran rail_v FIND v(vdd_pin) AT=80n
-meas tran start_d1_v FIND v(xdut.d1) AT=1n
-meas tran start_d2_v FIND v(xdut.d2) AT=1n
-meas tran wake_d1_max_v MAX v(xdut.d1) from=20n to=85n
-meas tran wake_d2_max_v MAX v(xdut.d2) from=20n to=85n
-meas tran wake_d1_min_v MIN v(xdut.d1) from=20n to=85n
-meas tran wake_d2_min_v MIN v(xdut.d2) from=20n to=85n
+meas tran start_d1_v FIND drain1 AT=1n
+meas tran start_d2_v FIND drain2 AT=1n
+meas tran wake_d1_max_v MAX drain1 from=20n to=85n
+meas tran wake_d2_max_v MAX drain2 from=20n to=85n
+meas tran wake_d1_min_v MIN drain1 from=20n to=85n
+meas tran wake_d2_min_v MIN drain2 from=20n to=85n
 let wake_dmax_v = (wake_d1_max_v + wake_d2_max_v + abs(wake_d1_max_v - wake_d2_max_v)) / 2
 let wake_dmin_v = (wake_d1_min_v + wake_d2_min_v - abs(wake_d1_min_v - wake_d2_min_v)) / 2
 let wake_high_margin_v = rail_v + 0.3 - wake_dmax_v
