@@ -45,3 +45,38 @@ def test_file_without_subcircuit_fails(tmp_path):
     source.write_text("* nothing here\n")
     with pytest.raises(SystemExit):
         merge.main(["merge.py", str(source), str(tmp_path / "out.spice")])
+
+
+def test_parallel_mim_units_and_resistors_take_a_multiplier():
+    lines = [".subckt pa_decap VDDPA VSS",
+             "X0 VDDPA damp cap_cmim l=72u w=72u",
+             "X1 VDDPA VSS cap_cmim l=72u w=72u",
+             "X2 VDDPA damp cap_cmim l=72u w=72u",
+             "X3 damp VSS VSS rsil l=7.3u w=4u",
+             "X4 VSS damp VSS rsil l=7.3u w=4u",
+             "Cw0 VDDPA VSS 3e-13",
+             ".ends pa_decap"]
+    merged, count = merge.merge_passives(lines)
+    assert count == 3
+    assert "XC0 VDDPA damp cap_cmim l=72u w=72u m=2" in merged
+    # a lone unit keeps its line, and the resistor's ends may come either way round
+    assert "X1 VDDPA VSS cap_cmim l=72u w=72u" in merged
+    assert "XR2 damp VSS VSS rsil l=7.3u w=4u m=2" in merged
+    assert "Cw0 VDDPA VSS 3e-13" in merged
+
+
+def test_mim_plates_are_not_interchangeable():
+    lines = ["X0 A B cap_cmim l=72u w=72u", "X1 B A cap_cmim l=72u w=72u"]
+    _, count = merge.merge_passives(lines)
+    assert count == 2
+
+
+def test_different_sizes_stay_apart():
+    lines = ["X0 A B cap_cmim l=72u w=72u", "X1 A B cap_cmim l=66u w=66u"]
+    _, count = merge.merge_passives(lines)
+    assert count == 2
+
+
+def test_passive_with_multiplier_fails():
+    with pytest.raises(ValueError):
+        merge.merge_passives(["X0 A B cap_cmim l=72u w=72u m=2"])
