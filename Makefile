@@ -75,10 +75,11 @@ $(BUILD)/stimuli/modes.sp: placo/scs.py Makefile | $(VENV_READY)
 $(BUILD)/stimuli/model.sp: placo/scs.py Makefile | $(VENV_READY)
 	$(PYTHON) -m placo.scs $@ --segments 0:0,75n:30,95n:60,115n:75,135n:0 --stop 200n --periods 8
 
-# the drawn core; the kit's PCells are made with its KLayout Python
+# the drawn cells; the kit's PCells are made with its KLayout Python
 LAYOUT_SOURCES := layout/core.py layout/geometry.py layout/write.py layout/pcells.py \
 	circuits/core.sp circuits/drv.sp circuits/pa_stage.sp
-layout: $(BUILD)/layout/core.gds $(BUILD)/layout/core.spice
+DECAP_SOURCES := layout/pa_decap.py layout/geometry.py layout/write.py layout/pcells.py circuits/pa_decap.sp
+layout: $(BUILD)/layout/core.gds $(BUILD)/layout/core.spice $(BUILD)/layout/pa_decap.gds $(BUILD)/layout/pa_decap.spice
 
 $(BUILD)/layout/core.gds: $(LAYOUT_SOURCES) | $(VENV_READY)
 	$(PYTHON) layout/core.py $@
@@ -90,11 +91,20 @@ $(BUILD)/layout/core.spice: $(BUILD)/layout/core.gds layout/merge.py layout/extr
 	signoff extract layout/extract.toml core
 	$(PYTHON) layout/merge.py $(BUILD)/extracted/core.spice $@
 
+# the output pairs' decoupling, its MIM units and resistors merged the same way
+$(BUILD)/layout/pa_decap.gds: $(DECAP_SOURCES) | $(VENV_READY)
+	$(PYTHON) layout/pa_decap.py $@
+
+$(BUILD)/layout/pa_decap.spice: $(BUILD)/layout/pa_decap.gds layout/merge.py layout/pa_decap_extract.toml | $(VENV_READY)
+	rm -f $@
+	signoff extract layout/pa_decap_extract.toml pa_decap
+	$(PYTHON) layout/merge.py $(BUILD)/extracted/pa_decap.spice $@
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
 # every sign-off configuration; each prints its verdict on its last line
-CONFIGS := signoff/core.toml signoff/placo.toml
+CONFIGS := signoff/core.toml signoff/pa_decap.toml signoff/placo.toml
 check: test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

@@ -8,12 +8,13 @@ GRID = 0.005
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0),
     "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
-    "via4": (66, 0), "m5": (67, 0), "nwell": (31, 0), "psd": (14, 0),
+    "via4": (66, 0), "m5": (67, 0), "nwell": (31, 0), "psd": (14, 0), "tm1": (126, 0),
 }
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25)}
 
 # metal width and space, and the cut, its enclosures and space, of each via
-METAL = {"m1": (0.16, 0.18), "m2": (0.20, 0.21), "m3": (0.20, 0.21), "m4": (0.20, 0.21), "m5": (0.20, 0.21)}
+METAL = {"m1": (0.16, 0.18), "m2": (0.20, 0.21), "m3": (0.20, 0.21), "m4": (0.20, 0.21), "m5": (0.20, 0.21),
+         "tm1": (1.64, 1.64)}
 VIAS = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4"), "via4": ("m4", "m5")}
 CUT = 0.19
 CUT_PITCH = 0.46
@@ -127,7 +128,7 @@ class Frame:
 # Schematic sizes
 
 def read_sizes(paths):
-    """Device name -> dict of w, l (um) and ng, from the hand-written SPICE of the blocks."""
+    """Device name -> dict of w, l (um), ng and m, from the hand-written SPICE of the blocks."""
     sizes = {}
     for path in paths:
         for line in Path(path).read_text().splitlines():
@@ -137,7 +138,8 @@ def read_sizes(paths):
             params = dict(item.split("=") for item in fields if "=" in item)
             if "w" not in params:
                 continue
-            sizes[fields[0]] = {"w": micro(params["w"]), "l": micro(params["l"]), "ng": int(params.get("ng", 1))}
+            sizes[fields[0]] = {"w": micro(params["w"]), "l": micro(params["l"]), "ng": int(params.get("ng", 1)),
+                                "m": int(params.get("m", 1))}
     return sizes
 
 

@@ -36,6 +36,7 @@ The amplifier has two modes, chosen by MODE when a wake-up starts. In the outpha
 | `combiner` | `circuits/combiner.sp`, `placo/combiner_design.py` | two T-section quarter-wave lines, drain tuning with the Chireix compensation, a DC block in each branch; the netlist is written by the module for Zm = 50 Ω and the pair's drain capacitance |
 | inductor model | `circuits/lq15.sp` | Q = 15 at 800 MHz with the substrate capacitance of a TopMetal2 spiral |
 | `core` | `circuits/core.sp`, `layout/core.py` | the drawn cell: both branches' `drv` and `pa_stage` with the four gate clamps, each pair on its own supply and ground ports, and a PARK input for each branch |
+| `pa_decap` | `circuits/pa_decap.sp`, `layout/pa_decap.py` | the drawn decoupling of the pairs' supply: 117 pF of MIM from VDDPA to VSS and 78 pF more behind 3 Ω of rsil, which damps the resonance with the bond wires |
 | `placo` | `circuits/placo.sp` | the top level, with estimated wiring between the blocks and the sequencer |
 | `wake_seq` | `rtl/wake_seq.sv`, `flow/` | wake-up and sleep-entry sequencer with the kit's clock gate, a clock request that stops the clock at the pin in sleep, and a power-on reset input; MODE passes its own synchroniser and sets each branch's PARK and RXEN for the wake-up; its stock OpenROAD flow |
 | model | `placo/model.py`, `placo/modelbench.py` | the two branches as switched sources behind their resistance into the combiner's two-port, with AM-PM from the current at the edge and switching loss; parameters from block runs at the same corner |
@@ -298,7 +299,7 @@ Main job, the whole amplifier at typical with its figures and rows:
 
     make typ
 
-Tests, the measurement code's pytest suite and then the whole sign-off, first of the drawn core (`signoff/core.toml`) and then of the amplifier (`signoff/placo.toml`):
+Tests, the measurement code's pytest suite and then the whole sign-off, first of the drawn core (`signoff/core.toml`) and the drawn decoupling (`signoff/pa_decap.toml`), and then of the amplifier (`signoff/placo.toml`):
 
     make check
 
@@ -316,7 +317,7 @@ How long they take from a fresh clone, the Python environment included (CPU time
 
 The runs of 5b0f84f are of the first cut. The null study's design took 30% more CPU time in CI, for reasons not analysed yet. The single-branch mode added about 12 CPU-minutes more: its `single` bench at every corner, the `modes` bench at typ, the model bench's longer whole-circuit run, the long-sleep wake-up at every corner, and the planted fault that reruns `single`. `make typ` and the 2-core `make check` were not timed again on either design. At the CI run's ratio the 2-core `make check` would take about an hour and a quarter.
 
-`make` alone builds the sequencer for d_cosim, its gate netlist from the flow's synthesis and that netlist's SPICE on the kit's cells (`make seq`, for the `pd` bench), the phase sources from the signal component separator (`placo/scs.py`), the core's layout (`build/layout/core.gds`) and its extracted netlist with each device's fingers merged (`build/layout/core.spice`), which every bench simulates. `make crossings` runs the block benches at the crossings of the specification's ranges, outside CI. `make null-study` redraws, extracts and runs each candidate of `study/null_candidates.toml` in its own copy of the project, also outside CI, and writes its table into the design notes. Each copy takes the scaled devices and the combiner from the study's base commit and everything else from the working tree; it has not been run again since the single-branch mode and the drains' keeper were added, and only its preparation step was checked on the adopted candidate. `build/venv/bin/python3 scripts/datasheet.py PROJECT` writes `doc/datasheet.rst` and its plots from the sign-off run in the checkout PROJECT, and `make seq` and `bash flow/seqflow.sh` build and route the sequencer on their own. `.ci/run` installs what CI needs and runs `make all` and `make check`.
+`make` alone builds the sequencer for d_cosim, its gate netlist from the flow's synthesis and that netlist's SPICE on the kit's cells (`make seq`, for the `pd` bench), the phase sources from the signal component separator (`placo/scs.py`), the core's layout (`build/layout/core.gds`) and its extracted netlist with each device's fingers merged (`build/layout/core.spice`), which every bench simulates, and the same two for the pairs' decoupling (`build/layout/pa_decap.gds` and `build/layout/pa_decap.spice`, its MIM units and resistors merged into one instance for each bank). `make crossings` runs the block benches at the crossings of the specification's ranges, outside CI. `make null-study` redraws, extracts and runs each candidate of `study/null_candidates.toml` in its own copy of the project, also outside CI, and writes its table into the design notes. Each copy takes the scaled devices and the combiner from the study's base commit and everything else from the working tree; it has not been run again since the single-branch mode and the drains' keeper were added, and only its preparation step was checked on the adopted candidate. `build/venv/bin/python3 scripts/datasheet.py PROJECT` writes `doc/datasheet.rst` and its plots from the sign-off run in the checkout PROJECT, and `make seq` and `bash flow/seqflow.sh` build and route the sequencer on their own. `.ci/run` installs what CI needs and runs `make all` and `make check`.
 
 ## Documents
 
