@@ -28,6 +28,7 @@ RPA2 vddpa_die vddpa2 20m
 RGA1 vsspa1 vss_die 20m
 RGA2 vsspa2 vss_die 20m
 
+Xdecap vddpa_die vss_die pa_decap
 Xcombiner d1 d2 out vss_die combiner
 RL out 0 50
 

@@ -8,6 +8,7 @@ Xctl CLK CLKREQ PD MODE CLKI PDI MODEI PORN RXEN1_D RXEN2_D DRVEN_D PARK1_D PARK
 Xcore IN1 IN2 EN PARK1 PARK2 CLAMPP D1 D2 VDDPA1 VSSPA1 VDDPA2 VSSPA2
 + VDD VDDN1 VSSP1 VDDN2 VSSP2 VSS core
 Xcombiner D1 D2 OUT VSS combiner
+Xdecap VDDPA VSS pa_decap
 
 * sequencer
 * Its netlist comes with the bench: the RTL through d_cosim, or the gate netlist on the kit's

@@ -8,7 +8,7 @@ from write import pcells, report_conflicts, write
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = read_sizes([ROOT / "circuits" / "pa_decap.sp"])
 
-COLUMNS = 5
+COLUMNS = 4
 MIM_GAP = 2.0       # between units, over MIM.b
 PLATE = 0.6         # Metal5 beyond each MIM (MIM.c)
 PLATE_GAP = 1.0     # between the two banks' Metal5, over M5.f
