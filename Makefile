@@ -64,7 +64,7 @@ $(BUILD)/stimuli/null.sp: placo/scs.py Makefile | $(VENV_READY)
 	$(PYTHON) -m placo.scs $@ --segments 0:0,15n:90 --stop 30n --periods 5
 
 $(BUILD)/stimuli/pdentry.sp: placo/scs.py Makefile | $(VENV_READY)
-	$(PYTHON) -m placo.scs $@ --segments 0:0 --stop 95n
+	$(PYTHON) -m placo.scs $@ --segments 0:0 --stop 130n
 
 $(BUILD)/stimuli/single.sp: placo/scs.py Makefile | $(VENV_READY)
 	$(PYTHON) -m placo.scs $@ --segments 0:0 --stop 110n --periods 8

@@ -1,4 +1,4 @@
-* pdpulse: drain voltages for a 12 ns PD pulse at full output
+* pdpulse: drain voltages and the restart for a 12 ns PD pulse at full output
 
 .include ../circuits/placo.sp
 .include ../circuits/wake_seq_cosim.sp
@@ -22,11 +22,29 @@ RL out 0 50
 * The step is capped at 3 ps. With a 2 ps cap the figures moved by at most 0.005 dB, 0.02 points,
 * 0.02 ps and 0.2 mV in 15 to 30% more time, and a 5 ps cap cost more in rejected steps than it
 * saved.
-.tran 2p 95n 0 3p
-.meas tran d1max MAX v(xdut.d1) from=64n to=95n
-.meas tran d2max MAX v(xdut.d2) from=64n to=95n
-.meas tran d1min MIN v(xdut.d1) from=64n to=95n
-.meas tran d2min MIN v(xdut.d2) from=64n to=95n
-.meas tran dmax_v param='max(d1max,d2max)'
-.meas tran dmin_v param='min(d1min,d2min)'
+* The run ends 53 ns after PD falls. The output is within 1 dB about 36 ns after the fall at
+* slow_cold, and within 0.03 dB of its level before the pulse over the last 8 periods, which
+* set the final level.
+.tran 2p 130n 0 3p
+.control
+save v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
+run
+wrdata pdpulse.txt v(out) v(pd) v(vdd_pin) i(vddpa) v(xdut.d1) v(xdut.d2)
+
+* drains from just before the pulse to the end
+meas tran d1max max v(xdut.d1) from=64n to=130n
+meas tran d2max max v(xdut.d2) from=64n to=130n
+meas tran d1min min v(xdut.d1) from=64n to=130n
+meas tran d2min min v(xdut.d2) from=64n to=130n
+let dmax_v = d1max
+if d2max > d1max
+  let dmax_v = d2max
+end
+let dmin_v = d1min
+if d2min < d1min
+  let dmin_v = d2min
+end
+echo "dmax_v = $&dmax_v"
+echo "dmin_v = $&dmin_v"
+.endc
 .end

@@ -13,7 +13,12 @@ RS1 s1src s1 50
 RS2 s2src s2 50
 VCLK clksrc 0 PULSE(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 RCLK clksrc clk 50
-VPD pdsrc 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)
+* PD falls 0.5 ns before a rising CLK edge. The row wake_late_phase moves the fall to 22.9n,
+* 0.1 ns before CLK falls. At slow_cold the clock request then reaches pd_ctl's clock NAND
+* just after CLK is low again, and the sequencer waits 2.6 ns for its first edge, the slowest
+* phase. A fall 125 ps earlier still lets a runt first clock pulse through.
+.param pd_fall=20n
+VPD pdsrc 0 PWL(0 {vdd} {pd_fall} {vdd} {pd_fall+50p} 0)
 RPD pdsrc pd 50
 VMODE modesrc 0 0
 RMODE modesrc mode 50

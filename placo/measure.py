@@ -212,12 +212,20 @@ class WakeUp:
     final: float
 
 
-def read_wake(folder):
-    stimulus = _stimulus("wake")
+def read_wake(folder, name="wake", stimulus="wake"):
+    """The wake-up after PD's last fall, up to the end of the phase sources. A run that ends
+    with PD high fails."""
+    stimulus = _stimulus(stimulus)
     frequency = stimulus["frequency"]
-    time, waves = read_wrdata(folder / "wake.txt", ["out", "pd", "vdd", "ipa", "d1", "d2"])
+    time, waves = read_wrdata(folder / f"{name}.txt", ["out", "pd", "vdd", "ipa", "d1", "d2"])
     vdd = float(np.median(waves["vdd"][-100:]))
-    released = crossing(time, waves["pd"], vdd / 2, rising=False)
+    falls = crossings(time, waves["pd"], vdd / 2, False, time[0], time[-1])
+    rises = crossings(time, waves["pd"], vdd / 2, True, time[0], time[-1])
+    if len(falls) == 0:
+        raise MeasureError("PD never falls, so nothing wakes")
+    if len(rises) and rises[-1] > falls[-1]:
+        raise MeasureError(f"PD rises at {rises[-1]:g} s after its last fall, so the run ends asleep")
+    released = falls[-1]
     ends, amplitudes = envelope(time, waves["out"], frequency, released, stimulus["stop"])
     final = float(np.mean(amplitudes[-8:]))
     return WakeUp(frequency, time, waves, vdd, released, ends, amplitudes, final)
@@ -233,6 +241,23 @@ def wake(folder):
     before = (time >= released) & (time <= first_edge - 0.25 / woken.frequency)
     return {"wake_ns": 1e9 * (settled - released), "final_dbm": dbm(woken.final ** 2 / (2 * LOAD_OHMS)),
             "first_edge_ns": 1e9 * (first_edge - released), "ipa_peak_ma": 1e3 * float(np.max(-waves["ipa"][before]))}
+
+
+def pdpulse(folder):
+    """Restart after a PD pulse at full output: PD's last fall to the output within 1 dB of its
+    final level, and that level against the one before the pulse."""
+    woken = read_wake(folder, "pdpulse", "pdentry")
+    time, out = woken.time, woken.waves["out"]
+    rises = crossings(time, woken.waves["pd"], woken.vdd / 2, True, time[0], woken.released)
+    if len(rises) == 0:
+        raise MeasureError("PD never rises before its last fall, so there is no pulse")
+    start, stop = _window_before(time, woken.frequency, rises[-1])
+    before = abs(fundamental(time, out, woken.frequency, start, stop))
+    if before <= 0:
+        raise MeasureError("no output before the pulse")
+    settled = settling_time(woken.ends, woken.amplitudes, woken.final)
+    return {"restart_ns": 1e9 * (settled - woken.released), "restart_dbm": dbm(woken.final ** 2 / (2 * LOAD_OHMS)),
+            "restart_level_db": 20.0 * math.log10(woken.final / before)}
 
 
 def null(folder):
@@ -361,7 +386,7 @@ def modes(folder, stimulus=None):
     return figures
 
 
-POST = {"outphase": outphase, "wake": wake, "null": null, "modes": modes}
+POST = {"outphase": outphase, "wake": wake, "pdpulse": pdpulse, "null": null, "modes": modes}
 
 
 def main(argv=None):

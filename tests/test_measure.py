@@ -323,3 +323,64 @@ def test_modes_efficiency_ratio(tmp_path, monkeypatch):
     assert figures["te_ratio"] == pytest.approx(single_te / outphase_te, rel=5e-3)
     # the ratio is the single mode's over the outphasing mode's, not the other way
     assert figures["te_ratio"] > 1.0
+
+
+# PD pulse
+
+def pulse_run(time, pd_points, amplitude_points):
+    """PD, out and the other wake columns of a PD pulse run, from (time, value) steps."""
+    pd = steps(time, pd_points)
+    out = sine(time, steps(time, amplitude_points))
+    flat = np.full_like(time, 1.2)
+    return [out, pd, flat, -flat * 1e-3, flat * 0.5, flat * 0.5]
+
+
+def test_pd_pulse_restart(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    stimulus_file(tmp_path, "pdentry", [[0, 0]], 120e-9, [[100e-9, 120e-9]])
+    time = uneven_time(120e-9, steps=60000)
+    # running at 0.5 V from 30 ns, a pulse from 50 to 62 ns, back at 0.45 V from 95 ns
+    columns = pulse_run(time, [(0, 1.2), (10e-9, 0.0), (50e-9, 1.2), (62e-9, 0.0)],
+                        [(0, 0.0), (30e-9, 0.5), (50e-9, 0.0), (95e-9, 0.45)])
+    write_wrdata(tmp_path / "pdpulse.txt", time, columns)
+    figures = measure.pdpulse(tmp_path)
+    # settled at the end of the first whole period at the new level
+    assert 33.0 <= figures["restart_ns"] <= 33.0 + 1.25
+    assert figures["restart_dbm"] == pytest.approx(10 * math.log10(0.45 ** 2 / 0.1), abs=0.02)
+    assert figures["restart_level_db"] == pytest.approx(20 * math.log10(0.9), abs=0.02)
+
+
+def test_pd_pulse_needs_pd_low_at_the_end(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    stimulus_file(tmp_path, "pdentry", [[0, 0]], 120e-9, [[100e-9, 120e-9]])
+    time = uneven_time(120e-9, steps=20000)
+    running = [(0, 0.0), (30e-9, 0.5), (50e-9, 0.0), (95e-9, 0.5)]
+    # the pulse's edges swapped: PD ends high, so nothing restarts
+    swapped = pulse_run(time, [(0, 0.0), (10e-9, 1.2), (50e-9, 0.0), (62e-9, 1.2)], running)
+    write_wrdata(tmp_path / "pdpulse.txt", time, swapped)
+    with pytest.raises(measure.MeasureError, match="ends asleep"):
+        measure.pdpulse(tmp_path)
+    # a plain wake-up with no pulse before it
+    plain = pulse_run(time, [(0, 1.2), (10e-9, 0.0)], running)
+    write_wrdata(tmp_path / "pdpulse.txt", time, plain)
+    with pytest.raises(measure.MeasureError, match="no pulse"):
+        measure.pdpulse(tmp_path)
+
+
+def test_pd_pulse_missing_or_garbled_input_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    stimulus_file(tmp_path, "pdentry", [[0, 0]], 120e-9, [[100e-9, 120e-9]])
+    with pytest.raises(measure.MeasureError):
+        measure.pdpulse(tmp_path)
+    time = uneven_time(120e-9, steps=2000)
+    columns = pulse_run(time, [(0, 1.2), (10e-9, 0.0), (50e-9, 1.2), (62e-9, 0.0)], [(0, 0.5)])
+    write_wrdata(tmp_path / "pdpulse.txt", time, columns[:4])
+    with pytest.raises(measure.MeasureError):
+        measure.pdpulse(tmp_path)
+    (tmp_path / "pdpulse.txt").write_text("0 1.2\n1e-9 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.pdpulse(tmp_path)
+    (tmp_path / "build" / "stimuli" / "pdentry.json").unlink()
+    write_wrdata(tmp_path / "pdpulse.txt", time, columns)
+    with pytest.raises(measure.MeasureError):
+        measure.pdpulse(tmp_path)
