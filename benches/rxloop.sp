@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 VSR srcr 0 0
 RSR srcr inr 50
 XREF inr outr vdd vdd 0 rx
-XLDR outr loadr vdd 0 drv_first
+XLDR outr vdd 0 drv_input
 
 * Copy V
 VSV srcv 0 0
@@ -19,7 +19,7 @@ XINV inv av bv vdd enbv vdd 0 rx_input
 VINJV bxv bv DC 0 AC 1
 XFBV av bxv vdd enbv vdd 0 rx_feedback
 XOUTV bv outv vdd 0 rx_output
-XLDV outv loadv vdd 0 drv_first
+XLDV outv vdd 0 drv_input
 
 * Copy I
 VSI srci 0 0
@@ -29,13 +29,10 @@ VINJI bxi bi DC 0 AC 0
 IINJI 0 bxi DC 0 AC 1
 XFBI ai bxi vdd enbi vdd 0 rx_feedback
 XOUTI bi outi vdd 0 rx_output
-XLDI outi loadi vdd 0 drv_first
+XLDI outi vdd 0 drv_input
 
-* Stand-in for the driver's first stage: inverter Wp=4u Wn=2u L=0.13u
-.subckt drv_first IN OUT VDD VSS
-XMP OUT IN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN OUT IN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.ends drv_first
+* Each receiver drives the driver's stage 1 as built, with its wiring
+.include drv_input.sp
 
 .control
 save v(bv) v(bxv) i(vinji) v(av) v(ai) v(xref.a)

@@ -30,15 +30,12 @@ XOFF inoff outoff 0 vddoff 0 rx
 RSRUN srcp inrun 50
 XRUN inrun outrun 0 vdd 0 rx
 
-* Stand-in for the driver's first stage: inverter Wp=4u Wn=2u L=0.13u
-.subckt drv_first IN OUT VDD VSS
-XMP OUT IN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN OUT IN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.ends drv_first
-XLH outh loadh vdd 0 drv_first
-XLL outl loadl vdd 0 drv_first
-XLH2 outh2 loadh2 vdd 0 drv_first
-XLL2 outl2 loadl2 vdd 0 drv_first
+* Each receiver drives the driver's stage 1 as built, with its wiring
+.include drv_input.sp
+XLH outh vdd 0 drv_input
+XLL outl vdd 0 drv_input
+XLH2 outh2 vdd 0 drv_input
+XLL2 outl2 vdd 0 drv_input
 
 .control
 save v(en) v(vdd) v(inp) v(outh) v(outl) v(outh2) v(outl2) i(vddoff) v(xrun.a)

@@ -42,7 +42,7 @@ XSP TAP ENB B VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 
 * Restoring stage
 .subckt rx_output B OUT VDD VSS
-* drives the driver's first stage (4u/2u) and its wiring with margin
+* drives stage 1 of both driver chains (about 16 um of gate) and 15 fF of wiring
 XMP2 OUT B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMN2 OUT B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends rx_output
