@@ -7,9 +7,11 @@ VEN en 0 PULSE(0 {vdd} 100p 40p 40p 1 2)
 * 800 MHz phase input, both polarities, 50 ohm sources
 * Each power-up state of A is paired with the input level that holds it
 * furthest from the trip point (A at VDD with IN low, A at VSS with IN high).
-* The two other pairings are run as well.
-VINP srcp 0 PULSE(0 {vdd} 0 40p 40p 585p 1250p)
-VINN srcn 0 PULSE({vdd} 0 0 40p 40p 585p 1250p)
+* The two other pairings are run as well. The inputs hold their level until
+* 60 ps after EN is up, so each receiver is released from that state and not
+* from a node that an input edge has already kicked past the rail.
+VINP srcp 0 PULSE(0 {vdd} 200p 40p 40p 585p 1250p)
+VINN srcn 0 PULSE({vdd} 0 200p 40p 40p 585p 1250p)
 RSHP srcp inp 50
 RSHN srcn inn 50
 RSLP srcp inp2 50
