@@ -131,6 +131,34 @@ def total_efficiency(run, corner, angle):
     return 100 * 10 ** (pout / 10) / total
 
 
+def supplies(project):
+    """Corner -> supply voltage, from the locked limits."""
+    corners = tomllib.loads((project / "signoff" / "placo.limits.toml").read_text()).get("corner", [])
+    return {corner["name"]: corner["vdd"] for corner in corners}
+
+
+def overlap_table(run):
+    """Each branch's overlap charge per cycle from the model bench, and its power as a share of the
+    output stage's supply power at 0 degrees in the outphase bench."""
+    stimulus = run.project / "build" / "stimuli" / "outphase.json"
+    if not stimulus.is_file():
+        raise DatasheetError(f"{stimulus}: no stimulus, so the carrier is not known")
+    frequency = json.loads(stimulus.read_text())["frequency"]
+    volts = supplies(run.project)
+    rows = []
+    for corner in CORNERS:
+        charges = [run.value("model", corner, f"qovl{branch}_fc") for branch in (1, 2)]
+        stage = run.value("outphase", corner, "ppa0_mw")
+        if None in charges or stage is None:
+            continue
+        shares = [100 * 1e-15 * charge * volts[corner] * frequency / (1e-3 * stage) for charge in charges]
+        rows.append([corner, *(number(charge) for charge in charges), number(stage), *(number(share) for share in shares)])
+    if not rows:
+        raise DatasheetError("no corner printed both the model's overlap charges and the outphase bench's VDDPA power")
+    return list_table(["Corner", "Branch 1 (fC)", "Branch 2 (fC)", "VDDPA power at 0° (mW)", "Branch 1 share (%)",
+                       "Branch 2 share (%)"], rows)
+
+
 def list_table(header, rows, widths=None):
     lines = [".. list-table::", "   :header-rows: 1"]
     if widths:
@@ -358,6 +386,9 @@ def sheet(run):
         ("Sleep current, VDDPA", "pd", "idd_vddpa_ua", "µA"),
         ("Highest drain voltage, PD entered at full output", "pdentry", "dmax_v", "V"),
         ("Lowest drain voltage, PD entered at full output", "pdentry", "dmin_v", "V"),
+        ("Highest drain voltage, 12 ns PD pulse and restart", "pdpulse", "dmax_v", "V"),
+        ("Lowest drain voltage, 12 ns PD pulse and restart", "pdpulse", "dmin_v", "V"),
+        ("Restart after a 12 ns PD pulse, PD falling to output within 1 dB", "pdpulse", "restart_ns", "ns"),
     ]
     add(["Whole circuit with the extracted core. The sleep current is read 300 to 400 ns after a rail ramp with "
          "PD high and the clock and both phases running, with the sequencer as its gate netlist from the flow's "
@@ -400,6 +431,13 @@ def sheet(run):
         ("Dead time at the drain's rising edge, shorter branch", "branch", "dead_rise_min_ps", "ps"),
         ("Dead time at the drain's falling edge, shorter branch", "branch", "dead_fall_min_ps", "ps"),
     ]))
+    add(["", "The dead-time rows give the delay between the mid-swing crossings of a pair's two gates, so a "
+         "positive value means that the gates switch in the right order, not that the pair never conducts at "
+         "once. The overlap charge below is the charge that both devices of a pair pass together in each "
+         "cycle, taken from the model's branch runs as the supply charge at zero load current less the drain "
+         "charge. Its share is that charge times VDD and the carrier frequency, over the VDDPA power at "
+         "0 degrees.", ""])
+    add(overlap_table(run))
     add(["", ".. image:: datasheet_angle.png", "   :alt: output power and drain efficiency against the output angle", "",
          "Output power and drain efficiency against the output angle. The lines are the model with the "
          "parameters of each corner's block runs, and the dots the whole circuit at 0, 30, 60 and 75 degrees in "

@@ -208,7 +208,7 @@ Rows of the specification and of the project (`signoff/placo.toml`), worst value
 | branch2_overlap_mismatch | fast_hot, sigma of 40 samples | 41.13 | fC | extracted core |
 | branch2_overlap_mismatch | slow_cold, sigma of 40 samples | 37.65 | fC | extracted core |
 
-Figures the design review asks for, from the same run. Dead times are at mid-swing over the 0-degree window (positive means no overlap). The overlap charge `qovl` of `outphase` is read from the pairs' supply and ground currents, which also carry displacement currents, so it reads far above the channels' true overlap; the model's `qovl1_fc` is the supply energy per cycle at zero load current less the drain charge, with the load's energy taken out (see the design notes). The combiner admittances are each branch's input admittance with ideal drives; the ideal Chireix values at Zm = 50 Ω are 5 mS and 0 at 60 degrees, and 0 and ±8.66 mS at 90 degrees, and the bench prints them from the same design values that write the combiner's netlist. `wakesleep` gives the drain and switched-ground voltages of a long sleep and the drains' extremes while waking from them. `single` gives the single-branch mode's supplies and its drains' extremes while waking and through the sleep entry, and `modes` the two modes at typ in one run.
+Figures the design review asks for, from the same run. The dead times are the delay between the mid-swing crossings of a pair's two gates over the 0-degree window. A positive value means that the gates switch in the right order, not that the pair never conducts at once, because a device conducts from about a threshold voltage past its off level and not from mid-swing. The datasheet gives each branch's overlap charge and its share of the output stage's supply power. The overlap charge `qovl` of `outphase` is read from the pairs' supply and ground currents, which also carry displacement currents, so it reads far above the channels' true overlap; the model's `qovl1_fc` is the supply energy per cycle at zero load current less the drain charge, with the load's energy taken out (see the design notes). The combiner admittances are each branch's input admittance with ideal drives; the ideal Chireix values at Zm = 50 Ω are 5 mS and 0 at 60 degrees, and 0 and ±8.66 mS at 90 degrees, and the bench prints them from the same design values that write the combiner's netlist. `wakesleep` gives the drain and switched-ground voltages of a long sleep and the drains' extremes while waking from them. `single` gives the single-branch mode's supplies and its drains' extremes while waking and through the sleep entry, and `modes` the two modes at typ in one run.
 
 | Bench | Figure | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
