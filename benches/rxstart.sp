@@ -7,9 +7,11 @@ VEN en 0 PULSE(0 {vdd} 100p 40p 40p 1 2)
 * 800 MHz phase input, both polarities, 50 ohm sources
 * Each power-up state of A is paired with the input level that holds it
 * furthest from the trip point (A at VDD with IN low, A at VSS with IN high).
-* The two other pairings are run as well.
-VINP srcp 0 PULSE(0 {vdd} 0 40p 40p 585p 1250p)
-VINN srcn 0 PULSE({vdd} 0 0 40p 40p 585p 1250p)
+* The two other pairings are run as well. The inputs hold their level until
+* 60 ps after EN is up, so each receiver is released from that state and not
+* from a node that an input edge has already kicked past the rail.
+VINP srcp 0 PULSE(0 {vdd} 200p 40p 40p 585p 1250p)
+VINN srcn 0 PULSE({vdd} 0 200p 40p 40p 585p 1250p)
 RSHP srcp inp 50
 RSHN srcn inn 50
 RSLP srcp inp2 50
@@ -30,15 +32,12 @@ XOFF inoff outoff 0 vddoff 0 rx
 RSRUN srcp inrun 50
 XRUN inrun outrun 0 vdd 0 rx
 
-* Stand-in for the driver's first stage: inverter Wp=4u Wn=2u L=0.13u
-.subckt drv_first IN OUT VDD VSS
-XMP OUT IN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN OUT IN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.ends drv_first
-XLH outh loadh vdd 0 drv_first
-XLL outl loadl vdd 0 drv_first
-XLH2 outh2 loadh2 vdd 0 drv_first
-XLL2 outl2 loadl2 vdd 0 drv_first
+* Each receiver drives the driver's stage 1 as built, with its wiring
+.include drv_input.sp
+XLH outh vdd 0 drv_input
+XLL outl vdd 0 drv_input
+XLH2 outh2 vdd 0 drv_input
+XLL2 outl2 vdd 0 drv_input
 
 .control
 save v(en) v(vdd) v(inp) v(outh) v(outl) v(outh2) v(outl2) i(vddoff) v(xrun.a)
