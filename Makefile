@@ -73,7 +73,7 @@ $(BUILD)/stimuli/modes.sp: placo/scs.py Makefile | $(VENV_READY)
 	$(PYTHON) -m placo.scs $@ --segments 0:60 --stop 140n --periods 8
 
 $(BUILD)/stimuli/model.sp: placo/scs.py Makefile | $(VENV_READY)
-	$(PYTHON) -m placo.scs $@ --segments 0:0,75n:30,95n:60,115n:75,135n:0 --stop 200n --periods 8
+	$(PYTHON) -m placo.scs $@ --segments 0:0,75n:30,95n:60,115n:75 --stop 135n --periods 8
 
 # the drawn cells; the kit's PCells are made with its KLayout Python
 LAYOUT_SOURCES := layout/core.py layout/geometry.py layout/write.py layout/pcells.py \

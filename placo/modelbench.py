@@ -137,12 +137,11 @@ def parameter_table(branch, combiner, driver=None):
 # The whole circuit
 
 SIGNALS = ["out", "vddpa", "ipa", "vdd", "idd", "pd", "mode"]
-SETTLED_DB = 0.05
 
 
 def windows(time, waves, stimulus, vdd):
-    """Each window of the stimulus with what the run was doing in it: an output angle, or the
-    single-branch mode (None), read from the PD and MODE pins."""
+    """Each window of the stimulus with its output angle, checked to be awake and in the
+    outphasing mode from the PD and MODE pins."""
     found = []
     for (start, stop), (_, theta) in zip(stimulus["windows"], stimulus["segments"]):
         inside = (time >= start) & (time <= stop)
@@ -150,24 +149,17 @@ def windows(time, waves, stimulus, vdd):
             raise BenchError(f"window {start:g} to {stop:g} s holds no time step")
         if np.max(waves["pd"][inside]) > vdd / 2:
             raise BenchError(f"PD is high in the window {start:g} to {stop:g} s")
-        mode = waves["mode"][inside]
-        if np.min(mode) > vdd / 2:
-            found.append((start, stop, None))
-        elif np.max(mode) < vdd / 2:
-            found.append((start, stop, round(theta)))
-        else:
-            raise BenchError(f"MODE changes in the window {start:g} to {stop:g} s")
-    angles = sorted(label for _, _, label in found if label is not None)
-    singles = [label for _, _, label in found if label is None]
-    if angles != sorted(ANGLES) or len(singles) != 1:
-        raise BenchError(f"the run holds the angles {angles} and {len(singles)} single-branch windows, "
-                         f"not {list(ANGLES)} and one")
+        if np.max(waves["mode"][inside]) > vdd / 2:
+            raise BenchError(f"MODE is high in the window {start:g} to {stop:g} s")
+        found.append((start, stop, round(theta)))
+    angles = sorted(label for _, _, label in found)
+    if angles != sorted(ANGLES):
+        raise BenchError(f"the run holds the angles {angles}, not {list(ANGLES)}")
     return found
 
 
 def whole(folder):
-    """Output power and output-stage supply power of the transistors at each angle and in
-    single-branch mode (key None), from one run."""
+    """Output power and output-stage supply power of the transistors at each angle, from one run."""
     run_deck("whole", folder)
     return whole_figures(folder / "whole.txt", ROOT / "build" / "stimuli" / "model.json")
 
@@ -181,18 +173,18 @@ def whole_figures(waveforms, description):
     vdd = float(np.median(waves["vdd"]))
     result = {}
     for start, stop, label in windows(time, waves, stimulus, vdd):
-        if label is None:
-            # The single-branch window follows a wake-up, so its envelope must be flat. A window
-            # that starts one clock cycle too early spreads by about 0.1 dB.
-            _, amplitudes = measure.envelope(time, waves["out"], frequency, start, stop)
-            spread = 20 * math.log10(np.max(amplitudes) / np.min(amplitudes)) if np.min(amplitudes) > 0 else math.inf
-            if not spread <= SETTLED_DB:
-                raise BenchError(f"the output moves by {spread:.3f} dB in the single-branch window "
-                                 f"{start:g} to {stop:g} s, so it has not settled")
         pout = measure.load_power(time, waves["out"], frequency, start, stop)
         ppa = measure.supply_power(time, waves["vddpa"], waves["ipa"], frequency, start, stop)
         result[label] = (pout, ppa)
     return result
+
+
+def single_prediction(folder):
+    """The model's output power and drain efficiency in the single-branch mode, from block runs
+    at this corner in the folder."""
+    path, _ = parameters(folder, jitter=False)
+    state = load_parameters(path).single()
+    return {"model_single_dbm": measure.dbm(state.pout), "model_single_de_pct": 100 * state.drain_efficiency}
 
 
 # Benches
@@ -224,18 +216,12 @@ def model_bench(folder):
         figures[f"model_isw2_{theta}_ma"] = 1e3 * state.edge_current[1]
     figures["model_null_db"] = amplifier.null_db()
     figures["rpark1_ohm"] = amplifier.branches[0].rpark
-    single = amplifier.single()
-    figures["model_single_dbm"] = measure.dbm(single.pout)
-    figures["model_single_de_pct"] = 100 * single.drain_efficiency
 
     transistors = whole(folder)
     for theta in ANGLES:
         pout, ppa = transistors[theta]
         figures[f"pout{theta}_dbm"] = measure.dbm(pout)
         figures[f"de{theta}_pct"] = 100 * pout / ppa
-    # The output-stage supply still rings in the single-branch window, by about 0.6 points of
-    # drain efficiency, so only the output power is printed from it.
-    figures["single_pout_dbm"] = measure.dbm(transistors[None][0])
     for theta in ANGLES[1:]:
         model_db = figures[f"model_pout{theta}_dbm"] - figures["model_pout0_dbm"]
         transistor_db = figures[f"pout{theta}_dbm"] - figures["pout0_dbm"]
@@ -243,8 +229,6 @@ def model_bench(folder):
         figures[f"backoff{theta}_db"] = -transistor_db
         figures[f"diff{theta}_db"] = model_db - transistor_db
         figures[f"err{theta}_db"] = abs(model_db - transistor_db)
-    figures["diff_single_db"] = figures["model_single_dbm"] - figures["single_pout_dbm"]
-    figures["err_single_db"] = abs(figures["diff_single_db"])
     return figures
 
 

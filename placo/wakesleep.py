@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from placo import measure
-from placo.modelbench import ROOT, BenchError, run_deck
+from placo.model import ModelError
+from placo.modelbench import ROOT, BenchError, run_deck, single_prediction
 
 DECKS = ROOT / "benches" / "wakesleep"
 NODES = ("d1", "d2", "vddn1", "vddn2", "vssp1", "vssp2")
@@ -37,11 +38,17 @@ def wakesleep(folder):
 
 
 def single(folder):
-    """The single-branch mode woken from a long sleep, run, MODE toggled and put to sleep."""
+    """The single-branch mode woken from a long sleep, run, MODE toggled and put to sleep, and the
+    model's prediction of its output power."""
     figures = balance(folder)
     start = {f"sleep_{node}": figures[f"sleep_{node}_v"] for node in NODES}
     run_deck("single", folder, start, decks=DECKS)
     figures.update(measure.single(folder))
+
+    # the model against this run, from its own block runs at the corner
+    figures.update(single_prediction(folder))
+    figures["diff_single_db"] = figures["model_single_dbm"] - figures["pout_dbm"]
+    figures["err_single_db"] = abs(figures["diff_single_db"])
     return figures
 
 
@@ -56,7 +63,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     try:
         figures = BENCHES[name](folder)
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, ModelError, measure.MeasureError) as error:
         raise SystemExit(f"Error: {name}: {error}") from None
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")

@@ -515,8 +515,8 @@ def sheet(run):
         ("Error against the whole circuit at 30°", "model", "err30_db", "dB"),
         ("Error against the whole circuit at 60°", "model", "err60_db", "dB"),
         ("Error against the whole circuit at 75°", "model", "err75_db", "dB"),
-        ("Output power in single-branch mode", "model", "model_single_dbm", "dBm"),
-        ("Error against the whole circuit in single-branch mode", "model", "err_single_db", "dB"),
+        ("Output power in single-branch mode", "single", "model_single_dbm", "dBm"),
+        ("Error against the whole circuit in single-branch mode", "single", "err_single_db", "dB"),
         ("Driver jitter, estimate from .noise", "model", "jitter_estimate_fs", "fs rms"),
     ]))
 

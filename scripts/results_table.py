@@ -11,12 +11,13 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-
 
 # Figures the design review asks for, beside the locked rows
 REVIEW = {
-    "outphase": ["dead1_rise_ps", "dead1_fall_ps", "dead2_rise_ps", "dead2_fall_ps", "qovl1_fc", "qovl2_fc", "ptot0_mw"],
+    "outphase": ["dead1_rise_ps", "dead1_fall_ps", "dead2_rise_ps", "dead2_fall_ps", "qovl1_fc", "qovl2_fc", "ptot0_mw", "ripple_mv"],
     "null": ["null_db"],
     "wake": ["ipa_peak_ma", "first_edge_ns"],
     "wakesleep": ["sleep_d1_v", "sleep_vssp1_v", "wake_dmax_v", "wake_dmin_v"],
     "pd": ["idd_vdd_ua", "idd_vddpa_ua"],
     "pdentry": ["dmax_v", "dmin_v"],
+    "pdpulse": ["restart_ns", "dmax_v", "dmin_v"],
     "combiner": ["g1_60_ms", "b1_60_ms", "g2_60_ms", "b2_60_ms", "g1_90_ms", "b1_90_ms", "g2_90_ms", "b2_90_ms"],
     "branch": ["dead1_rise_ps", "dead1_fall_ps", "dead2_rise_ps", "dead2_fall_ps", "cd1_pf", "ron1_ohm",
                "ron1_level_ohm", "gp1_low_v", "gn1_high_v"],
@@ -24,8 +25,9 @@ REVIEW = {
                 "antenna_violations", "clock_gate_cells"],
     "model": ["model_pout0_dbm", "model_de0_pct", "model_de60_pct", "model_backoff60_db", "model_backoff75_db",
               "diff30_db", "diff60_db", "diff75_db", "model_null_db", "shift1_ps_per_ma", "qovl1_fc", "skew_ps",
-              "jitter_estimate_fs", "rpark1_ohm", "model_single_dbm", "diff_single_db"],
-    "single": ["ppa_mw", "pdd_mw", "ptot_mw", "te_pct", "wake_dmax_v", "wake_dmin_v", "entry_dmax_v", "entry_dmin_v"],
+              "jitter_estimate_fs", "rpark1_ohm"],
+    "single": ["ppa_mw", "pdd_mw", "ptot_mw", "te_pct", "wake_dmax_v", "wake_dmin_v", "entry_dmax_v", "entry_dmin_v",
+               "model_single_dbm", "diff_single_db"],
     "modes": ["outphase_pout_dbm", "outphase_ptot_mw", "outphase_te_pct", "single_te_pct"],
 }
 

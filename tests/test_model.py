@@ -276,10 +276,10 @@ def test_missing_parked_resistance_fails():
 
 # Whole-circuit waveforms
 
-SEGMENTS = [[0.0, 0.0], [20e-9, 30.0], [32e-9, 60.0], [44e-9, 75.0], [56e-9, 0.0]]
-STOP = 100e-9
-AMPLITUDES = [1.0, 0.9, 0.5, 0.25, 0.45]
-SUPPLY_MW = [30.0, 25.0, 12.0, 6.0, 4.0]
+SEGMENTS = [[0.0, 0.0], [20e-9, 30.0], [32e-9, 60.0], [44e-9, 75.0]]
+STOP = 57.5e-9
+AMPLITUDES = [1.0, 0.9, 0.5, 0.25]
+SUPPLY_MW = [30.0, 25.0, 12.0, 6.0]
 
 
 def windows(periods=8):
@@ -287,22 +287,19 @@ def windows(periods=8):
     return [[end - periods / F0, end] for end in ends]
 
 
-def synthetic(tmp_path, pd_high=(57e-9, 62e-9), mode_rise=61e-9, settling=None, stimulus=None):
-    """A run with a known output amplitude and supply power in each segment, the last one in
-    single-branch mode, with PD high over pd_high and MODE rising at mode_rise."""
-    time = np.arange(0, int(STOP * F0 * 128) + 1) / (F0 * 128)
+def synthetic(tmp_path, pd_high=None, mode_rise=None, stimulus=None):
+    """A run with a known output amplitude and supply power in each segment, with PD high over
+    pd_high and MODE rising at mode_rise where they are given."""
+    time = np.arange(0, round(STOP * F0 * 128) + 1) / (F0 * 128)
     segment = np.searchsorted([start for start, _ in SEGMENTS], time, side="right") - 1
     amplitude = np.array(AMPLITUDES)[segment]
-    if settling is not None:
-        since = np.maximum(time - SEGMENTS[-1][0], 0.0)
-        amplitude = np.where(segment == len(SEGMENTS) - 1, amplitude * (1 - 0.5 * np.exp(-since / settling)), amplitude)
     out = amplitude * np.cos(2 * math.pi * F0 * time + 0.4)
     vddpa = np.full_like(time, 1.2)
     ipa = -np.array(SUPPLY_MW)[segment] * 1e-3 / 1.2
     vdd = np.full_like(time, 1.2)
     idd = np.full_like(time, -0.01)
-    pd = np.where((time >= pd_high[0]) & (time < pd_high[1]), 1.2, 0.0)
-    mode = np.where(time >= mode_rise, 1.2, 0.0)
+    pd = np.zeros_like(time) if pd_high is None else np.where((time >= pd_high[0]) & (time < pd_high[1]), 1.2, 0.0)
+    mode = np.zeros_like(time) if mode_rise is None else np.where(time >= mode_rise, 1.2, 0.0)
     waveforms = tmp_path / "whole.txt"
     data = np.column_stack([part for column in (out, vddpa, ipa, vdd, idd, pd, mode) for part in (time, column)])
     np.savetxt(waveforms, data)
@@ -313,34 +310,22 @@ def synthetic(tmp_path, pd_high=(57e-9, 62e-9), mode_rise=61e-9, settling=None, 
 
 def test_whole_figures_of_a_known_run(tmp_path):
     result = whole_figures(*synthetic(tmp_path))
-    assert list(result) == [0, 30, 60, 75, None]
+    assert list(result) == [0, 30, 60, 75]
     for (label, (pout, ppa)), amplitude, supply in zip(result.items(), AMPLITUDES, SUPPLY_MW):
         assert pout == pytest.approx(amplitude ** 2 / (2 * LOAD), rel=1e-3), label
         assert ppa == pytest.approx(supply * 1e-3, rel=1e-3), label
-    # 0.45 V peak into 50 ohm
-    assert measure.dbm(result[None][0]) == pytest.approx(3.064, abs=0.005)
+    # 0.5 V peak into 50 ohm at 60 degrees
+    assert measure.dbm(result[60][0]) == pytest.approx(3.979, abs=0.005)
 
 
 def test_window_in_power_down_fails(tmp_path):
     with pytest.raises(BenchError, match="PD is high"):
-        whole_figures(*synthetic(tmp_path, pd_high=(57e-9, 91e-9)))
+        whole_figures(*synthetic(tmp_path, pd_high=(40e-9, 52e-9)))
 
 
-def test_mode_changing_in_a_window_fails(tmp_path):
-    with pytest.raises(BenchError, match="MODE changes"):
-        whole_figures(*synthetic(tmp_path, mode_rise=95e-9))
-
-
-def test_run_without_single_branch_window_fails(tmp_path):
-    with pytest.raises(BenchError, match="0 single-branch windows"):
-        whole_figures(*synthetic(tmp_path, mode_rise=2 * STOP))
-
-
-def test_unsettled_single_branch_window_fails(tmp_path):
-    # half the amplitude missing at the segment's start, recovering with 20 ns: 0.34 dB over the window
-    with pytest.raises(BenchError, match="not settled"):
-        whole_figures(*synthetic(tmp_path, settling=20e-9))
-    assert whole_figures(*synthetic(tmp_path, settling=1e-9))[None][0] == pytest.approx(0.45 ** 2 / (2 * LOAD), rel=1e-3)
+def test_single_branch_mode_in_a_window_fails(tmp_path):
+    with pytest.raises(BenchError, match="MODE is high"):
+        whole_figures(*synthetic(tmp_path, mode_rise=52e-9))
 
 
 def test_missing_angle_fails(tmp_path):
@@ -369,23 +354,11 @@ def test_whole_deck_timing_matches_the_stimulus():
                      (root / "Makefile").read_text().split("$(BUILD)/stimuli/model.sp:")[1])
     stimulus = scs.Stimulus(scs.parse_segments(rule.group(1)), scs.seconds(rule.group(2)))
     spans = stimulus.windows(int(rule.group(3)))
-    assert np.allclose(np.array(spans[:4]) * 1e9, [[65, 75], [85, 95], [105, 115], [125, 135]])
+    assert np.allclose(np.array(spans) * 1e9, [[65, 75], [85, 95], [105, 115], [125, 135]])
 
     deck = (root / "benches" / "model" / "whole.sp").read_text()
-
-    def pwl(name):
-        values = re.search(rf"^{name} \S+ 0 PWL\(([^)]*)\)", deck, re.MULTILINE).group(1).replace("{vdd}", "1").split()
-        return [(scs.seconds(when), float(level)) for when, level in zip(values[::2], values[1::2])]
-
-    def edges(points, rising):
-        return [later[0] for earlier, later in zip(points, points[1:]) if (later[1] > earlier[1]) == rising and later[1] != earlier[1]]
-
-    pd, mode = pwl("VPD"), pwl("VMODE")
-    pd_rise, pd_fall = edges(pd, True)[-1], edges(pd, False)[-1]
-    mode_rise = edges(mode, True)[0]
-    single_start, single_stop = spans[-1]
-    assert pd_rise > spans[3][1]
-    assert pd_rise < mode_rise < pd_fall
-    # the wake-up takes about 35 ns, and the output needs a few more to settle
-    assert single_start - pd_fall >= 40e-9
-    assert f"tran 2p {rule.group(2)} " in deck and single_stop == stimulus.stop
+    pd = re.search(r"^VPD \S+ 0 PWL\(([^)]*)\)", deck, re.MULTILINE).group(1).split()
+    # PD falls once, well before the first window, and the run ends with the last window
+    assert len(pd) == 6 and scs.seconds(pd[-2]) < spans[0][0] - 40e-9
+    assert re.search(r"^VMODE \S+ 0 0$", deck, re.MULTILINE)
+    assert f"tran 2p {rule.group(2)} " in deck and spans[-1][1] == stimulus.stop

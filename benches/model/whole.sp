@@ -1,4 +1,4 @@
-* model whole: whole amplifier at 0, 30, 60 and 75 degrees, then through a sleep into single-branch mode, in one run
+* model whole: whole amplifier at 0, 30, 60 and 75 degrees in one run
 
 .include ../../circuits/placo.sp
 .include ../../benches/package.sp
@@ -10,17 +10,13 @@ VDD vdd_pin 0 PWL(0 0 1n {vdd})
 VDDPA vddpa_pin 0 PWL(0 0 1n {vdd})
 
 * phases, clock, PD and MODE through 50 ohm
-* PD rises as the 75-degree window ends, and the clamps assert on the third clock edge after it
-* (145.5 ns). MODE rises and PD falls right after that edge, so the wake-up starts as early as the
-* sequencer allows. The clamps then release on the seventh edge after PD falls (180.5 ns), and the
-* single-branch window is the last 8 periods before 200 ns.
 RS1 s1src s1 50
 RS2 s2src s2 50
 VCLK clksrc 0 PULSE(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 RCLK clksrc clk 50
-VPD pdsrc 0 PWL(0 {vdd} 15n {vdd} 15.05n 0 135n 0 135.05n {vdd} 148n {vdd} 148.05n 0)
+VPD pdsrc 0 PWL(0 {vdd} 15n {vdd} 15.05n 0)
 RPD pdsrc pd 50
-VMODE modesrc 0 PWL(0 0 146.5n 0 146.55n {vdd})
+VMODE modesrc 0 0
 RMODE modesrc mode 50
 
 XPKG vdd_pin vddpa_pin 0 vdd_die vddpa_die vss_die package
@@ -33,7 +29,7 @@ save v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(pd) v(mode)
 * The step is capped at 3 ps. With a 2 ps cap the figures moved by at most 0.005 dB, 0.02 points,
 * 0.02 ps and 0.2 mV in 15 to 30% more time, and a 5 ps cap cost more in rejected steps than it
 * saved.
-tran 2p 200n 0 3p
+tran 2p 135n 0 3p
 wrdata whole.txt v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(pd) v(mode)
 .endc
 .end
