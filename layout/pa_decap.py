@@ -15,6 +15,8 @@ PLATE_GAP = 1.0     # between the two banks' Metal5, over M5.f
 TAP_GAP = 2.0       # substrate tap to the resistor's blocking layer
 TERMINAL = 6.0      # VSS strip below the array
 PAD = 1.5           # metal-2 pad on each resistor head, down or up from its contacts
+STRIP = 1.6         # Metal5 under each row of TopVia1 in the series array
+TOP_VIA = 0.42      # TopVia1 size and space (TV1.a, TV1.b)
 
 
 def rows(name):
@@ -24,6 +26,14 @@ def rows(name):
     return size["m"] // COLUMNS
 
 
+def top_via_row(frame, x0, x1, y, net):
+    """A row of TopVia1 cuts from x0 to x1, its lower edge at y."""
+    count = int((x1 - x0 - TOP_VIA) // (2 * TOP_VIA)) + 1
+    for index in range(count):
+        x = x0 + index * 2 * TOP_VIA
+        frame.box("topvia1", x, y, x + TOP_VIA, y + TOP_VIA, net)
+
+
 def build():
     unit = SIZES["XC1"]
     if (SIZES["XC2"]["w"], SIZES["XC2"]["l"]) != (unit["w"], unit["l"]):
@@ -31,8 +41,14 @@ def build():
     resistor = SIZES["XRD"]
     if resistor["m"] != COLUMNS:
         raise SystemExit(f"layout: XRD needs one resistor for each of the {COLUMNS} columns")
+    series = SIZES["XRS"]
+    if series["m"] % COLUMNS:
+        raise SystemExit(f"layout: XRS has m={series['m']}, which does not fill {COLUMNS} columns")
     mim = f"cmim_w{unit['w']:g}_l{unit['l']:g}"
     rsil = f"rsil_w{resistor['w']:g}_l{resistor['l']:g}"
+    rsil_series = f"rsil_w{series['w']:g}_l{series['l']:g}"
+    if rsil_series == rsil:
+        raise SystemExit("layout: XRS and XRD need different sizes, as each size is one PCell")
     pitch_x = unit["w"] + MIM_GAP
     pitch_y = unit["l"] + MIM_GAP
     width = COLUMNS * pitch_x - MIM_GAP
@@ -79,13 +95,46 @@ def build():
     frame.box("m5", -PLATE, -PLATE - TERMINAL, width + PLATE, vss_top, "VSS")
     frame.box("m5", -PLATE, vss_top + PLATE_GAP, width + PLATE, top + PLATE, "DAMP")
 
-    # one TopMetal1 sheet joins the top plates, set in from the outer MIM edges like the PCell's own
-    frame.box("tm1", 0.09, 0.09, width - 0.09, top - 0.09, "VDDPA")
+    # series array above the damped bank, the rail's strip below it and the pin's above
+    # Each head gets a metal-1 pad for two rows of Via1, so its cuts carry at least what its contacts do.
+    rail_bottom = top + PLATE + PLATE_GAP
+    rail_top = rail_bottom + STRIP
+    y_series = rail_top + 1.0
+    series_length = series["l"]
+    pin_bottom = y_series + series_length + 1.0
+    pin_top = pin_bottom + STRIP
+    per_column = series["m"] // COLUMNS
+    for column in range(COLUMNS):
+        for index in range(per_column):
+            centre = column * pitch_x + unit["w"] * (2 * index + 1) / (2 * per_column)
+            x_res = snap(centre - series["w"] / 2)
+            x_end = x_res + series["w"]
+            frame.cell(rsil_series, x_res, y_series)
+            heads = (("VDDPA", (-0.88, -0.07), (rail_top - 0.9, rail_top)),
+                     ("PIN", (series_length + 0.07, series_length + 0.88), (pin_bottom, pin_bottom + 0.9)))
+            for net, metal1, stack in heads:
+                low, high = y_series + metal1[0], y_series + metal1[1]
+                frame.box("m1", x_res + 0.02, low, x_end - 0.02, high, net)
+                frame.cuts("via1", x_res + 0.15, low + 0.05, x_end - 0.15, high - 0.05, net)
+                frame.box("m2", x_res, min(low, stack[0]), x_end, max(high, stack[1]), net)
+                frame.stack("m2", "m5", x_res, stack[0], x_end, stack[1], net)
+
+    frame.box("m5", -PLATE, rail_bottom, width + PLATE, rail_top, "VDDPA")
+    top_via_row(frame, 0.6, width - 0.6, rail_bottom + 0.15, "VDDPA")
+    frame.box("m5", -PLATE, pin_bottom, width + PLATE, pin_top, "PIN")
+    top_via_row(frame, 0.6, width - 0.6, pin_top - 0.15 - TOP_VIA, "PIN")
+    frame.box("tm1", 0.09, pin_top - 1.1, width - 0.09, pin_top + 0.7, "PIN")
+
+    # one TopMetal1 sheet joins the top plates and the rail's strip, set in from the outer MIM
+    # edges like the PCell's own
+    frame.box("tm1", 0.09, 0.09, width - 0.09, rail_bottom + 0.15 + TOP_VIA + 0.5, "VDDPA")
 
     frame.label("tm1", width / 2, direct_top / 2, "VDDPA")
+    frame.label("tm1", width / 2, pin_top - 0.2, "PIN")
     frame.label("m5", width / 2, -PLATE - TERMINAL / 2, "VSS")
     specs = {mim: f"cmim:w={unit['w']:g}u,l={unit['l']:g}u",
              rsil: f"rsil:w={resistor['w']:g}u,l={resistor['l']:g}u",
+             rsil_series: f"rsil:w={series['w']:g}u,l={series['l']:g}u",
              "ptap": "ptap1:w=1u,l=1u"}
     return drawing, specs
 

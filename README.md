@@ -36,7 +36,7 @@ The amplifier has two modes, chosen by MODE when a wake-up starts. In the outpha
 | `combiner` | `circuits/combiner.sp`, `placo/combiner_design.py` | two T-section quarter-wave lines, drain tuning with the Chireix compensation, a DC block in each branch; the netlist is written by the module for Zm = 50 Ω and the pair's drain capacitance |
 | inductor model | `circuits/lq15.sp` | Q = 15 at 800 MHz with the substrate capacitance of a TopMetal2 spiral |
 | `core` | `circuits/core.sp`, `layout/core.py` | the drawn cell: both branches' `drv` and `pa_stage` with the four gate clamps, each pair on its own supply and ground ports, and a PARK input for each branch |
-| `pa_decap` | `circuits/pa_decap.sp`, `layout/pa_decap.py` | the drawn decoupling of the pairs' supply: 117 pF of MIM from VDDPA to VSS and 78 pF more behind 3 Ω of rsil, which damps the resonance with the bond wires |
+| `pa_decap` | `circuits/pa_decap.sp`, `layout/pa_decap.py` | the drawn decoupling of the pairs' supply: 187 pF of MIM from the pairs' rail to VSS and 62 pF more behind 2.5 Ω of rsil, with the rail fed from the VDDPA pin through 0.5 Ω of rsil (port PIN), which together damp the resonance with the bond wires |
 | `placo` | `circuits/placo.sp` | the top level, with estimated wiring between the blocks and the sequencer |
 | `wake_seq` | `rtl/wake_seq.sv`, `flow/` | wake-up and sleep-entry sequencer with the kit's clock gate, a clock request that stops the clock at the pin in sleep, and a power-on reset input; MODE passes its own synchroniser and sets each branch's PARK and RXEN for the wake-up; its stock OpenROAD flow |
 | model | `placo/model.py`, `placo/modelbench.py` | the two branches as switched sources behind their resistance into the combiner's two-port, with AM-PM from the current at the edge and switching loss; parameters from block runs at the same corner |
