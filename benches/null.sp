@@ -23,12 +23,12 @@ Xctl vss_die vss_die vss_die vss_die clk pd mode porn rxen_d rxen_d drven_d park
 Xcore in1 in2 en park1 park2 clampp d1 d2 vddpa1 vsspa1 vddpa2 vsspa2 vdd_die vddn1 vssp1 vddn2 vssp2 vss_die core
 
 * pair straps as estimated in placo
-RPA1 vddpa_die vddpa1 20m
-RPA2 vddpa_die vddpa2 20m
+RPA1 vddpa_rail vddpa1 20m
+RPA2 vddpa_rail vddpa2 20m
 RGA1 vsspa1 vss_die 20m
 RGA2 vsspa2 vss_die 20m
 
-Xdecap vddpa_die vss_die pa_decap
+Xdecap vddpa_die vddpa_rail vss_die pa_decap
 Xcombiner d1 d2 out vss_die combiner
 RL out 0 50
 

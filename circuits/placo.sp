@@ -8,7 +8,7 @@ Xctl CLK CLKREQ PD MODE CLKI PDI MODEI PORN RXEN1_D RXEN2_D DRVEN_D PARK1_D PARK
 Xcore IN1 IN2 EN PARK1 PARK2 CLAMPP D1 D2 VDDPA1 VSSPA1 VDDPA2 VSSPA2
 + VDD VDDN1 VSSP1 VDDN2 VSSP2 VSS core
 Xcombiner D1 D2 OUT VSS combiner
-Xdecap VDDPA VSS pa_decap
+Xdecap VDDPA VDDPA_RAIL VSS pa_decap
 
 * sequencer
 * Its netlist comes with the bench: the RTL through d_cosim, or the gate netlist on the kit's
@@ -16,9 +16,10 @@ Xdecap VDDPA VSS pa_decap
 Xseq CLKI PDI PORN MODEI RXEN1_D RXEN2_D DRVEN_D PARK1_D PARK2_D CLAMP_D CLKREQ VDD VSS wake_seq
 
 * estimated wiring between the blocks
-* Each pair's supply and ground strap runs about 100 um of wide top metal to the pins.
-RPA1 VDDPA VDDPA1 20m
-RPA2 VDDPA VDDPA2 20m
+* Each pair's supply and ground strap runs about 100 um of wide top metal to the decoupling's
+* rail and to the ground pin.
+RPA1 VDDPA_RAIL VDDPA1 20m
+RPA2 VDDPA_RAIL VDDPA2 20m
 RGA1 VSSPA1 VSS 20m
 RGA2 VSSPA2 VSS 20m
 CWIN1 IN1 VSS 15f
