@@ -29,6 +29,7 @@ RGA1 vsspa1 vss_die 20m
 RGA2 vsspa2 vss_die 20m
 
 Xdecap vddpa_die vddpa_rail vss_die pa_decap
+Xvdecap vdd_die vss_die vdd_decap
 Xcombiner d1 d2 out vss_die combiner
 RL out 0 50
 

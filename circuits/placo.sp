@@ -9,6 +9,7 @@ Xcore IN1 IN2 EN PARK1 PARK2 CLAMPP D1 D2 VDDPA1 VSSPA1 VDDPA2 VSSPA2
 + VDD VDDN1 VSSP1 VDDN2 VSSP2 VSS core
 Xcombiner D1 D2 OUT VSS combiner
 Xdecap VDDPA VDDPA_RAIL VSS pa_decap
+Xvdecap VDD VSS vdd_decap
 
 * sequencer
 * Its netlist comes with the bench: the RTL through d_cosim, or the gate netlist on the kit's

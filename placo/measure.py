@@ -182,14 +182,16 @@ def outphase(folder):
     frequency = stimulus["frequency"]
     branches = ("1", "2")
     names = ["out", "vddpa", "ipa", "vdd", "idd"] + [f"{part}{branch}" for branch in branches for part in ("gp", "gn", "in", "ip")]
-    names += [f"rail{branch}" for branch in branches]
+    names += [f"rail{branch}" for branch in branches] + ["vddrail"]
     time, waves = read_wrdata(folder / "outphase.txt", names)
     figures = {}
-    ripple = 0.0
+    ripple = vdd_ripple = 0.0
     for (start, stop), (_, theta) in zip(stimulus["windows"], stimulus["segments"]):
         label = f"{theta:g}"
+        span = whole_periods(start, stop, frequency)
         for branch in branches:
-            ripple = max(ripple, peak_to_peak(time, waves[f"rail{branch}"], *whole_periods(start, stop, frequency)))
+            ripple = max(ripple, peak_to_peak(time, waves[f"rail{branch}"], *span))
+        vdd_ripple = max(vdd_ripple, peak_to_peak(time, waves["vddrail"], *span))
         pout = load_power(time, waves["out"], frequency, start, stop)
         ppa = supply_power(time, waves["vddpa"], waves["ipa"], frequency, start, stop)
         pdd = supply_power(time, waves["vdd"], waves["idd"], frequency, start, stop)
@@ -201,6 +203,7 @@ def outphase(folder):
     figures["backoff60_db"] = figures["pout0_dbm"] - figures["pout60_dbm"]
     # each pair's own supply less its own ground, through its straps
     figures["ripple_mv"] = 1e3 * ripple
+    figures["vdd_ripple_mv"] = 1e3 * vdd_ripple
 
     # dead time and overlap in the 0-degree window
     start, stop = stimulus["windows"][0]
