@@ -28,8 +28,8 @@ RL out 0 50
 * saved.
 .tran 2p 105n 0 3p
 .control
-save v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(xdut.xcore.gp1) v(xdut.xcore.gn1) @r.xdut.rga1[i] @r.xdut.rpa1[i] v(xdut.xcore.gp2) v(xdut.xcore.gn2) @r.xdut.rga2[i] @r.xdut.rpa2[i] v(vss_die) v(xdut.vddpa1) v(xdut.vsspa1) v(xdut.vddpa2) v(xdut.vsspa2) v(vdd_die)
+save v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(xdut.xcore.gp1) v(xdut.xcore.gn1) @r.xdut.rga1[i] @r.xdut.rpa1[i] v(xdut.xcore.gp2) v(xdut.xcore.gn2) @r.xdut.rga2[i] @r.xdut.rpa2[i] v(vss_die) v(xdut.vddpa1) v(xdut.vsspa1) v(xdut.vddpa2) v(xdut.vsspa2) v(vdd_die) v(pd) v(xdut.d1) v(xdut.d2)
 run
-wrdata outphase.txt v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(xdut.xcore.gp1,vss_die) v(xdut.xcore.gn1,vss_die) @r.xdut.rga1[i] @r.xdut.rpa1[i] v(xdut.xcore.gp2,vss_die) v(xdut.xcore.gn2,vss_die) @r.xdut.rga2[i] @r.xdut.rpa2[i] v(xdut.vddpa1,xdut.vsspa1) v(xdut.vddpa2,xdut.vsspa2) v(vdd_die,vss_die)
+wrdata outphase.txt v(out) v(vddpa_pin) i(vddpa) v(vdd_pin) i(vdd) v(xdut.xcore.gp1,vss_die) v(xdut.xcore.gn1,vss_die) @r.xdut.rga1[i] @r.xdut.rpa1[i] v(xdut.xcore.gp2,vss_die) v(xdut.xcore.gn2,vss_die) @r.xdut.rga2[i] @r.xdut.rpa2[i] v(xdut.vddpa1,xdut.vsspa1) v(xdut.vddpa2,xdut.vsspa2) v(vdd_die,vss_die) v(pd) v(xdut.d1,vss_die) v(xdut.d2,vss_die)
 .endc
 .end

@@ -177,13 +177,15 @@ def _stimulus(name):
     return json.loads(path.read_text())
 
 
+OUTPHASE_COLUMNS = (["out", "vddpa", "ipa", "vdd", "idd"] + [f"{part}{branch}" for branch in "12" for part in ("gp", "gn", "in", "ip")]
+                    + ["rail1", "rail2", "vddrail", "pd", "d1", "d2"])
+
+
 def outphase(folder):
     stimulus = _stimulus("outphase")
     frequency = stimulus["frequency"]
     branches = ("1", "2")
-    names = ["out", "vddpa", "ipa", "vdd", "idd"] + [f"{part}{branch}" for branch in branches for part in ("gp", "gn", "in", "ip")]
-    names += [f"rail{branch}" for branch in branches] + ["vddrail"]
-    time, waves = read_wrdata(folder / "outphase.txt", names)
+    time, waves = read_wrdata(folder / "outphase.txt", OUTPHASE_COLUMNS)
     figures = {}
     ripple = vdd_ripple = 0.0
     for (start, stop), (_, theta) in zip(stimulus["windows"], stimulus["segments"]):
@@ -205,6 +207,10 @@ def outphase(folder):
     figures["ripple_mv"] = 1e3 * ripple
     figures["vdd_ripple_mv"] = 1e3 * vdd_ripple
 
+    woken = _ramp_wake(stimulus, time, waves)
+    figures.update(_wake_figures(woken.time, woken.waves, woken.frequency, woken.vdd, woken.released,
+                                 woken.ends, woken.amplitudes, woken.final))
+
     # dead time and overlap in the 0-degree window
     start, stop = stimulus["windows"][0]
     vdd = float(np.median(waves["vdd"][-100:]))
@@ -215,6 +221,23 @@ def outphase(folder):
         charge = overlap_charge(time, waves[f"in{branch}"], waves[f"ip{branch}"], frequency, start, stop)
         figures[f"qovl{branch}_fc"] = 1e15 * charge
     return figures
+
+
+def _ramp_wake(stimulus, time, waves):
+    """The outphase run's wake-up from the rail ramp, settled to the 0-degree window's level."""
+    frequency = stimulus["frequency"]
+    start, stop = stimulus["windows"][0]
+    vdd = float(np.median(waves["vdd"][-100:]))
+    released = crossing(time, waves["pd"], vdd / 2, rising=False)
+    ends, amplitudes = envelope(time, waves["out"], frequency, released, stop)
+    final = abs(fundamental(time, waves["out"], frequency, start, stop))
+    return WakeUp(frequency, time, waves, vdd, released, ends, amplitudes, final)
+
+
+def read_ramp_wake(folder):
+    stimulus = _stimulus("outphase")
+    time, waves = read_wrdata(folder / "outphase.txt", OUTPHASE_COLUMNS)
+    return _ramp_wake(stimulus, time, waves)
 
 
 @dataclass
@@ -250,16 +273,23 @@ def read_wake(folder, name="wake", stimulus="wake"):
     return WakeUp(frequency, time, waves, vdd, released, ends, amplitudes, final)
 
 
-def wake(folder):
-    woken = read_wake(folder)
-    time, waves, released = woken.time, woken.waves, woken.released
-    settled = settling_time(woken.ends, woken.amplitudes, woken.final)
+def _wake_figures(time, waves, frequency, vdd, released, ends, amplitudes, final):
+    """Wake-up time to within 1 dB of final, and the output stages' current before the first edge."""
+    settled = settling_time(ends, amplitudes, final)
     # The first edge is where either drain leaves ground. The current until a quarter period
     # before it must stay at leakage level, so no driver fights a clamp.
-    first_edge = min(crossing(time, waves[drain], 0.1 * woken.vdd, rising=True, after=released) for drain in ("d1", "d2"))
-    before = (time >= released) & (time <= first_edge - 0.25 / woken.frequency)
-    return {"wake_ns": 1e9 * (settled - released), "final_dbm": dbm(woken.final ** 2 / (2 * LOAD_OHMS)),
+    first_edge = min(crossing(time, waves[drain], 0.1 * vdd, rising=True, after=released) for drain in ("d1", "d2"))
+    before = (time >= released) & (time <= first_edge - 0.25 / frequency)
+    if not np.any(before):
+        raise MeasureError("no time step between PD's fall and a quarter period before the first edge")
+    return {"wake_ns": 1e9 * (settled - released), "final_dbm": dbm(final ** 2 / (2 * LOAD_OHMS)),
             "first_edge_ns": 1e9 * (first_edge - released), "ipa_peak_ma": 1e3 * float(np.max(-waves["ipa"][before]))}
+
+
+def wake(folder):
+    woken = read_wake(folder)
+    return _wake_figures(woken.time, woken.waves, woken.frequency, woken.vdd, woken.released,
+                         woken.ends, woken.amplitudes, woken.final)
 
 
 def pdpulse(folder):
@@ -405,7 +435,7 @@ def modes(folder, stimulus=None):
     return figures
 
 
-POST = {"outphase": outphase, "wake": wake, "pdpulse": pdpulse, "null": null, "modes": modes}
+POST = {"outphase": outphase, "pdpulse": pdpulse, "null": null, "modes": modes}
 
 
 def main(argv=None):

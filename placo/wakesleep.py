@@ -1,4 +1,4 @@
-"""Command benches wakesleep and single: wake-up from the state that a long sleep leaves."""
+"""Command benches wake and single: wake-ups from the state that a long sleep leaves."""
 
 import math
 import os
@@ -8,6 +8,7 @@ from pathlib import Path
 from placo import measure
 from placo.model import ModelError
 from placo.modelbench import ROOT, BenchError, run_deck, single_prediction
+from placo.scs import seconds
 
 DECKS = ROOT / "benches" / "wakesleep"
 NODES = ("d1", "d2", "vddn1", "vddn2", "vssp1", "vssp2")
@@ -25,9 +26,21 @@ def balance(folder):
     return figures
 
 
+def pd_fall():
+    """PD's fall in the wake deck, 20 ns unless the row sets pd_fall (for example 22.9n)."""
+    text = os.environ.get("SIGNOFF_PD_FALL")
+    if text is None:
+        return 20e-9
+    try:
+        return seconds(text)
+    except ValueError:
+        raise BenchError(f"pd_fall: cannot read {text!r} as a time") from None
+
+
 def wakesleep(folder):
     figures = balance(folder)
     start = {f"sleep_{node}": figures[f"sleep_{node}_v"] for node in NODES}
+    start["pd_fall"] = pd_fall()
     figures.update(run_deck("wake", folder, start, decks=DECKS))
     # The drains start charged, so their first event is a discharge and not the first edge
     # that the wake bench's current check looks for.

@@ -237,13 +237,14 @@ def plot_angle(run, path):
 
 def plot_wake(run, path):
     figure, axes = plt.subplots(figsize=(6, 3.2))
-    curves = [("wake", corner, "-", corner) for corner in CORNERS]
-    curves += [("wakesleep", corner, ":", f"{corner}, after a long sleep") for corner in ("slow_cold", "fast_hot")]
-    for bench, corner, style, label in curves:
-        data = run.spec / bench / corner / "wake.txt"
+    curves = [("outphase", corner, "-", corner, "outphase.txt", measure.read_ramp_wake) for corner in CORNERS]
+    curves += [("wake", corner, ":", f"{corner}, after a long sleep", "wake.txt", measure.read_wake)
+               for corner in ("slow_cold", "fast_hot")]
+    for bench, corner, style, label, name, read in curves:
+        data = run.spec / bench / corner / name
         if not data.is_file():
             raise DatasheetError(f"{data}: the {bench} bench left no waveform")
-        woken = measure.read_wake(data.parent)
+        woken = read(data.parent)
         level = 20 * np.log10(np.maximum(woken.amplitudes / woken.final, 1e-3))
         axes.plot(1e9 * (woken.ends - woken.released), level, style, color=COLOURS[corner], label=label)
     axes.axhline(-1.0, color="grey", linestyle="--", linewidth=0.8)
@@ -373,14 +374,14 @@ def sheet(run):
          "comes up.", ""])
 
     wake_rows = [
-        ("Wake-up time, PD falling to output within 1 dB of final", "wake", "wake_ns", "ns"),
-        ("PD falling to first drain edge", "wake", "first_edge_ns", "ns"),
-        ("Peak output-stage current before the first edge", "wake", "ipa_peak_ma", "mA"),
+        ("Wake-up time after a rail ramp, PD falling to output within 1 dB of final", "outphase", "wake_ns", "ns"),
+        ("PD falling to first drain edge, after a rail ramp", "outphase", "first_edge_ns", "ns"),
+        ("Peak output-stage current before the first edge", "outphase", "ipa_peak_ma", "mA"),
+        ("Wake-up time after a long sleep", "wake", "wake_ns", "ns"),
         ("Output power after wake-up", "wake", "final_dbm", "dBm"),
-        ("Wake-up time after a long sleep", "wakesleep", "wake_ns", "ns"),
-        ("Drain voltage in a long sleep", "wakesleep", "sleep_d1_v", "V"),
-        ("Highest drain voltage, wake-up after a long sleep", "wakesleep", "wake_dmax_v", "V"),
-        ("Lowest drain voltage, wake-up after a long sleep", "wakesleep", "wake_dmin_v", "V"),
+        ("Drain voltage in a long sleep", "wake", "sleep_d1_v", "V"),
+        ("Highest drain voltage, wake-up after a long sleep", "wake", "wake_dmax_v", "V"),
+        ("Lowest drain voltage, wake-up after a long sleep", "wake", "wake_dmin_v", "V"),
         ("Sleep current, both supplies", "pd", "idd_ua", "µA"),
         ("Sleep current, VDD", "pd", "idd_vdd_ua", "µA"),
         ("Sleep current, VDDPA", "pd", "idd_vddpa_ua", "µA"),
@@ -394,7 +395,7 @@ def sheet(run):
          "PD high and the clock and both phases running, with the sequencer as its gate netlist from the flow's "
          "synthesis on the kit's standard-cell SPICE. The other benches run the sequencer's RTL through d_cosim, "
          "which draws no current. The long-sleep rows start from the drains and switched rails at their leakage "
-         "balance, found at each corner by a block run (``wakesleep`` bench). In sleep a keeper in ``pd_ctl`` "
+         "balance, found at each corner by a block run (``wake`` bench). In sleep a keeper in ``pd_ctl`` "
          "sinks a share of a replica's PMOS off current from each drain, which holds the drains and their DC "
          "blocks below VDD/2 instead of near VDD, so the first edges after the clamps release ring little.", ""])
     add(corner_table(run, bounds, wake_rows))
@@ -444,7 +445,7 @@ def sheet(run):
          "the model bench's own transient.", "",
          ".. image:: datasheet_wake.png", "   :alt: output envelope during wake-up", "",
          "Output envelope during wake-up, per RF period, relative to its final value, from the rail ramp "
-         "(``wake`` bench) and from the state of a long sleep (``wakesleep`` bench). Nothing comes out in the "
+         "(start of the ``outphase`` bench) and from the state of a long sleep (``wake`` bench). Nothing comes out in the "
          "first 30 ns, while the receivers start and the drivers are powered.", ""])
 
     add(["Single-branch mode", "------------------", "",

@@ -56,7 +56,7 @@ RUNS = [
     ("outphase", "typ,fast_hot,slow_hot", 0, 2),
     ("modelnull", "slow_cold,fast_hot", 0, 1),
     ("branch", "slow_cold,fast_hot", 0, 1),
-    ("wakesleep", "slow_cold,fast_hot", 0, 1),
+    ("wake", "slow_cold,fast_hot", 0, 1),
 ]
 FINAL_RUNS = [("pd", "fast_hot", 0, 1)]
 TUNE_CORNERS = ("slow_cold", "fast_hot")
@@ -378,10 +378,10 @@ def summarise(candidate, raw):
     dead = [take(f"branch/{corner}", name) for corner in ("slow_cold", "fast_hot") for name in ("dead_rise_min_ps", "dead_fall_min_ps")]
     if all(value is not None for value in dead):
         row["dead_slow_ps"], row["dead_fast_ps"] = min(dead[:2]), min(dead[2:])
-    row["sleep_balance_ua"] = take("wakesleep/fast_hot", "sleep_idd_ua")
-    wakes = [take(f"wakesleep/{corner}", "wake_ns") for corner in ("slow_cold", "fast_hot")]
+    row["sleep_balance_ua"] = take("wake/fast_hot", "sleep_idd_ua")
+    wakes = [take(f"wake/{corner}", "wake_ns") for corner in ("slow_cold", "fast_hot")]
     row["wake_ns"] = max(wakes) if all(value is not None for value in wakes) else None
-    margins = [take(f"wakesleep/{corner}", name) for corner in ("slow_cold", "fast_hot")
+    margins = [take(f"wake/{corner}", name) for corner in ("slow_cold", "fast_hot")
                for name in ("wake_high_margin_v", "wake_low_margin_v")]
     row["wake_margin_v"] = min(margins) if all(value is not None for value in margins) else None
     row["sleep_pd_ua"] = take("pd/fast_hot", "idd_early_ua")

@@ -11,10 +11,10 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-
 
 # Figures the design review asks for, beside the locked rows
 REVIEW = {
-    "outphase": ["dead1_rise_ps", "dead1_fall_ps", "dead2_rise_ps", "dead2_fall_ps", "qovl1_fc", "qovl2_fc", "ptot0_mw", "ripple_mv"],
+    "outphase": ["dead1_rise_ps", "dead1_fall_ps", "dead2_rise_ps", "dead2_fall_ps", "qovl1_fc", "qovl2_fc", "ptot0_mw", "ripple_mv",
+                 "vdd_ripple_mv", "wake_ns", "first_edge_ns", "ipa_peak_ma"],
     "null": ["null_db"],
-    "wake": ["ipa_peak_ma", "first_edge_ns"],
-    "wakesleep": ["sleep_d1_v", "sleep_vssp1_v", "wake_dmax_v", "wake_dmin_v"],
+    "wake": ["sleep_d1_v", "sleep_vssp1_v", "wake_dmax_v", "wake_dmin_v"],
     "pd": ["idd_vdd_ua", "idd_vddpa_ua"],
     "pdentry": ["dmax_v", "dmin_v"],
     "pdpulse": ["restart_ns", "dmax_v", "dmin_v"],

@@ -9,12 +9,16 @@
 VDD vdd_pin 0 {vdd}
 VDDPA vddpa_pin 0 {vdd}
 
-* phases, clock, PD and MODE through 50 ohm, as in the wake bench
+* phases, clock, PD and MODE through 50 ohm, as in the outphase bench
 RS1 s1src s1 50
 RS2 s2src s2 50
 VCLK clksrc 0 PULSE(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 RCLK clksrc clk 50
-VPD pdsrc 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)
+* PD falls at pd_fall, which the bench sets: 20 ns is 0.5 ns before a rising CLK edge. At 22.9 ns,
+* 0.1 ns before CLK falls, the clock request reaches pd_ctl's clock NAND at slow_cold just after
+* CLK is low again, and the sequencer waits 2.6 ns for its first edge, the slowest phase. A fall
+* 125 ps earlier still lets a runt first clock pulse through.
+VPD pdsrc 0 PWL(0 {vdd} {pd_fall} {vdd} {pd_fall+50p} 0)
 RPD pdsrc pd 50
 VMODE modesrc 0 0
 RMODE modesrc mode 50
