@@ -207,9 +207,11 @@ def outphase(folder):
     figures["ripple_mv"] = 1e3 * ripple
     figures["vdd_ripple_mv"] = 1e3 * vdd_ripple
 
+    # The pin's current still rings from the ramp's charging of the decoupling through the bond
+    # wires, so the pairs' own supply straps give the current before the first edge.
     woken = _ramp_wake(stimulus, time, waves)
     figures.update(_wake_figures(woken.time, woken.waves, woken.frequency, woken.vdd, woken.released,
-                                 woken.ends, woken.amplitudes, woken.final))
+                                 woken.ends, woken.amplitudes, woken.final, waves["ip1"] + waves["ip2"]))
 
     # dead time and overlap in the 0-degree window
     start, stop = stimulus["windows"][0]
@@ -273,8 +275,9 @@ def read_wake(folder, name="wake", stimulus="wake"):
     return WakeUp(frequency, time, waves, vdd, released, ends, amplitudes, final)
 
 
-def _wake_figures(time, waves, frequency, vdd, released, ends, amplitudes, final):
-    """Wake-up time to within 1 dB of final, and the output stages' current before the first edge."""
+def _wake_figures(time, waves, frequency, vdd, released, ends, amplitudes, final, drawn):
+    """Wake-up time to within 1 dB of final, and the output stages' current (drawn, positive when
+    they take current from their supply) before the first edge."""
     settled = settling_time(ends, amplitudes, final)
     # The first edge is where either drain leaves ground. The current until a quarter period
     # before it must stay at leakage level, so no driver fights a clamp.
@@ -283,13 +286,13 @@ def _wake_figures(time, waves, frequency, vdd, released, ends, amplitudes, final
     if not np.any(before):
         raise MeasureError("no time step between PD's fall and a quarter period before the first edge")
     return {"wake_ns": 1e9 * (settled - released), "final_dbm": dbm(final ** 2 / (2 * LOAD_OHMS)),
-            "first_edge_ns": 1e9 * (first_edge - released), "ipa_peak_ma": 1e3 * float(np.max(-waves["ipa"][before]))}
+            "first_edge_ns": 1e9 * (first_edge - released), "ipa_peak_ma": 1e3 * float(np.max(drawn[before]))}
 
 
 def wake(folder):
     woken = read_wake(folder)
     return _wake_figures(woken.time, woken.waves, woken.frequency, woken.vdd, woken.released,
-                         woken.ends, woken.amplitudes, woken.final)
+                         woken.ends, woken.amplitudes, woken.final, -woken.waves["ipa"])
 
 
 def pdpulse(folder):

@@ -158,13 +158,15 @@ def test_outphase_back_off_efficiency_and_supply(tmp_path, monkeypatch):
     out = sine(time, amplitude)
     vddpa = np.full_like(time, 1.2)
     ipa = np.where(time < 20e-9, -20e-3, -10e-3)
-    ipa = np.where(time < 3.5e-9, np.where(np.abs(time - 2e-9) < 0.05e-9, -2e-3, -1e-6), ipa)
+    # the pin still rings at 30 mA from the ramp, while the pairs draw a 2 mA bump before their first edge
+    ipa = np.where(time < 3.5e-9, -30e-3 * np.cos(2 * math.pi * 200e6 * time), ipa)
+    strap = np.where(time < 3.5e-9, np.where(np.abs(time - 2e-9) < 0.05e-9, 1e-3, 1e-6), 0.0)
     pd = np.where(time < 1e-9, 1.2, 0.0)
     drain = np.where(time < 3.5e-9, 0.0, 0.6 + 0.6 * sine(time, 1.0))
     vdd = np.full_like(time, 1.2)
     idd = np.full_like(time, -15e-3)
     gp, gn = gate_pair(time, 10e-12, 15e-12)
-    branch = [gp, gn, np.zeros_like(time), np.zeros_like(time)]
+    branch = [gp, gn, np.zeros_like(time), strap]
     # 40 mV on branch 1's rail at 0 degrees, 60 mV on branch 2's at 60, and a spike before both windows
     rail1 = 1.2 + np.where(time < 20e-9, 0.02, 0.005) * sine(time, 1.0)
     rail1 = np.where(np.abs(time - 2e-9) < 0.1e-9, 1.7, rail1)
