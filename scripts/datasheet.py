@@ -339,7 +339,7 @@ def sheet(run):
          "schematics), a block schematic, or the model. The run covers the four corners of the specification "
          "(typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.0 V, −20 C; slow_hot: ss, 1.0 V, 85 C; fast_hot: ff, 1.32 V, "
          "85 C; passives at wcs on the slow corners and bcs on the fast one) and 40 fixed-seed mismatch samples "
-         "where a row asks for them.", ""])
+         "where a row asks for them (10 for the dead-time spreads of the ``branch`` bench, which gate nothing).", ""])
 
     add(["Pins", "----", ""])
     add(list_table(["Pin", "Type", "Function"], PINS, [10, 10, 60]))
@@ -351,6 +351,18 @@ def sheet(run):
         ["Load", "50 Ω", "at OUT"],
         ["Sequencer clock", "200 MHz", "must run for four cycles after PD rises, see below"],
     ], [30, 20, 50]))
+    add(["", "Every whole-circuit figure below is simulated with the package model of ``benches/package.sp`` at the "
+         "pins: 1 nH and 0.1 Ω in series with each of VDD, VDDPA and VSS, from ideal supplies at the board. The "
+         "outputs and inputs return to the board's ground, so the die's ground moves with the VSS wire. The macro "
+         "holds its own decoupling: ``pa_decap`` between VDDPA and VSS (187 pF of MIM, 62 pF more behind 2.5 Ω, "
+         "and the rail fed from the pin through 0.49 Ω, which damps the resonance with the bond wires) and "
+         "``vdd_decap`` between VDD and VSS (140 pF of thick-oxide NMOS and 47 pF more behind 3 Ω). The series "
+         "resistor drops about 6 mV of the pairs' average current at fast_hot, and its loss is inside the drain "
+         "efficiency, which is read at the VDDPA pin.", "",
+         "The macro's MIM totals about 255,000 µm² (``pa_decap`` 165,888 µm², the driver rails' decoupling "
+         "52,272 µm², the combiner 36,308 µm²), which is more than the kit recommends for a whole chip "
+         "(174,800 µm², rule MIM.gR). DRC checks each drawn cell alone, so the chip's integrator must account for "
+         "this.", ""])
 
     add(["", "Sleep and wake-up", "-----------------", "",
          "The sequencer runs on CLK. In sleep the clock stops at the first gate behind the CLK pin, and the kit's "
@@ -391,7 +403,7 @@ def sheet(run):
         ("Lowest drain voltage, 12 ns PD pulse and restart", "pdpulse", "dmin_v", "V"),
         ("Restart after a 12 ns PD pulse, PD falling to output within 1 dB", "pdpulse", "restart_ns", "ns"),
     ]
-    add(["Whole circuit with the extracted core. The sleep current is read 300 to 400 ns after a rail ramp with "
+    add(["Whole circuit with the extracted core. The sleep current is read 150 to 250 ns after a rail ramp, the larger of two windows while it still falls, with "
          "PD high and the clock and both phases running, with the sequencer as its gate netlist from the flow's "
          "synthesis on the kit's standard-cell SPICE. The other benches run the sequencer's RTL through d_cosim, "
          "which draws no current. The long-sleep rows start from the drains and switched rails at their leakage "
@@ -428,6 +440,8 @@ def sheet(run):
         ("Total efficiency at 60°", "outphase", lambda run, corner: total_efficiency(run, corner, 60), "%"),
         ("Supply power at 0°, both supplies", "outphase", "ptot0_mw", "mW"),
         ("Driver and receiver supply power at 0°", "outphase", "pdd0_mw", "mW"),
+        ("Ripple at the pairs' supply, peak to peak", "outphase", "ripple_mv", "mV"),
+        ("Ripple of VDD at the die, peak to peak", "outphase", "vdd_ripple_mv", "mV"),
         ("Null at 90°, no mismatch", "null", "null_db", "dB"),
         ("Dead time at the drain's rising edge, shorter branch", "branch", "dead_rise_min_ps", "ps"),
         ("Dead time at the drain's falling edge, shorter branch", "branch", "dead_fall_min_ps", "ps"),
