@@ -37,7 +37,9 @@ The amplifier has two modes, chosen by MODE when a wake-up starts. In the outpha
 | inductor model | `circuits/lq15.sp` | Q = 15 at 800 MHz with the substrate capacitance of a TopMetal2 spiral |
 | `core` | `circuits/core.sp`, `layout/core.py` | the drawn cell: both branches' `drv` and `pa_stage` with the four gate clamps, each pair on its own supply and ground ports, and a PARK input for each branch |
 | `pa_decap` | `circuits/pa_decap.sp`, `layout/pa_decap.py` | the drawn decoupling of the pairs' supply: 187 pF of MIM from the pairs' rail to VSS and 62 pF more behind 2.5 Ω of rsil, with the rail fed from the VDDPA pin through 0.5 Ω of rsil (port PIN), which together damp the resonance with the bond wires |
+| `vdd_decap` | `circuits/vdd_decap.sp` | the decoupling of VDD: 140 pF of thick-oxide NMOS to VSS and 47 pF more behind 3 Ω of rsil, a schematic |
 | `placo` | `circuits/placo.sp` | the top level, with estimated wiring between the blocks and the sequencer |
+| package | `benches/package.sp` | 1 nH and 0.1 Ω in series with each of VDD, VDDPA and VSS, included by every whole-circuit bench |
 | `wake_seq` | `rtl/wake_seq.sv`, `flow/` | wake-up and sleep-entry sequencer with the kit's clock gate, a clock request that stops the clock at the pin in sleep, and a power-on reset input; MODE passes its own synchroniser and sets each branch's PARK and RXEN for the wake-up; its stock OpenROAD flow |
 | model | `placo/model.py`, `placo/modelbench.py` | the two branches as switched sources behind their resistance into the combiner's two-port, with AM-PM from the current at the edge and switching loss; parameters from block runs at the same corner |
 
