@@ -23,14 +23,53 @@ XMDP2 MODE MODEB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMDN2 MODE MODEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * power-on reset
-* PORA follows the rail through 60 kohm into 150 fF (9 ns), so PORN stays low for several
-* sequencer clocks after the rail has come up. Nothing conducts once PORA has reached VDD.
-XRPOR VDD PORA VSS rhigh w=0.5u l=20.3u $ 60 kohm with its heads
-XCPOR PORA VSS cap_cmim w=10u l=10u $ 150 fF
-XPORP1 PORB PORA VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long and weak, limits crowbar current on the slow ramp
-XPORN1 PORB PORA VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPORP2 PORN PORB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPORN2 PORN PORB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Two detectors hold PORN low until the rail is up. The rising one compares a thick-oxide NMOS,
+* gate on VDD and biased near its zero-TC current, with a poly load, and trips at 0.88 V at every
+* corner. Its load is switched off once PORN rises, so it draws nothing in sleep. The falling one
+* stays on at about 70 nA and asserts below 0.57 to 0.84 V, which gives the hysteresis.
+
+* rising detector
+XPORLH VDD PORL VSS rhigh w=0.5u l=60u $ rhigh's negative TC offsets the sensor's drift at the slow corners
+XPORLP PORL PORZ VSS rppd w=0.5u l=100u b=8 $ about 0.5 Mohm of flat poly, so the trip holds within 10 mV over corners
+XPORLS PORX PORN PORZ VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ load switch, off once released
+XPORSN PORX VDD VSS VSS sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 0.6 uA at the trip, near its zero-TC density
+XPORRP PORRO PORX VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ NMOS twice as wide, so leakage holds PORRO low on a low rail
+XPORRN PORRO PORX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* falling detector
+XPORF1 PORF VDD PORF_1 VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ three in series, a few nA below 0.6 V at fast_hot
+XPORF2 PORF_1 VDD PORF_2 VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPORF3 PORF_2 VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPORW1 VDD VSS PORW_1 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 13 in series, the 70 nA that the reset draws in sleep
+XPORW2 PORW_1 VSS PORW_2 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORW3 PORW_2 VSS PORW_3 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORW4 PORW_3 VSS PORW_4 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORW5 PORW_4 VSS PORW_5 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORW6 PORW_5 VSS PORW_6 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORW7 PORW_6 VSS PORW_7 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORW8 PORW_7 VSS PORW_8 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORW9 PORW_8 VSS PORW_9 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORW10 PORW_9 VSS PORW_10 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORW11 PORW_10 VSS PORW_11 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORW12 PORW_11 VSS PORW_12 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORW13 PORW_12 VSS PORF VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORFP PORFO PORF VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORFN PORFO PORF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* both up, then the delay
+XPORDP1 PORNOK PORRO VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPORDP2 PORNOK PORFO VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPORDN1 PORNOK PORRO PORD VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORDN2 PORD PORFO VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORSP PORSET PORNOK VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPORSN2 PORSET PORNOK VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XRPOR PORSET PORA VSS rhigh w=0.5u l=7u $ 21 kohm into 150 fF, about 4 ns to PORB's trip
+XCPOR PORA VSS cap_cmim w=10u l=10u
+XPORCLR PORA PORNOK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ empties PORA at once when either detector drops
+XPORP1 PORB PORA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ratioed against its NMOS, so PORB sits high on a low rail
+XPORN1 PORB PORA VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPORP2 PORN PORB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the sequencer's reset pins
+XPORN2 PORN PORB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * receiver enables, one for each branch
 XRX1P1 RXEN1B RXEN1_D VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -403,7 +403,7 @@ def sheet(run):
         ("Lowest drain voltage, 12 ns PD pulse and restart", "pdpulse", "dmin_v", "V"),
         ("Restart after a 12 ns PD pulse, PD falling to output within 1 dB", "pdpulse", "restart_ns", "ns"),
     ]
-    add(["Whole circuit with the extracted core. The sleep current is read 150 to 250 ns after a rail ramp, the larger of two windows while it still falls, with "
+    add(["Whole circuit with the extracted core. The sleep current is read 100 to 200 ns after a rail ramp, the larger of two windows while it still falls, with "
          "PD high and the clock and both phases running, with the sequencer as its gate netlist from the flow's "
          "synthesis on the kit's standard-cell SPICE. The other benches run the sequencer's RTL through d_cosim, "
          "which draws no current. The long-sleep rows start from the drains and switched rails at their leakage "
