@@ -12,6 +12,7 @@ import datetime
 import json
 import math
 import os
+import re
 import statistics
 import subprocess
 import sys
@@ -123,6 +124,29 @@ def limit_text(bounds, unit):
     return f"≤ {number(high)}"
 
 
+# The phases of PD against CLK that the wake-up benches run: the outphase, wake and single decks drop PD
+# 0.5 ns before a CLK rising edge, and the row wake_late_phase runs the wake deck with PD at 22.9 ns.
+EARLY_PHASE = "PD falling 0.5 ns before a CLK rising edge"
+LATE_PHASE = "PD falling 0.1 ns before a CLK falling edge"
+PHASE_NOTE = ("PD is asynchronous to CLK. Each wake-up row names the phase of PD against CLK at which it was run, "
+              "and other phases of PD against CLK add up to one CLK period (5 ns).")
+
+
+def row_value(run, row, corner):
+    """A row's value at one corner from the run's row values, or None where the row did not run there."""
+    entries = [entry for entry in run.rows() if entry["row"] == row]
+    if not entries:
+        raise DatasheetError(f"values.csv: no row {row}")
+    found = [float(entry["value"]) for entry in entries if re.match(r"\w+", entry["where"])[0] == corner]
+    if len(found) > 1:
+        raise DatasheetError(f"values.csv: row {row} has {len(found)} values at {corner}")
+    return found[0] if found else None
+
+
+def late_phase_wake(run, corner):
+    return row_value(run, "wake_late_phase", corner)
+
+
 def total_efficiency(run, corner, angle):
     pout = run.value("outphase", corner, f"pout{angle}_dbm")
     total = run.value("outphase", corner, f"ptot{angle}_mw")
@@ -171,9 +195,10 @@ def list_table(header, rows, widths=None):
 
 
 def corner_table(run, bounds, entries):
-    """Each entry is (label, bench, figure or function, unit); min, typ and max over the corners run."""
+    """Each entry is (label, bench, figure or function, unit), and for a function the figure whose
+    rows give its limit may follow; min, typ and max over the corners run."""
     rows = []
-    for label, bench, figure, unit in entries:
+    for label, bench, figure, unit, *limit_of in entries:
         values = {}
         for corner in CORNERS:
             value = figure(run, corner) if callable(figure) else run.value(bench, corner, figure)
@@ -183,7 +208,10 @@ def corner_table(run, bounds, entries):
             raise DatasheetError(f"{bench}: no corner printed {label}")
         ran = ", ".join(values) if len(values) < len(CORNERS) else "all four"
         low, high = min(values.values()), max(values.values())
-        bound = None if callable(figure) else bounds.get(f"{bench}.{figure}")
+        if limit_of:
+            bound = bounds.get(limit_of[0])
+        else:
+            bound = None if callable(figure) else bounds.get(f"{bench}.{figure}")
         rows.append([label, number(low), number(values.get("typ")), number(high), unit, ran,
                      limit_text(bound, unit)])
     return list_table(["Parameter", "Min", "Typ", "Max", "Unit", "Corners", "Limit"], rows, [34, 9, 9, 9, 7, 18, 11])
@@ -386,10 +414,12 @@ def sheet(run):
          "comes up.", ""])
 
     wake_rows = [
-        ("Wake-up time after a rail ramp, PD falling to output within 1 dB of final", "outphase", "wake_ns", "ns"),
-        ("PD falling to first drain edge, after a rail ramp", "outphase", "first_edge_ns", "ns"),
+        (f"Wake-up time after a rail ramp, PD falling to output within 1 dB of final, {EARLY_PHASE}",
+         "outphase", "wake_ns", "ns"),
+        (f"PD falling to first drain edge, after a rail ramp, {EARLY_PHASE}", "outphase", "first_edge_ns", "ns"),
         ("Peak output-stage current before the first edge", "outphase", "ipa_peak_ma", "mA"),
-        ("Wake-up time after a long sleep", "wake", "wake_ns", "ns"),
+        (f"Wake-up time after a long sleep, {EARLY_PHASE}", "wake", "wake_ns", "ns"),
+        (f"Wake-up time after a long sleep, {LATE_PHASE}", "wake", late_phase_wake, "ns", "wake.wake_ns"),
         ("Output power after wake-up", "wake", "final_dbm", "dBm"),
         ("Drain voltage in a long sleep", "wake", "sleep_d1_v", "V"),
         ("Highest drain voltage, wake-up after a long sleep", "wake", "wake_dmax_v", "V"),
@@ -401,7 +431,8 @@ def sheet(run):
         ("Lowest drain voltage, PD entered at full output", "pdentry", "dmin_v", "V"),
         ("Highest drain voltage, 12 ns PD pulse and restart", "pdpulse", "dmax_v", "V"),
         ("Lowest drain voltage, 12 ns PD pulse and restart", "pdpulse", "dmin_v", "V"),
-        ("Restart after a 12 ns PD pulse, PD falling to output within 1 dB", "pdpulse", "restart_ns", "ns"),
+        ("Restart after a 12 ns PD pulse, PD falling to output within 1 dB, PD falling 1 ns before a CLK "
+         "falling edge", "pdpulse", "restart_ns", "ns"),
     ]
     add(["Whole circuit with the extracted core. The sleep current is read 100 to 200 ns after a rail ramp, the larger of two windows while it still falls, with "
          "PD high and the clock and both phases running, with the sequencer as its gate netlist from the flow's "
@@ -411,6 +442,7 @@ def sheet(run):
          "sinks a share of a replica's PMOS off current from each drain, which holds the drains and their DC "
          "blocks below VDD/2 instead of near VDD, so the first edges after the clamps release ring little.", ""])
     add(corner_table(run, bounds, wake_rows))
+    add(["", PHASE_NOTE, ""])
 
     add(["", "Sequencer timing", "----------------", "",
          "The sequencer goes through the kit's stock OpenROAD flow to a routed block and is timed on its "
@@ -459,7 +491,8 @@ def sheet(run):
          "the model bench's own transient.", "",
          ".. image:: datasheet_wake.png", "   :alt: output envelope during wake-up", "",
          "Output envelope during wake-up, per RF period, relative to its final value, from the rail ramp "
-         "(start of the ``outphase`` bench) and from the state of a long sleep (``wake`` bench). Nothing comes out in the "
+         "(start of the ``outphase`` bench) and from the state of a long sleep (``wake`` bench), both with "
+         + EARLY_PHASE + ". Nothing comes out in the "
          "first 30 ns, while the receivers start and the drivers are powered.", ""])
 
     add(["Single-branch mode", "------------------", "",
@@ -474,7 +507,7 @@ def sheet(run):
         ("Drain efficiency", "single", "de_pct", "%"),
         ("Total efficiency", "single", "te_pct", "%"),
         ("Supply power, both supplies", "single", "ptot_mw", "mW"),
-        ("Wake-up time after a long sleep", "single", "wake_ns", "ns"),
+        (f"Wake-up time after a long sleep, {EARLY_PHASE}", "single", "wake_ns", "ns"),
         ("Parked drain, largest excursion from VSS", "single", "parked_v", "V"),
         ("Output change after MODE falls while awake", "single", "toggle_db", "dB"),
         ("Highest drain voltage, wake-up and running", "single", "wake_dmax_v", "V"),
@@ -482,7 +515,9 @@ def sheet(run):
         ("Highest drain voltage, sleep entry", "single", "entry_dmax_v", "V"),
         ("Lowest drain voltage, sleep entry", "single", "entry_dmin_v", "V"),
     ]))
-    add(["", "The two modes in one run at typ (``modes`` bench): the outphasing mode at 60 degrees, a sleep in "
+    add(["", "The wake-up row is run with " + EARLY_PHASE + ". Other phases of PD against CLK add up to one "
+         "CLK period (5 ns).", ""])
+    add(["The two modes in one run at typ (``modes`` bench): the outphasing mode at 60 degrees, a sleep in "
          "which MODE rises, and the single-branch mode.", ""])
     add(corner_table(run, bounds, [
         ("Outphasing mode at 60°, output power", "modes", "outphase_pout_dbm", "dBm"),
