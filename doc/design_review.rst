@@ -224,3 +224,8 @@ The first cut on transistors was then read as a design review of its own (findin
      - minor
      - The mode has one bench at every corner, ``single`` (110 ns), one at typ, ``modes`` (140 ns), and a segment of the model bench's whole-circuit run. The planted fault ``seq_mode_ignored`` reruns ``single`` at every corner.
      - The CPU time recorded with each CI run in the README.
+   * - 46
+     - Every wake-up row drops PD 0.5 ns before a CLK rising edge; the datasheet read as any phase.
+     - minor
+     - ``wake_late_phase``: PD 0.1 ns before a CLK falling edge, slow_cold. Datasheet rows name their phase.
+     - ``wake_late_phase``, CI run of ac23791.

@@ -414,7 +414,7 @@ def sheet(run):
          "comes up.", ""])
 
     wake_rows = [
-        (f"Wake-up time after a rail ramp, PD falling to output within 1 dB of final, {EARLY_PHASE}",
+        (f"Wake-up time after a rail ramp, to output within 1 dB of final, {EARLY_PHASE}",
          "outphase", "wake_ns", "ns"),
         (f"PD falling to first drain edge, after a rail ramp, {EARLY_PHASE}", "outphase", "first_edge_ns", "ns"),
         ("Peak output-stage current before the first edge", "outphase", "ipa_peak_ma", "mA"),
@@ -431,8 +431,7 @@ def sheet(run):
         ("Lowest drain voltage, PD entered at full output", "pdentry", "dmin_v", "V"),
         ("Highest drain voltage, 12 ns PD pulse and restart", "pdpulse", "dmax_v", "V"),
         ("Lowest drain voltage, 12 ns PD pulse and restart", "pdpulse", "dmin_v", "V"),
-        ("Restart after a 12 ns PD pulse, PD falling to output within 1 dB, PD falling 1 ns before a CLK "
-         "falling edge", "pdpulse", "restart_ns", "ns"),
+        ("Restart after a 12 ns PD pulse, to output within 1 dB, PD falling 1 ns before a CLK falling edge", "pdpulse", "restart_ns", "ns"),
     ]
     add(["Whole circuit with the extracted core. The sleep current is read 100 to 200 ns after a rail ramp, the larger of two windows while it still falls, with "
          "PD high and the clock and both phases running, with the sequencer as its gate netlist from the flow's "
