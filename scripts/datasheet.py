@@ -12,7 +12,6 @@ import datetime
 import json
 import math
 import os
-import re
 import statistics
 import subprocess
 import sys
@@ -62,6 +61,7 @@ class Run:
         self.commit = commit.stdout.strip()
         self.name = f"sign-off run of commit {self.commit} ({self.date})"
         self._cache = {}
+        self._rows = None
 
     def figures(self, bench, corner):
         key = (bench, corner)
@@ -82,12 +82,15 @@ class Run:
             values.append(found[name])
         return values
 
-    def rows(self):
-        path = self.spec / "values.csv"
-        if not path.is_file():
-            raise DatasheetError(f"{path}: no row values")
-        with open(path, newline="") as stream:
-            return list(csv.DictReader(stream))
+    def row_entries(self, row):
+        """The run's values of one row, each with its corner and any at-conditions in 'where'."""
+        if self._rows is None:
+            path = self.spec / "values.csv"
+            if not path.is_file():
+                raise DatasheetError(f"{path}: no row values")
+            with open(path, newline="") as stream:
+                self._rows = list(csv.DictReader(stream))
+        return [entry for entry in self._rows if entry["row"] == row]
 
 
 def limits(project):
@@ -128,16 +131,15 @@ def limit_text(bounds, unit):
 # 0.5 ns before a CLK rising edge, and the row wake_late_phase runs the wake deck with PD at 22.9 ns.
 EARLY_PHASE = "PD falling 0.5 ns before a CLK rising edge"
 LATE_PHASE = "PD falling 0.1 ns before a CLK falling edge"
-PHASE_NOTE = ("PD is asynchronous to CLK. Each wake-up row names the phase of PD against CLK at which it was run, "
-              "and other phases of PD against CLK add up to one CLK period (5 ns).")
+OTHER_PHASES = "Other phases of PD against CLK add up to one CLK period (5 ns)."
 
 
 def row_value(run, row, corner):
     """A row's value at one corner from the run's row values, or None where the row did not run there."""
-    entries = [entry for entry in run.rows() if entry["row"] == row]
+    entries = run.row_entries(row)
     if not entries:
         raise DatasheetError(f"values.csv: no row {row}")
-    found = [float(entry["value"]) for entry in entries if re.match(r"\w+", entry["where"])[0] == corner]
+    found = [float(entry["value"]) for entry in entries if entry["where"].split()[0] == corner]
     if len(found) > 1:
         raise DatasheetError(f"values.csv: row {row} has {len(found)} values at {corner}")
     return found[0] if found else None
@@ -323,7 +325,7 @@ def best_figure(run, key):
     parts = key.split(":")
     if len(parts) != 3 or parts[1] != "spec":
         return ""
-    values = [entry for entry in run.rows() if entry["row"] == parts[2]]
+    values = run.row_entries(parts[2])
     if not values:
         return "not run"
     numbers = [float(entry["value"]) for entry in values]
@@ -441,7 +443,8 @@ def sheet(run):
          "sinks a share of a replica's PMOS off current from each drain, which holds the drains and their DC "
          "blocks below VDD/2 instead of near VDD, so the first edges after the clamps release ring little.", ""])
     add(corner_table(run, bounds, wake_rows))
-    add(["", PHASE_NOTE, ""])
+    add(["", "PD is asynchronous to CLK. Each wake-up row names the phase of PD against CLK at which it was run. "
+         + OTHER_PHASES, ""])
 
     add(["", "Sequencer timing", "----------------", "",
          "The sequencer goes through the kit's stock OpenROAD flow to a routed block and is timed on its "
@@ -514,8 +517,7 @@ def sheet(run):
         ("Highest drain voltage, sleep entry", "single", "entry_dmax_v", "V"),
         ("Lowest drain voltage, sleep entry", "single", "entry_dmin_v", "V"),
     ]))
-    add(["", "The wake-up row is run with " + EARLY_PHASE + ". Other phases of PD against CLK add up to one "
-         "CLK period (5 ns).", ""])
+    add(["", f"The wake-up row is run with {EARLY_PHASE}. {OTHER_PHASES}", ""])
     add(["The two modes in one run at typ (``modes`` bench): the outphasing mode at 60 degrees, a sleep in "
          "which MODE rises, and the single-branch mode.", ""])
     add(corner_table(run, bounds, [
