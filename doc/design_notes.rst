@@ -1304,6 +1304,9 @@ Cuts off the grid
 Small gate bars and pads
    Single-finger gate bars and the pads of 0.5 µm devices were under the metal-1 and metal-2 minimum areas. Gate bars are taller and short pads wider.
 
+Wide metal-2 bands too close
+   In every device of two or more fingers, the metal-2 source and drain bands were 0.21 µm apart and the gate bar 0.22 µm below the source band, over runs of 1.2 to 22 µm. The bands of fingers over 1 µm and these 0.5 µm tall gate bars are wider than 0.39 µm, so they need 0.24 µm (M2.e): 94 places. The sign-off DRC, which runs the kit's deck, reports none of them: the deck compares each line with the wide part of every line, and the wide line's own edge, which lies on that part's edge, shields the pair. Bands wider than 0.39 µm are now 0.24 µm apart, and the gate bars sit 0.24 µm below the active.
+
 Receiver input above VDD in sleep
    B held at VDD, A tied to B through 8 kΩ and the running phase coupled through 400 fF put A at 1.97 V at fast_hot. The feedback now opens in sleep and a gate across Cc ties A to IN.
 

@@ -19,6 +19,9 @@ METAL = {"m1": (0.16, 0.18), "m2": (0.20, 0.21), "m3": (0.20, 0.21), "m4": (0.20
 VIAS = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4"), "via4": ("m4", "m5")}
 CUT = 0.19
 CUT_PITCH = 0.46
+# a metal line wider than WIDE keeps WIDE_SPACE from any line that runs beside it for more than 1 um
+WIDE = 0.39
+WIDE_SPACE = 0.24
 
 # finger geometry of the kit's MOS PCell
 PITCH = 0.51
@@ -185,8 +188,10 @@ class Mos:
         """Top of the low band and bottom of the high band."""
         if self.ng == 1:
             return self.finger, 0.0
-        low_top = snap(self.finger / 2 - 0.105)
-        return low_top, low_top + 0.21
+        # the bands run the device's whole width, so once they are wide they keep the wide space
+        space = WIDE_SPACE if (self.finger - METAL["m2"][1]) / 2 > WIDE else METAL["m2"][1]
+        low_top = snap((self.finger - space) / 2)
+        return low_top, low_top + space
 
 
 def draw_mos(frame, mos, x, y):
@@ -215,12 +220,14 @@ def draw_mos(frame, mos, x, y):
         right = GATE + PITCH * last + 0.15
         local.box("poly", left, -0.56, right, -0.14, net)
         local.box("m1", left, -0.53, right, -0.22, net)
-        local.box("m2", left, -0.72, right, -0.22, net)
+        # 0.5 um tall for the metal-2 minimum area of a one-finger bar; a bar of two or more
+        # fingers is then wider than WIDE, so it keeps WIDE_SPACE below the active's bands
+        local.box("m2", left, -0.74, right, -0.24, net)
         for index in range(first, last + 1):
             centre = GATE + PITCH * index
             local.box("cont", centre - 0.08, -0.43, centre + 0.08, -0.27, net)
             local.box("via1", centre - 0.095, -0.445, centre + 0.095, -0.255, net)
-        record(net, "gate", left, -0.72, right, -0.22)
+        record(net, "gate", left, -0.74, right, -0.24)
 
     # diffusion stripes
     low_top, high_bottom = mos.split
