@@ -33,6 +33,12 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+# metal-2 gate bar: 0.5 um tall for the minimum area of a one-finger bar; a bar of two or more
+# fingers is then wider than WIDE, so it keeps WIDE_SPACE below the active's bands
+BAR_TOP = -WIDE_SPACE
+BAR_BOTTOM = snap(BAR_TOP - 0.5)
+
+
 @dataclass
 class Shape:
     layer: str
@@ -220,14 +226,12 @@ def draw_mos(frame, mos, x, y):
         right = GATE + PITCH * last + 0.15
         local.box("poly", left, -0.56, right, -0.14, net)
         local.box("m1", left, -0.53, right, -0.22, net)
-        # 0.5 um tall for the metal-2 minimum area of a one-finger bar; a bar of two or more
-        # fingers is then wider than WIDE, so it keeps WIDE_SPACE below the active's bands
-        local.box("m2", left, -0.74, right, -0.24, net)
+        local.box("m2", left, BAR_BOTTOM, right, BAR_TOP, net)
         for index in range(first, last + 1):
             centre = GATE + PITCH * index
             local.box("cont", centre - 0.08, -0.43, centre + 0.08, -0.27, net)
             local.box("via1", centre - 0.095, -0.445, centre + 0.095, -0.255, net)
-        record(net, "gate", left, -0.74, right, -0.24)
+        record(net, "gate", left, BAR_BOTTOM, right, BAR_TOP)
 
     # diffusion stripes
     low_top, high_bottom = mos.split
